@@ -13,8 +13,8 @@
 *   INN drives the A-side devices (drains NDA, PDA), INP the B side (NDB, PDB): the output branch hangs on side B.
 .subckt rrbuf_input VDD VSS INP INN VBN VBP VSW NDA NDB PDA PDB
 
-* P tail: 16 uA; four fingers of the VBP master unit (pfet_01v8 W=4 L=1 at 4 uA), L=1 for output resistance
-XMTP PS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=26.3
+* P tail: 16 uA = 8 x the VBP master (pfet_01v8 W=4 L=1 at 2 uA, 0.5 uA/um), L=1 for output resistance
+XMTP PS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * P pair: W=80 L=0.5 in 8 fingers: 8 uA each at the low-CM end is 0.1 uA/um, near weak inversion (gm/ID ~ 17 S/A);
 * body tied to PS (own n-well) to keep VSG small for headroom at the top of the P pair's range

@@ -14,13 +14,17 @@
 //   raw cmp captured by the first synchroniser flop at edge PRE_CLK + WAIT (WAIT clocks after pre falls);
 //   the decision (and the next bit's set with pre high again) at edge PRE_CLK + WAIT + 2.
 // A whole search: 6 * (PRE_CLK + WAIT + 2) clocks after the start edge, plus 3 clocks of test synchroniser and
-// start. Defaults (PRE_CLK = 20, WAIT = 30): 315 clocks, 315 us at a 1 MHz tester clock. PRE_CLK >= 1, WAIT >= 0.
+// start. Defaults (PRE_CLK = 20, WAIT = 30): 315 clocks, 315 us at a 1 MHz tester clock. PRE_CLK >= 1, WAIT >= 1
+// (with WAIT = 0 the first synchroniser flop would capture cmp at the edge that releases pre, i.e. the follower's
+// preset state and not the open-loop decision); other values stop elaboration.
 //
 // Normal mode: code = trim_in ^ 32, so an unblown fuse word (all zero) is mid-scale code 32; fuse = sar ^ 32 is
 // the word to blow so that normal mode reproduces the searched code.
 //
 // Reset: rst_n asserts asynchronously (every flop clears at once, no clock needed) and de-asserts through a
 // two-flop reset synchroniser, so every register leaves reset on a clock edge.
+
+`timescale 1ns / 1ps
 
 module rrbuf_trim #(
     parameter int PRE_CLK = 20,  // clocks of pre (follower preset) before each decision
@@ -37,6 +41,14 @@ module rrbuf_trim #(
     output logic       done,       // search finished; code and fuse valid
     output logic       range_err   // final code at 0 or 63 (valid with done)
 );
+
+  // Parameter checks at elaboration (a bad value stops the build instead of giving a silent wrong search).
+  if (PRE_CLK < 1) begin : g_bad_pre_clk
+    $error("rrbuf_trim: PRE_CLK must be at least 1");
+  end
+  if (WAIT < 1) begin : g_bad_wait
+    $error("rrbuf_trim: WAIT must be at least 1 (WAIT = 0 samples cmp while pre is still high)");
+  end
 
   // Counter wide enough for both phases: PRE counts to PRE_CLK - 1, WAIT to WAIT + 1.
   localparam int MAXCNT = (PRE_CLK > WAIT + 2) ? PRE_CLK : WAIT + 2;

@@ -1,0 +1,128 @@
+# rrbuf trim engine: lint, synthesis check, Icarus bench and the Verilated d_cosim library.
+#
+#   make                 build/rrbuf_trim_cosim.so (Verilator through `ngspice vlnggen`)
+#   make lint            verilator --lint-only -Wall on the engine and the wrapper
+#   make synth           yosys read_slang + synth -top rrbuf_trim (read_slang is built into this Yosys)
+#   make rtl-test        self-checking Icarus bench tests/rtl/tb_rrbuf_trim.sv (exit non-zero on any failure)
+#   make rtl-mutants     the bench must fail on each of 12 planted slips in the engine (tests/rtl/mutants.sh)
+#   make cosim-order     benches/cosim_order.sp: proves the d_cosim bit order (walking one through trim_in ^ 32)
+#   make cosim-search    benches/cosim_search.sp: searches against a behavioural comparator, checks the codes
+#   make cosim-rerun     benches/cosim_rerun.sp: outputs right after alterparam and reset (the shim's stale history)
+#   make test            all of the above
+#
+# PRE_CLK and WAIT are the engine's parameters (clocks); the integrator sets WAIT from the measured slowest
+# decision: `make WAIT=40`. The library is rebuilt when they change (build/params.stamp).
+#
+# vlnggen facts this file relies on (ngspice-45 script): it names its output after the first argument ending in
+# ".v"; with .sv sources there is none, and it writes a hidden ".so" and "_obj_dir" in the working directory. So it
+# runs in its own folder build/vlnggen/ and the result is moved to build/rrbuf_trim_cosim.so. ngspice parses
+# options itself unless "--" comes first, and exits 0 when Verilator or g++ fails, so the result is checked here
+# (file present, Cosim_setup exported) and an old library is deleted before each build.
+
+SHELL     := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PRE_CLK   ?= 20
+WAIT      ?= 30
+
+NGSPICE   ?= ngspice
+VERILATOR ?= verilator
+YOSYS     ?= yosys
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+
+RTL       := rtl/rrbuf_trim.sv
+WRAP      := rtl/rrbuf_trim_cosim.sv
+SO        := build/rrbuf_trim_cosim.so
+PARAMS    := build/params.stamp
+
+# Compiler flags from the environment are dropped for the library build; -march=native is refused outright
+# (gcc 12 miscompiles under it on some hosts).
+BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
+
+.PHONY: all lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun test clean FORCE
+
+all: $(SO)
+
+build:
+	mkdir -p build
+
+# Rewritten only when PRE_CLK or WAIT differ from the last build.
+$(PARAMS): FORCE | build
+	@echo "PRE_CLK=$(PRE_CLK) WAIT=$(WAIT)" > $@.new
+	@if cmp -s $@.new $@; then rm -f $@.new; else mv $@.new $@; fi
+
+$(SO): $(WRAP) $(RTL) $(PARAMS) | build
+	rm -rf build/vlnggen $@
+	mkdir -p build/vlnggen
+	cd build/vlnggen && $(BUILD_ENV) $(NGSPICE) -- vlnggen --top-module rrbuf_trim_cosim --build-jobs 1 \
+	    -GPRE_CLK=$(PRE_CLK) -GWAIT=$(WAIT) $(abspath $(WRAP)) $(abspath $(RTL)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@if grep -q -- '-march=native' build/vlnggen/vlnggen.log; then \
+	    echo "FAIL: the library was compiled with -march=native"; exit 1; fi
+	@if grep -q '%Error' build/vlnggen/vlnggen.log || [ ! -f build/vlnggen/.so ]; then \
+	    cat build/vlnggen/vlnggen.log; echo "FAIL: vlnggen made no library"; exit 1; fi
+	mv build/vlnggen/.so $@
+	@nm -D $@ > build/vlnggen/symbols.txt; grep -q ' T Cosim_setup' build/vlnggen/symbols.txt \
+	    || { echo "FAIL: $@ exports no Cosim_setup"; rm -f $@; exit 1; }
+	@echo "built $@ (PRE_CLK=$(PRE_CLK) WAIT=$(WAIT))"
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module rrbuf_trim $(RTL)
+	$(VERILATOR) --lint-only -Wall --top-module rrbuf_trim_cosim $(WRAP) $(RTL)
+
+synth: | build
+	$(YOSYS) -q -l build/synth.log -p "read_slang $(RTL); synth -top rrbuf_trim; check -assert; stat" > /dev/null
+	@awk '/=== rrbuf_trim ===/{n++} n==2' build/synth.log | grep -E ' cells|DFF'
+
+# The shipped parameters, the smallest legal ones and an odd pair; each run exits non-zero on any failure.
+RTL_TEST_SETS ?= $(PRE_CLK):$(WAIT) 1:1 3:7
+
+rtl-test: | build
+	@for set in $(RTL_TEST_SETS); do \
+	    p=$${set%%:*}; w=$${set##*:}; \
+	    rm -f build/tb_rrbuf_trim_$${p}_$${w}.vvp; \
+	    $(IVERILOG) -g2012 -Wall -P tb_rrbuf_trim.PRE_CLK=$$p -P tb_rrbuf_trim.WAIT=$$w \
+	        -o build/tb_rrbuf_trim_$${p}_$${w}.vvp tests/rtl/tb_rrbuf_trim.sv $(RTL) 2>&1 \
+	        | grep -v 'unique/unique0 qualities are ignored' || true; \
+	    test -f build/tb_rrbuf_trim_$${p}_$${w}.vvp || { echo "FAIL: iverilog"; exit 1; }; \
+	    $(VVP) -n build/tb_rrbuf_trim_$${p}_$${w}.vvp | tail -4; \
+	done
+
+# The bench must catch each planted slip in the engine (tests/rtl/mutants.sh).
+rtl-mutants: | build
+	tests/rtl/mutants.sh
+
+# The benches carry $ROOT in their model line (signoff sim substitutes the project root); for a plain ngspice run
+# a copy under build/run/ has $ROOT replaced by this folder.
+build/run/%.sp: benches/%.sp | build
+	mkdir -p build/run/include
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
+
+build/run/include/trim_engine.sp: benches/include/trim_engine.sp | build
+	mkdir -p build/run/include
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
+
+cosim-order: $(SO) build/run/cosim_order.sp build/run/include/trim_engine.sp
+	cp .spiceinit build/run/
+	cd build/run && timeout 600 $(NGSPICE) -b cosim_order.sp > cosim_order.log 2>&1 || { cat cosim_order.log; exit 1; }
+	@grep -E '^(order|ORDER|step)' build/run/cosim_order.log || true
+	@grep -q '^ORDER PASS' build/run/cosim_order.log || { echo "FAIL: cosim_order (see build/run/cosim_order.log)"; exit 1; }
+
+cosim-search: $(SO) build/run/cosim_search.sp build/run/include/trim_engine.sp
+	cp .spiceinit build/run/
+	cd build/run && timeout 600 $(NGSPICE) -b cosim_search.sp > cosim_search.log 2>&1 || { cat cosim_search.log; exit 1; }
+	@grep -E '^(search|SEARCH)' build/run/cosim_search.log || true
+	@grep -q '^SEARCH PASS' build/run/cosim_search.log || { echo "FAIL: cosim_search (see build/run/cosim_search.log)"; exit 1; }
+
+cosim-rerun: $(SO) build/run/cosim_rerun.sp build/run/include/trim_engine.sp
+	cp .spiceinit build/run/
+	cd build/run && timeout 600 $(NGSPICE) -b cosim_rerun.sp > cosim_rerun.log 2>&1 || { cat cosim_rerun.log; exit 1; }
+	@grep -E '^(rerun|RERUN)' build/run/cosim_rerun.log || true
+	@grep -q '^RERUN PASS' build/run/cosim_rerun.log || { echo "FAIL: cosim_rerun (see build/run/cosim_rerun.log)"; exit 1; }
+
+test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+# follow.tcl - post script of the follow bench.
+# Reads $SIGNOFF_DIR/follow.dat: one block (a DC sweep), columns vin vout (other columns, such as the
+# sweep's scale, are ignored). Prints:
+#   err_mv    the largest |vout - vin|, in mV
+#   err_vin_v the vin where it is (the first one on ties)
+# Exits non-zero on any error.
+source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
+
+meas::run_post {
+    set blk [meas::read_one [meas::signoff_file follow.dat]]
+    set vin [meas::column $blk vin]
+    lassign [meas::max_abs_err $vin [meas::column $blk vout] $vin] err at
+    meas::emit_all [list err_mv [expr {$err * 1e3}] err_vin_v $at]
+}

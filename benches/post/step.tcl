@@ -1,0 +1,35 @@
+# step.tcl - post script of the step bench.
+# Reads $SIGNOFF_DIR/step.dat: one block, columns time vin vout; a rising input edge (0.2 -> 1.6 V)
+# and later a falling edge back. The edge times are the crossings of vin through its 50% level,
+# (vin(first sample) + max vin) / 2, rising and then falling. Prints:
+#   settle_us       from the rising edge until vout stays within 0.1% of the input step
+#                   (0.1% x |vin_high - vin_low|: 1.4 mV for 0.2 -> 1.6 V) of its value at the last
+#                   sample before the falling edge
+#   settle_fall_us  the same from the falling edge, final value at the end of the record
+#   slew_rise_v_per_us, slew_fall_v_per_us  10%-90% slew of vout between its values at the edges
+#                   (the rise between the two edges, the fall from the falling edge to the end);
+#                   both positive
+# Exits non-zero on any error.
+source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
+
+meas::run_post {
+    set blk [meas::read_one [meas::signoff_file step.dat]]
+    set t [meas::column $blk time]
+    set vin [meas::column $blk vin]
+    set vout [meas::column $blk vout]
+    set vlo [lindex $vin 0]
+    set vhi [lindex $vin [meas::argmax $vin]]
+    if {$vhi - $vlo <= 0} {
+        error "step.dat: vin has no rising step"
+    }
+    set half [expr {($vlo + $vhi) / 2.0}]
+    set tr [meas::cross $t $vin $half rise]
+    set tf [meas::cross $t $vin $half fall $tr]
+    set tend [lindex $t end]
+    set band [expr {1e-3 * ($vhi - $vlo)}]
+    meas::emit_all [list \
+        settle_us [expr {[meas::settle $t $vout $tr $tf $band] * 1e6}] \
+        settle_fall_us [expr {[meas::settle $t $vout $tf $tend $band] * 1e6}] \
+        slew_rise_v_per_us [expr {[meas::slew $t $vout $tr $tf] / 1e6}] \
+        slew_fall_v_per_us [expr {[meas::slew $t $vout $tf $tend] / 1e6}]]
+}

@@ -1,0 +1,710 @@
+# meas.tcl - measurement library for the rrbuf benches' post scripts (Tcl 8.6, tclsh only).
+#
+# Usage
+#   source [file join [file dirname [file normalize [info script]]] ../../scripts/meas.tcl]
+#   set blk  [meas::read_one [meas::signoff_file step.dat]]
+#   set t    [meas::column $blk time]
+#   set vout [meas::column $blk vout]
+#   meas::emit_all [list slew_rise_v_per_us [expr {[meas::slew $t $vout 1e-6 5e-6] / 1e6}]]
+#
+# Input format (what ngspice-45 `wrdata` writes with `set wr_singlescale`, `set wr_vecnames`,
+# `set appendwrite`; checked with tests/cases/meas/ngspice/wrdata_probe.sp):
+#   - one header line of vector names, then rows of numbers (%.10e), fields padded with blanks, a
+#     leading and a trailing blank on every line;
+#   - the plot's scale comes first, once ("time", "frequency", "v-sweep"); after `op`, which has no
+#     scale, the first column is some vector of the op plot (seen: "in", a node voltage; in another
+#     deck "yes", holding 1): address columns by name, never by position;
+#   - every further wrdata to the same file appends a new header line and its rows, with no blank line
+#     between: a repeated header starts a new block here;
+#   - without wr_singlescale the scale is repeated before every vector, and a complex vector gives two
+#     columns (real, imaginary) under one name: both give duplicate names, which read_table refuses;
+#   - a length-1 vector written beside a swept one is repeated on every row.
+#
+# Every procedure raises an error, never a default, on a missing file, an empty or garbled table
+# (non-numeric or non-finite field, ragged row, duplicate or missing named column), mismatched list
+# lengths, or a signal where the measure is undefined. Numbers are decimal only (no hex, no octal,
+# no NaN/Inf). Units are those of the inputs (SI from the decks) unless a procedure says otherwise.
+#
+# Procedures (namespace meas)
+#   read_table FILE                 -> list of blocks; a block is a dict: column name -> list of numbers
+#   read_one FILE                   -> the only block of FILE (error if it has more than one)
+#   column BLOCK NAME               -> the list of column NAME (error if missing)
+#   cross X Y LEVEL EDGE ?FROM?     -> X of the first crossing of LEVEL at or after FROM (linear)
+#   loop F MAG_DB PHASE_DEG         -> dict dc_gain_db ugb_hz pm_deg
+#   worst_dev VALUES REF            -> {percent index}: the largest |v/REF - 1| x 100, first index on ties
+#   settle T Y T0 T1 BAND           -> settling time from T0 (0 if settled at T0)
+#   slew T Y T0 T1                  -> 10%-90% slew rate, V/s, positive for a rise and a fall alike
+#   t_on T Y REF TOL T0             -> time from T0 after which |Y - REF| <= TOL holds to the end
+#   max_abs_err X A B               -> {err x}: the largest |A - B| and the X where it is
+#   trimspan CODES VOS              -> dict low high lsb dnl_15_16 dnl_31_32 dnl_47_48
+#   emit NAME VALUE                 -> prints "NAME = VALUE" (%.6g); refuses a non-finite value
+#   emit_all {NAME VALUE ...}       -> checks every pair first, then prints them all (all or nothing)
+#   loop_table FILE                 -> {cm loopdict ...}: loop per block of a frequency cm mag_db phase_deg table
+#   nearest PAIRS TARGET            -> the key of {key value ...} nearest TARGET (lower key on a tie)
+#   join_blocks BLOCKS              -> one block with the rows of all (same columns required)
+#   argmin LIST, argmax LIST        -> index of the smallest, largest value (first on ties)
+#   signoff_file NAME               -> $env(SIGNOFF_DIR)/NAME (error if SIGNOFF_DIR is unset)
+#   signoff_vdd                     -> $env(SIGNOFF_VDD) as a number (error if unset or not positive)
+#   run_post SCRIPT                 -> runs SCRIPT at global level; on any error prints it and exits 1
+#
+# Tests: tclsh tests/meas/run.tcl
+
+package require Tcl 8.6
+package provide meas 1.0
+
+namespace eval meas {
+    namespace export read_table read_one column cross loop worst_dev settle slew t_on \
+        max_abs_err trimspan loop_table nearest join_blocks argmin argmax \
+        emit emit_all signoff_file signoff_vdd run_post
+    # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
+    variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    variable DBL_MAX 1.7976931348623157e308
+}
+
+# ---------------------------------------------------------------- internal checks
+
+# One number: strictly decimal and finite; returns it as a double. WHAT names it in the error.
+proc meas::_num {v what} {
+    variable NUM_RE
+    variable DBL_MAX
+    if {[regexp -nocase {^[+-]?(nan|inf|infinity)$} $v]} {
+        error "$what: non-finite value \"$v\""
+    }
+    if {![regexp $NUM_RE $v]} {
+        error "$what: not a number: \"$v\""
+    }
+    # scan reads decimal (expr would read "010" as octal).
+    set d [scan $v %g]
+    if {!(abs($d) <= $DBL_MAX)} {
+        error "$what: non-finite value \"$v\""
+    }
+    return $d
+}
+
+# A non-empty list of numbers, returned as doubles.
+proc meas::_nums {l what} {
+    if {[llength $l] == 0} {
+        error "$what: empty list"
+    }
+    set out {}
+    set i 0
+    foreach v $l {
+        lappend out [_num $v "$what\[$i\]"]
+        incr i
+    }
+    return $out
+}
+
+# Two lists of equal length (at least MIN), X non-decreasing; sets the caller's lists to doubles.
+proc meas::_xy {xname yname min who} {
+    upvar 1 $xname x $yname y
+    set x [_nums $x "$who: $xname"]
+    set y [_nums $y "$who: $yname"]
+    if {[llength $x] != [llength $y]} {
+        error "$who: $xname has [llength $x] values, $yname has [llength $y]"
+    }
+    if {[llength $x] < $min} {
+        error "$who: needs at least $min samples, got [llength $x]"
+    }
+    set prev [lindex $x 0]
+    set i 0
+    foreach v $x {
+        if {$v < $prev} {
+            error "$who: $xname decreases at index $i ($prev -> $v)"
+        }
+        set prev $v
+        incr i
+    }
+    return
+}
+
+# Y at X = XQ by linear interpolation (XQ inside [first X, last X]); at a repeated X, the later sample.
+proc meas::_interp {x y xq who} {
+    set n [llength $x]
+    if {$xq < [lindex $x 0] || $xq > [lindex $x end]} {
+        error "$who: $xq is outside the record [lindex $x 0] .. [lindex $x end]"
+    }
+    for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
+        if {[lindex $x [expr {$i - 1}]] <= $xq} break
+    }
+    # now x(i-1) <= xq, and xq <= x(i) unless n == 1
+    if {$n == 1} {
+        return [lindex $y 0]
+    }
+    set xa [lindex $x [expr {$i - 1}]]
+    set xb [lindex $x $i]
+    set ya [lindex $y [expr {$i - 1}]]
+    set yb [lindex $y $i]
+    if {$xq >= $xb || $xb == $xa} {
+        return $yb
+    }
+    return [expr {$ya + ($yb - $ya) * ($xq - $xa) / ($xb - $xa)}]
+}
+
+# A scalar, or a list as long as N; returns a list of N doubles.
+proc meas::_spread {v n what} {
+    if {[llength $v] == 1} {
+        return [lrepeat $n [_num [lindex $v 0] $what]]
+    }
+    if {[llength $v] != $n} {
+        error "$what: has [llength $v] values, expected 1 or $n"
+    }
+    return [_nums $v $what]
+}
+
+# Times TS (starting at the reference instant), errors ES and tolerances TOLS: the time from TS(0)
+# after which |E| <= TOL holds to the last point, by linear interpolation of E and TOL between the last
+# point outside and the next one; 0 if it holds from the first point. Error if the last point is outside.
+proc meas::_hold_from {ts es tols who} {
+    set n [llength $ts]
+    set k -1
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $es $i]) > [lindex $tols $i]} {
+            set k $i
+            break
+        }
+    }
+    if {$k < 0} {
+        return 0.0
+    }
+    if {$k == $n - 1} {
+        error "$who: the last sample (t = [lindex $ts end]) is outside the band:\
+               |error| = [expr {abs([lindex $es end])}] > [lindex $tols end]"
+    }
+    set ek [lindex $es $k]
+    set s [expr {$ek > 0 ? 1.0 : -1.0}]
+    set ha [expr {$s * $ek - [lindex $tols $k]}]
+    set hb [expr {$s * [lindex $es $k+1] - [lindex $tols $k+1]}]
+    set ta [lindex $ts $k]
+    set tb [lindex $ts $k+1]
+    set tc [expr {$ta + $ha / ($ha - $hb) * ($tb - $ta)}]
+    return [expr {$tc - [lindex $ts 0]}]
+}
+
+# ---------------------------------------------------------------- tables
+
+# read_table FILE -> list of blocks, each a dict: column name -> list of numbers (doubles).
+# A line whose first field is not a number is a header; a header after rows starts a new block.
+# Blank lines are skipped. Errors: missing or unreadable file, no header, rows before the first header,
+# a header without rows, a numeric or duplicate column name, a non-numeric or non-finite field, a row
+# whose field count differs from its header's.
+proc meas::read_table {file} {
+    variable NUM_RE
+    set who "meas::read_table $file"
+    if {![file isfile $file]} {
+        error "$who: no such file"
+    }
+    if {[catch {open $file r} fh]} {
+        error "$who: cannot open: $fh"
+    }
+    set text [read $fh]
+    close $fh
+    set blocks {}
+    set names {}
+    set lineno 0
+    set hline 0
+    foreach line [split $text \n] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [lindex $fields 0]
+        set is_data [expr {[regexp $NUM_RE $first] ||
+                           [regexp -nocase {^[+-]?(nan|inf|infinity)$} $first]}]
+        if {!$is_data} {
+            if {[llength $names] > 0} {
+                if {$nrows == 0} {
+                    error "$who: header at line $hline has no rows"
+                }
+                lappend blocks [_block $names $cols]
+            }
+            set seen [dict create]
+            foreach f $fields {
+                if {[regexp $NUM_RE $f]} {
+                    error "$who: line $lineno: garbled header (numeric name \"$f\")"
+                }
+                if {[dict exists $seen $f]} {
+                    error "$who: line $lineno: duplicate column \"$f\" (wr_singlescale unset,\
+                           or a complex vector?)"
+                }
+                dict set seen $f 1
+            }
+            set names $fields
+            set cols [lrepeat [llength $names] {}]
+            set nrows 0
+            set hline $lineno
+            continue
+        }
+        if {[llength $names] == 0} {
+            error "$who: line $lineno: data before any header line (wr_vecnames unset?)"
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "$who: line $lineno: ragged row: [llength $fields] fields, header has\
+                   [llength $names]"
+        }
+        set j 0
+        foreach f $fields {
+            lset cols $j end+1 [_num $f "$who: line $lineno, column [lindex $names $j]"]
+            incr j
+        }
+        incr nrows
+    }
+    if {[llength $names] == 0} {
+        error "$who: empty table (no header line)"
+    }
+    if {$nrows == 0} {
+        error "$who: header at line $hline has no rows"
+    }
+    lappend blocks [_block $names $cols]
+    return $blocks
+}
+
+proc meas::_block {names cols} {
+    set d [dict create]
+    foreach n $names c $cols {
+        dict set d $n $c
+    }
+    return $d
+}
+
+# read_one FILE -> the single block of FILE; error if the file holds more than one block.
+proc meas::read_one {file} {
+    set blocks [read_table $file]
+    if {[llength $blocks] != 1} {
+        error "meas::read_one $file: expected one block, found [llength $blocks]"
+    }
+    return [lindex $blocks 0]
+}
+
+# column BLOCK NAME -> the values of column NAME; error if the block has no such column.
+proc meas::column {block name} {
+    if {![dict exists $block $name]} {
+        error "meas::column: missing column \"$name\" (have: [dict keys $block])"
+    }
+    return [dict get $block $name]
+}
+
+# ---------------------------------------------------------------- measures
+
+# cross X Y LEVEL EDGE ?FROM? -> the X of the first crossing of LEVEL at or after FROM (default: the
+# first X), by linear interpolation between samples. EDGE: rise (a sample below LEVEL, the next at or
+# above it), fall (above, then at or below) or either. X must not decrease. Error if there is none.
+proc meas::cross {x y level edge {from ""}} {
+    set who "meas::cross"
+    _xy x y 2 $who
+    set level [_num $level "$who: LEVEL"]
+    if {$edge ni {rise fall either}} {
+        error "$who: EDGE must be rise, fall or either, not \"$edge\""
+    }
+    if {$from eq ""} {
+        set from [lindex $x 0]
+    } else {
+        set from [_num $from "$who: FROM"]
+    }
+    set n [llength $x]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xb [lindex $x $i+1]
+        if {$xb < $from} continue
+        set ya [lindex $y $i]
+        set yb [lindex $y $i+1]
+        set up [expr {$ya < $level && $yb >= $level}]
+        set dn [expr {$ya > $level && $yb <= $level}]
+        if {!(($edge eq "rise" && $up) || ($edge eq "fall" && $dn) ||
+              ($edge eq "either" && ($up || $dn)))} continue
+        set xa [lindex $x $i]
+        set xc [expr {$xa + ($level - $ya) * ($xb - $xa) / ($yb - $ya)}]
+        if {$xc >= $from} {
+            return $xc
+        }
+    }
+    error "$who: no $edge crossing of $level at or after $from"
+}
+
+# loop F MAG_DB PHASE_DEG -> dict
+#   dc_gain_db  MAG_DB at the lowest frequency
+#   ugb_hz      the first fall of MAG_DB through 0 dB (interpolated linearly in log10 F)
+#   pm_deg      180 + the phase at the UGB (interpolated in log10 F), the phase unwrapped from the
+#               lowest frequency (steps of more than 180 deg between samples taken as wraps)
+# The deck writes the loop gain T, whose DC phase is near 0. Errors: F not strictly increasing or not
+# positive, |phase at the lowest frequency| > 45 deg (a sign or convention error), MAG_DB at the lowest
+# frequency not above 0 dB, or no fall through 0 dB.
+proc meas::loop {f mag ph} {
+    set who "meas::loop"
+    _xy f mag 2 $who
+    set ph [_nums $ph "$who: PHASE_DEG"]
+    if {[llength $ph] != [llength $f]} {
+        error "$who: F has [llength $f] values, PHASE_DEG has [llength $ph]"
+    }
+    set n [llength $f]
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $f $i] <= 0} {
+            error "$who: frequency [lindex $f $i] at index $i is not positive"
+        }
+        if {$i > 0 && [lindex $f $i] <= [lindex $f $i-1]} {
+            error "$who: frequency does not increase at index $i"
+        }
+    }
+    set p0 [lindex $ph 0]
+    if {abs($p0) > 45} {
+        error "$who: phase at the lowest frequency is $p0 deg (|phase| > 45): not a loop gain\
+               with DC phase near 0"
+    }
+    set m0 [lindex $mag 0]
+    if {$m0 <= 0} {
+        error "$who: gain at the lowest frequency is $m0 dB: no unity-gain crossing"
+    }
+    # unwrap
+    set pu [list $p0]
+    for {set i 1} {$i < $n} {incr i} {
+        set d [expr {[lindex $ph $i] - [lindex $ph $i-1]}]
+        lappend pu [expr {[lindex $pu end] + $d - 360.0 * round($d / 360.0)}]
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set ma [lindex $mag $i]
+        set mb [lindex $mag $i+1]
+        if {!($ma > 0 && $mb <= 0)} continue
+        set la [expr {log10([lindex $f $i])}]
+        set lb [expr {log10([lindex $f $i+1])}]
+        set lu [expr {$la + (0.0 - $ma) * ($lb - $la) / ($mb - $ma)}]
+        set pa [lindex $pu $i]
+        set pb [lindex $pu $i+1]
+        set pm [expr {180.0 + $pa + ($pb - $pa) * ($lu - $la) / ($lb - $la)}]
+        return [dict create dc_gain_db $m0 ugb_hz [expr {10.0 ** $lu}] pm_deg $pm]
+    }
+    error "$who: MAG_DB does not fall through 0 dB (last [lindex $mag end] dB at [lindex $f end] Hz)"
+}
+
+# worst_dev VALUES REF -> {percent index}: the largest |v/REF - 1| x 100 over VALUES, and the index
+# (from 0) where it is, the first one on ties. Error if REF is 0 or VALUES is empty.
+proc meas::worst_dev {values ref} {
+    set who "meas::worst_dev"
+    set values [_nums $values "$who: VALUES"]
+    set ref [_num $ref "$who: REF"]
+    if {$ref == 0} {
+        error "$who: REF is 0"
+    }
+    set best -1.0
+    set idx -1
+    set i 0
+    foreach v $values {
+        set d [expr {abs($v / $ref - 1.0) * 100.0}]
+        if {$d > $best} {
+            set best $d
+            set idx $i
+        }
+        incr i
+    }
+    return [list $best $idx]
+}
+
+# settle T Y T0 T1 BAND -> the time from T0 after which |Y - Yfinal| <= BAND holds up to T1, where
+# Yfinal is Y at the last sample at or before T1; 0 if it holds from T0. Y at T0 is interpolated; the
+# instant of entering the band is interpolated between the last sample outside and the next.
+# Errors: T0 >= T1, T0 before the record, the record ending before T1, no sample in (T0, T1],
+# BAND not positive.
+proc meas::settle {t y t0 t1 band} {
+    set who "meas::settle"
+    _xy t y 2 $who
+    set t0 [_num $t0 "$who: T0"]
+    set t1 [_num $t1 "$who: T1"]
+    set band [_num $band "$who: BAND"]
+    if {$t0 >= $t1} {
+        error "$who: T0 ($t0) is not before T1 ($t1)"
+    }
+    if {$band <= 0} {
+        error "$who: BAND ($band) is not positive"
+    }
+    if {[lindex $t end] < $t1} {
+        error "$who: the record ends at [lindex $t end], before T1 ($t1)"
+    }
+    set y0 [_interp $t $y $t0 $who]
+    set ts [list $t0]
+    set ys [list $y0]
+    foreach tv $t yv $y {
+        if {$tv > $t0 && $tv <= $t1} {
+            lappend ts $tv
+            lappend ys $yv
+        }
+    }
+    if {[llength $ts] < 2} {
+        error "$who: no sample in (T0, T1] = ($t0, $t1]"
+    }
+    set yf [lindex $ys end]
+    set es {}
+    foreach yv $ys {
+        lappend es [expr {$yv - $yf}]
+    }
+    return [_hold_from $ts $es [lrepeat [llength $ts] $band] $who]
+}
+
+# slew T Y T0 T1 -> the 10%-90% slew rate of Y (units of Y per unit of T: V/s from the decks) between
+# Y(T0) and Y(T1) (interpolated): 0.8 |Y(T1) - Y(T0)| / (t90 - t10), where t10 is the first crossing of
+# the 10% level after T0 and t90 the first crossing of the 90% level after t10, in the step's
+# direction. Positive for a rise and for a fall alike. Errors: T0 >= T1, T0 or T1 outside the record,
+# Y(T1) = Y(T0), Y not passing both levels before T1, or t90 = t10.
+proc meas::slew {t y t0 t1} {
+    set who "meas::slew"
+    _xy t y 2 $who
+    set t0 [_num $t0 "$who: T0"]
+    set t1 [_num $t1 "$who: T1"]
+    if {$t0 >= $t1} {
+        error "$who: T0 ($t0) is not before T1 ($t1)"
+    }
+    set y0 [_interp $t $y $t0 $who]
+    set y1 [_interp $t $y $t1 $who]
+    set dy [expr {$y1 - $y0}]
+    if {$dy == 0} {
+        error "$who: Y(T1) = Y(T0): no step"
+    }
+    set edge [expr {$dy > 0 ? "rise" : "fall"}]
+    set l10 [expr {$y0 + 0.1 * $dy}]
+    set l90 [expr {$y0 + 0.9 * $dy}]
+    if {[catch {cross $t $y $l10 $edge $t0} t10] || $t10 > $t1} {
+        error "$who: Y does not pass its 10% level ($l10) between T0 and T1"
+    }
+    if {[catch {cross $t $y $l90 $edge $t10} t90] || $t90 > $t1} {
+        error "$who: Y does not pass its 90% level ($l90) between T0 and T1"
+    }
+    if {$t90 <= $t10} {
+        error "$who: 10% and 90% crossings coincide: slew undefined"
+    }
+    return [expr {0.8 * abs($dy) / ($t90 - $t10)}]
+}
+
+# t_on T Y REF TOL T0 -> the time from T0 after which |Y - REF| <= TOL holds to the end of the record;
+# 0 if it holds from T0. REF and TOL are each a number or a per-sample list as long as T. Values at T0
+# are interpolated; the instant of entering the band is interpolated. Errors: T0 outside the record,
+# a negative TOL, the last sample outside the band.
+proc meas::t_on {t y ref tol t0} {
+    set who "meas::t_on"
+    _xy t y 1 $who
+    set n [llength $t]
+    set ref [_spread $ref $n "$who: REF"]
+    set tol [_spread $tol $n "$who: TOL"]
+    set t0 [_num $t0 "$who: T0"]
+    foreach v $tol {
+        if {$v < 0} {
+            error "$who: negative TOL ($v)"
+        }
+    }
+    set ts [list $t0]
+    set es [list [expr {[_interp $t $y $t0 $who] - [_interp $t $ref $t0 $who]}]]
+    set tols [list [_interp $t $tol $t0 $who]]
+    foreach tv $t yv $y rv $ref lv $tol {
+        if {$tv > $t0} {
+            lappend ts $tv
+            lappend es [expr {$yv - $rv}]
+            lappend tols $lv
+        }
+    }
+    return [_hold_from $ts $es $tols $who]
+}
+
+# max_abs_err X A B -> {err x}: the largest |A - B| and the X where it is (the first one on ties).
+proc meas::max_abs_err {x a b} {
+    set who "meas::max_abs_err"
+    set x [_nums $x "$who: X"]
+    set a [_nums $a "$who: A"]
+    set b [_nums $b "$who: B"]
+    if {[llength $a] != [llength $x] || [llength $b] != [llength $x]} {
+        error "$who: lengths differ: X [llength $x], A [llength $a], B [llength $b]"
+    }
+    set best -1.0
+    set at {}
+    foreach xv $x av $a bv $b {
+        set e [expr {abs($av - $bv)}]
+        if {$e > $best} {
+            set best $e
+            set at $xv
+        }
+    }
+    return [list $best $at]
+}
+
+# trimspan CODES VOS -> dict (units of VOS)
+#   low   vos(0) - vos(32)         high  vos(63) - vos(32)         lsb  (vos(63) - vos(0)) / 63
+#   dnl_15_16, dnl_31_32, dnl_47_48: (vos(b) - vos(a)) / lsb - 1 at the carries
+# CODES are integers 0..63 (written as floats by wrdata is fine). Errors: a code that is not an integer
+# in 0..63, a repeated code, a missing code among 0 15 16 31 32 47 48 63, lsb = 0.
+proc meas::trimspan {codes vos} {
+    set who "meas::trimspan"
+    set codes [_nums $codes "$who: CODES"]
+    set vos [_nums $vos "$who: VOS"]
+    if {[llength $codes] != [llength $vos]} {
+        error "$who: CODES has [llength $codes] values, VOS has [llength $vos]"
+    }
+    set v [dict create]
+    foreach c $codes x $vos {
+        set k [expr {round($c)}]
+        if {abs($c - $k) > 1e-6 || $k < 0 || $k > 63} {
+            error "$who: code $c is not an integer in 0..63"
+        }
+        if {[dict exists $v $k]} {
+            error "$who: code $k appears twice"
+        }
+        dict set v $k $x
+    }
+    foreach k {0 15 16 31 32 47 48 63} {
+        if {![dict exists $v $k]} {
+            error "$who: code $k is missing"
+        }
+    }
+    set lsb [expr {([dict get $v 63] - [dict get $v 0]) / 63.0}]
+    if {$lsb == 0} {
+        error "$who: vos(63) = vos(0): lsb is 0"
+    }
+    set r [dict create \
+        low [expr {[dict get $v 0] - [dict get $v 32]}] \
+        high [expr {[dict get $v 63] - [dict get $v 32]}] \
+        lsb $lsb]
+    foreach {a b} {15 16 31 32 47 48} {
+        dict set r dnl_${a}_$b [expr {([dict get $v $b] - [dict get $v $a]) / $lsb - 1.0}]
+    }
+    return $r
+}
+
+
+# ---------------------------------------------------------------- helpers for the post scripts
+
+# loop_table FILE -> {cm result cm result ...} in file order: one loop result (see loop) per block of
+# FILE, whose columns are frequency cm mag_db phase_deg. Errors: cm not constant inside a block, the
+# same cm in two blocks, and every error of read_table, column and loop.
+proc meas::loop_table {file} {
+    set out {}
+    foreach blk [read_table $file] {
+        set cm [column $blk cm]
+        set c0 [lindex $cm 0]
+        foreach c $cm {
+            if {$c != $c0} {
+                error "meas::loop_table $file: cm is not constant inside a block ($c0, $c)"
+            }
+        }
+        foreach {c r} $out {
+            if {$c == $c0} {
+                error "meas::loop_table $file: cm $c0 appears in two blocks"
+            }
+        }
+        if {[catch {loop [column $blk frequency] [column $blk mag_db] [column $blk phase_deg]} r]} {
+            error "$r (block at cm = $c0)"
+        }
+        lappend out $c0 $r
+    }
+    return $out
+}
+
+# nearest PAIRS TARGET -> the key of PAIRS {key value ...} nearest TARGET (the lower key on a tie).
+proc meas::nearest {pairs target} {
+    set target [_num $target "meas::nearest: TARGET"]
+    if {[llength $pairs] == 0} {
+        error "meas::nearest: no keys"
+    }
+    set best {}
+    foreach {k v} $pairs {
+        set d [expr {abs($k - $target)}]
+        if {$best eq {} || $d < $bd || ($d == $bd && $k < $best)} {
+            set best $k
+            set bd $d
+        }
+    }
+    return $best
+}
+
+# join_blocks BLOCKS -> one block holding the rows of every block in order (e.g. one wrdata per `op`
+# with appendwrite gives one block per row). Error if the blocks' column names differ.
+proc meas::join_blocks {blocks} {
+    if {[llength $blocks] == 0} {
+        error "meas::join_blocks: no blocks"
+    }
+    set out [lindex $blocks 0]
+    set names [dict keys $out]
+    foreach blk [lrange $blocks 1 end] {
+        if {[lsort [dict keys $blk]] ne [lsort $names]} {
+            error "meas::join_blocks: columns differ: {$names} and {[dict keys $blk]}"
+        }
+        foreach n $names {
+            dict lappend out $n {*}[dict get $blk $n]
+        }
+    }
+    return $out
+}
+
+# argmin LIST / argmax LIST -> the index of the smallest / largest value (the first one on ties).
+proc meas::argmin {l} {
+    set l [_nums $l "meas::argmin"]
+    set k 0
+    for {set i 1} {$i < [llength $l]} {incr i} {
+        if {[lindex $l $i] < [lindex $l $k]} {
+            set k $i
+        }
+    }
+    return $k
+}
+
+proc meas::argmax {l} {
+    set l [_nums $l "meas::argmax"]
+    set k 0
+    for {set i 1} {$i < [llength $l]} {incr i} {
+        if {[lindex $l $i] > [lindex $l $k]} {
+            set k $i
+        }
+    }
+    return $k
+}
+
+# ---------------------------------------------------------------- output and environment
+
+proc meas::_emit_check {name value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "meas::emit: bad figure name \"$name\""
+    }
+    return [_num $value "meas::emit $name"]
+}
+
+# emit NAME VALUE -> prints "NAME = VALUE" with %.6g. Refuses a non-finite or non-numeric value.
+proc meas::emit {name value} {
+    set d [_emit_check $name $value]
+    puts [format "%s = %.6g" $name $d]
+}
+
+# emit_all {NAME VALUE ...} -> checks every pair, then prints them all: a bad value prints nothing.
+proc meas::emit_all {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "meas::emit_all: needs NAME VALUE pairs"
+    }
+    set lines {}
+    foreach {n v} $pairs {
+        lappend lines [format "%s = %.6g" $n [_emit_check $n $v]]
+    }
+    puts [join $lines \n]
+}
+
+# signoff_file NAME -> the path of NAME in $env(SIGNOFF_DIR).
+proc meas::signoff_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# signoff_vdd -> $env(SIGNOFF_VDD) in volts; error if unset, not a number or not positive.
+proc meas::signoff_vdd {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    set v [_num $::env(SIGNOFF_VDD) "SIGNOFF_VDD"]
+    if {$v <= 0} {
+        error "SIGNOFF_VDD ($v) is not positive"
+    }
+    return $v
+}
+
+# run_post SCRIPT -> evaluates SCRIPT at global level; on any error prints "NAME: error: ..." to stderr
+# and exits 1, else exits 0.
+proc meas::run_post {script} {
+    if {[catch {uplevel #0 $script} msg]} {
+        puts stderr "[file tail $::argv0]: error: $msg"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,842 @@
+# run.tcl - tests of scripts/meas.tcl and benches/post/*.tcl.   Run: tclsh tests/meas/run.tcl
+#
+# Known answers are closed forms of synthetic signals (two-pole loops, first-order settling, ramps),
+# with tolerances well inside a factor of 2, a swapped edge or a flipped sign; wherever a worst is
+# picked it is tested first and last; missing, empty and garbled inputs must raise an error.
+#
+# Test inputs:
+#   tests/cases/meas/gen/      written by this script at every run (not committed)
+#   tests/cases/meas/ngspice/  committed: wrdata_probe.sp and the small tables ngspice-45 wrote with it
+# Prints one line per failure and a count; exits 1 on any failure (or on an unexpected error).
+# With -ngspice it also reruns wrdata_probe.sp (needs ngspice on PATH; fails without it) and checks
+# that the fresh tables read as the committed ones.
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+source [file join $root scripts meas.tcl]
+set gen [file join $root tests cases meas gen]
+set ngs [file join $root tests cases meas ngspice]
+file delete -force $gen
+file mkdir $gen
+
+set npass 0
+set nfail 0
+set group ""
+set PI [expr {acos(-1.0)}]
+
+proc pass {} {
+    incr ::npass
+}
+proc fail {name msg} {
+    incr ::nfail
+    puts "FAIL $::group: $name: $msg"
+}
+# ok NAME EXPR: EXPR (evaluated in the caller) must be true.
+proc ok {name cond} {
+    if {[catch {uplevel 1 [list expr $cond]} r] || !$r} {
+        fail $name "not true: $cond ($r)"
+    } else {
+        pass
+    }
+}
+# near NAME GOT WANT TOL: |GOT - WANT| <= TOL.
+proc near {name got want tol} {
+    if {[catch {expr {abs($got - $want) <= $tol}} r] || !$r} {
+        fail $name "got $got, want $want +- $tol"
+    } else {
+        pass
+    }
+}
+# raises NAME SCRIPT ?PATTERN?: SCRIPT must raise an error whose message matches PATTERN.
+proc raises {name script {pat *}} {
+    if {[catch {uplevel 1 $script} msg]} {
+        if {[string match -nocase $pat $msg]} {
+            pass
+        } else {
+            fail $name "error message \"$msg\" does not match \"$pat\""
+        }
+    } else {
+        fail $name "no error (returned \"$msg\")"
+    }
+}
+# group NAME BODY: runs BODY; an unexpected error counts as a failure.
+proc group {name body} {
+    set ::group $name
+    if {[catch {uplevel 1 $body} msg]} {
+        fail "(unexpected error)" $msg
+    }
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# A table as wrdata writes it: a header line, then rows in %.10e, blank-padded.
+proc wr_block {names cols} {
+    set s " [join [lmap n $names {format %-17s $n}] { }] \n"
+    set n [llength [lindex $cols 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        foreach c $cols {
+            lappend row [format "% .10e" [lindex $c $i]]
+        }
+        append s " [join $row {  }] \n"
+    }
+    return $s
+}
+
+# Two-pole loop gain T = A0 / ((1 + jf/fp1)(1 + jf/fp2)): mag_db and phase_deg at F.
+proc twopole {f a0 fp1 fp2} {
+    set m [expr {20 * log10($a0) - 10 * log10(1 + ($f / $fp1) ** 2) - 10 * log10(1 + ($f / $fp2) ** 2)}]
+    set p [expr {-(atan($f / $fp1) + atan($f / $fp2)) * 180 / $::PI}]
+    return [list $m $p]
+}
+# Its closed-form UGB (Hz) and phase margin (deg): |T| = 1 is a quadratic in u = f^2.
+proc twopole_ugb_pm {a0 fp1 fp2} {
+    set a [expr {1.0 / ($fp1 * $fp1 * $fp2 * $fp2)}]
+    set b [expr {1.0 / ($fp1 * $fp1) + 1.0 / ($fp2 * $fp2)}]
+    set c [expr {1.0 - $a0 * $a0}]
+    set u [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    set fu [expr {sqrt($u)}]
+    return [list $fu [expr {180 - (atan($fu / $fp1) + atan($fu / $fp2)) * 180 / $::PI}]]
+}
+# Log-spaced frequencies, N per decade, from F1 to F2.
+proc logf {f1 f2 n} {
+    set out {}
+    set k 0
+    while 1 {
+        set f [expr {$f1 * 10 ** (double($k) / $n)}]
+        if {$f > $f2 * 1.000001} break
+        lappend out $f
+        incr k
+    }
+    return $out
+}
+# A loop block {frequency cm mag_db phase_deg} for a two-pole loop at CM.
+proc loop_block {cm a0 fp1 fp2} {
+    set fs [logf 1 1e10 20]
+    set ms {}
+    set ps {}
+    set cs {}
+    foreach f $fs {
+        lassign [twopole $f $a0 $fp1 $fp2] m p
+        lappend ms $m
+        lappend ps $p
+        lappend cs $cm
+    }
+    return [wr_block {frequency cm mag_db phase_deg} [list $fs $cs $ms $ps]]
+}
+
+# Runs benches/post/NAME.tcl with SIGNOFF_DIR = DIR and SIGNOFF_VDD = VDD ("" leaves it unset).
+# Returns {exit_code output}.
+proc post {name dir {vdd 1.8}} {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $dir
+    unset -nocomplain ::env(SIGNOFF_VDD)
+    if {$vdd ne ""} {
+        set ::env(SIGNOFF_VDD) $vdd
+    }
+    set script [file join $::root benches post $name.tcl]
+    set rc [catch {exec [info nameofexecutable] $script 2>@1} out opts]
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec 2]
+        } else {
+            set code -1
+        }
+    }
+    return [list $code $out]
+}
+# Parses "name = number" lines into a dict; a line of any other form is an error.
+proc figures {out} {
+    set d [dict create]
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> n v]} {
+            error "unparsed output line \"$line\""
+        }
+        dict set d $n $v
+    }
+    return $d
+}
+# post_ok NAME DIR EXPECT ?VDD?: the script exits 0 and prints exactly the names of EXPECT
+# {name {value tol} ...}, each within its tolerance.
+proc post_ok {label name dir expect {vdd 1.8}} {
+    lassign [post $name $dir $vdd] code out
+    if {$code != 0} {
+        fail $label "exit $code: $out"
+        return
+    }
+    if {[catch {figures $out} got]} {
+        fail $label $got
+        return
+    }
+    if {[lsort [dict keys $got]] ne [lsort [dict keys $expect]]} {
+        fail $label "printed {[dict keys $got]}, expected {[dict keys $expect]}"
+        return
+    }
+    dict for {n vt} $expect {
+        near "$label $n" [dict get $got $n] [lindex $vt 0] [lindex $vt 1]
+    }
+}
+# post_fails NAME DIR ?VDD?: the script must exit non-zero and print no figure.
+proc post_fails {label name dir {vdd 1.8}} {
+    lassign [post $name $dir $vdd] code out
+    if {$code == 0} {
+        fail $label "exit 0 (output: $out)"
+    } elseif {[regexp -line {^[A-Za-z_0-9]+ = } $out]} {
+        fail $label "exit $code but printed figures: $out"
+    } else {
+        pass
+    }
+}
+
+# ================================================================ read_table
+
+group read_table {
+    # ngspice-written: two ac runs appended (R = 1k then 2k, C = 1n)
+    set b [meas::read_table [file join $ngs append_ac.dat]]
+    ok "two blocks from appendwrite" {[llength $b] == 2}
+    ok "columns" {[dict keys [lindex $b 0]] eq {frequency mag_db phase_deg}}
+    foreach blk $b r {1e3 2e3} {
+        set fp [expr {1.0 / (2 * $PI * $r * 1e-9)}]
+        set f [meas::column $blk frequency]
+        ok "10 rows (R=$r)" {[llength $f] == 10}
+        set i [lsearch -exact -real $f 1e5]
+        near "mag at 100 kHz (R=$r)" [lindex [meas::column $blk mag_db] $i] \
+            [expr {-10 * log10(1 + (1e5 / $fp) ** 2)}] 1e-6
+        near "phase at 100 kHz (R=$r)" [lindex [meas::column $blk phase_deg] $i] \
+            [expr {-atan(1e5 / $fp) * 180 / $PI}] 1e-6
+    }
+    # ngspice-written: op in a loop with appendwrite = one block of one row per run
+    set b [meas::read_table [file join $ngs op.dat]]
+    ok "op loop: 3 blocks" {[llength $b] == 3}
+    set j [meas::join_blocks $b]
+    ok "joined code" {[meas::column $j code] == {0.0 1.0 2.0}}
+    ok "joined vos_mv" {[meas::column $j vos_mv] == {0.0 1000.0 2000.0}}
+    # ngspice-written refusals
+    set blk [meas::read_one [file join $ngs cm.dat]]
+    ok "length-1 vector repeated on every row" {[meas::column $blk cm] eq [lrepeat 10 0.9]}
+    raises "no wr_singlescale: duplicate time" {meas::read_table [file join $ngs noss.dat]} "*duplicate*"
+    raises "complex vector: duplicate name" {meas::read_table [file join $ngs cplx.dat]} "*duplicate*"
+
+    # written here
+    set f [write_file $gen/rt/ok.dat " a  b \n 1 2 \n 3 4 \n\n a  b \n 5 6 \n"]
+    set b [meas::read_table $f]
+    ok "repeated header -> 2 blocks" {[llength $b] == 2}
+    ok "block 1 a" {[meas::column [lindex $b 0] a] == {1.0 3.0}}
+    ok "block 1 b" {[meas::column [lindex $b 0] b] == {2.0 4.0}}
+    ok "block 2 b" {[meas::column [lindex $b 1] b] == {6.0}}
+    set f [write_file $gen/rt/crlf.dat "x y\r\n1 2\r\n"]
+    ok "CRLF lines" {[meas::column [meas::read_one $f] y] == {2.0}}
+    set f [write_file $gen/rt/dec.dat "x\n010\n"]
+    ok "leading zero is decimal" {[meas::column [meas::read_one $f] x] == {10.0}}
+    raises "read_one on two blocks" {meas::read_one $gen/rt/ok.dat} "*one block*"
+    raises "missing column" {meas::column [lindex $b 0] c} "*missing*"
+    raises "missing file" {meas::read_table $gen/rt/nothere.dat} "*no such file*"
+    raises "directory" {meas::read_table $gen/rt} "*no such file*"
+    raises "empty file" {meas::read_table [write_file $gen/rt/empty.dat ""]} "*empty*"
+    raises "blank lines only" {meas::read_table [write_file $gen/rt/blank.dat "\n  \n"]} "*empty*"
+    raises "header only" {meas::read_table [write_file $gen/rt/h.dat "a b\n"]} "*no rows*"
+    raises "empty first block" {meas::read_table [write_file $gen/rt/h2.dat "a b\na b\n1 2\n"]} "*no rows*"
+    raises "rows before header" {meas::read_table [write_file $gen/rt/nh.dat "1 2\n3 4\n"]} "*before any header*"
+    raises "ragged short" {meas::read_table [write_file $gen/rt/r1.dat "a b\n1 2\n3\n"]} "*ragged*"
+    raises "ragged long" {meas::read_table [write_file $gen/rt/r2.dat "a b\n1 2 3\n"]} "*ragged*"
+    raises "truncated number" {meas::read_table [write_file $gen/rt/tr.dat "a b\n1 2\n3 4.0e"]} "*not a number*"
+    foreach bad {abc 1.0.0 0x10 1,5 1e5x --1 "" } {
+        if {$bad eq ""} continue
+        raises "field $bad" [list meas::read_table [write_file $gen/rt/bad.dat "a b\n1 $bad\n"]] "*not a number*"
+    }
+    foreach bad {nan -nan inf -Inf 1e999} {
+        raises "field $bad" [list meas::read_table [write_file $gen/rt/nf.dat "a b\n1 $bad\n"]] "*non-finite*"
+    }
+    raises "row starting with nan" {meas::read_table [write_file $gen/rt/nf2.dat "a b\nnan 1\n"]} "*non-finite*"
+    raises "numeric header name" {meas::read_table [write_file $gen/rt/nh2.dat "a 1e3\n1 2\n"]} "*garbled header*"
+    raises "duplicate header name" {meas::read_table [write_file $gen/rt/dup.dat "a a\n1 2\n"]} "*duplicate*"
+}
+
+# ================================================================ cross
+
+group cross {
+    set x {0 1 2 3 4 5 6}
+    set y {0 1 2 3 2 1 0}
+    near "rise" [meas::cross $x $y 2.5 rise] 2.5 1e-12
+    near "fall" [meas::cross $x $y 2.5 fall] 3.5 1e-12
+    near "either" [meas::cross $x $y 2.5 either] 2.5 1e-12
+    near "either from 3" [meas::cross $x $y 2.5 either 3] 3.5 1e-12
+    near "interpolated" [meas::cross $x $y 0.25 rise] 0.25 1e-12
+    near "fall from a later FROM" [meas::cross $x $y 1.5 fall 4.2] 4.5 1e-12
+    near "FROM at the crossing" [meas::cross $x $y 2.5 fall 3.5] 3.5 1e-12
+    raises "rise after the rise" {meas::cross $x $y 2.5 rise 2.6} "*no rise*"
+    raises "no crossing" {meas::cross $x $y 5 either} "*no either*"
+    raises "crossing before FROM in its segment" {meas::cross {0 1 2 3} {0 1 2 3} 1.5 rise 1.7} "*no rise*"
+    # a sample exactly at the level
+    near "sample at the level (rise)" [meas::cross {0 1 2} {0 1 2} 1 rise] 1 1e-12
+    near "sample at the level (fall)" [meas::cross {0 1 2} {2 1 0} 1 fall] 1 1e-12
+    raises "bad edge" {meas::cross $x $y 1 up} "*EDGE*"
+    raises "length mismatch" {meas::cross {0 1 2} {0 1} 0.5 rise} "*values*"
+    raises "one sample" {meas::cross {0} {0} 0.5 rise} "*at least 2*"
+    raises "x decreasing" {meas::cross {0 2 1} {0 1 2} 0.5 rise} "*decreases*"
+    raises "garbled y" {meas::cross {0 1} {0 x} 0.5 rise} "*not a number*"
+    raises "empty" {meas::cross {} {} 0.5 rise} "*empty*"
+}
+
+# ================================================================ loop
+
+group loop {
+    # one-pole loop A0 = 1000 (60 dB), fp1 = 10 kHz, with a second pole at 20 MHz
+    set a0 1000.0
+    set fp1 1e4
+    set fp2 2e7
+    set fs [logf 1 1e10 20]
+    set ms {}
+    set ps {}
+    foreach f $fs {
+        lassign [twopole $f $a0 $fp1 $fp2] m p
+        lappend ms $m
+        lappend ps $p
+    }
+    lassign [twopole_ugb_pm $a0 $fp1 $fp2] fu pm
+    set r [meas::loop $fs $ms $ps]
+    near "dc gain" [dict get $r dc_gain_db] 60.0 1e-3
+    near "ugb (closed form [format %.4g $fu] Hz)" [dict get $r ugb_hz] $fu [expr {2e-3 * $fu}]
+    near "pm (closed form [format %.4g $pm] deg)" [dict get $r pm_deg] $pm 0.2
+    # phase written wrapped into (-180, 180], with a third pole putting the UGB past -180:
+    # T = 1e4 / ((1 + s/1k)(1 + s/1M)(1 + s/2M))
+    set ms {}
+    set ps {}
+    foreach f $fs {
+        set m [expr {80 - 10 * log10(1 + ($f / 1e3) ** 2) - 10 * log10(1 + ($f / 1e6) ** 2)
+                     - 10 * log10(1 + ($f / 2e6) ** 2)}]
+        set p [expr {-(atan($f / 1e3) + atan($f / 1e6) + atan($f / 2e6)) * 180 / $PI}]
+        lappend ms $m
+        lappend ps [expr {$p - 360.0 * round($p / 360.0)}]
+    }
+    # closed form by bisection on |T| = 1
+    set lo 1e3
+    set hi 1e9
+    for {set k 0} {$k < 200} {incr k} {
+        set mid [expr {sqrt($lo * $hi)}]
+        set m [expr {80 - 10 * log10(1 + ($mid / 1e3) ** 2) - 10 * log10(1 + ($mid / 1e6) ** 2)
+                     - 10 * log10(1 + ($mid / 2e6) ** 2)}]
+        if {$m > 0} { set lo $mid } else { set hi $mid }
+    }
+    set fu3 $lo
+    set pm3 [expr {180 - (atan($fu3 / 1e3) + atan($fu3 / 1e6) + atan($fu3 / 2e6)) * 180 / $PI}]
+    set r [meas::loop $fs $ms $ps]
+    ok "3-pole case has a negative pm ($pm3)" {$pm3 < -5}
+    near "wrapped phase: ugb" [dict get $r ugb_hz] $fu3 [expr {2e-3 * $fu3}]
+    near "wrapped phase: pm unwrapped" [dict get $r pm_deg] $pm3 0.3
+    # sign convention: -T has DC phase 180 (or -180)
+    raises "DC phase 180" {meas::loop $fs $ms [lmap p $ps {expr {$p + 180}}]} "*45*"
+    raises "DC phase -179" {meas::loop $fs $ms [lmap p $ps {expr {$p - 179}}]} "*45*"
+    raises "no 0 dB crossing" {meas::loop [lrange $fs 0 40] [lrange $ms 0 40] [lrange $ps 0 40]} "*0 dB*"
+    raises "dc gain below 0 dB" {meas::loop {1 10 100} {-1 -2 -3} {0 -1 -2}} "*unity*"
+    raises "frequency not increasing" {meas::loop {1 10 10 100} {10 5 3 -1} {0 -1 -2 -3}} "*increase*"
+    raises "zero frequency" {meas::loop {0 10 100} {10 5 -1} {0 -1 -2}} "*positive*"
+    raises "phase length" {meas::loop {1 10 100} {10 5 -1} {0 -1}} "*PHASE_DEG*"
+    raises "garbled phase" {meas::loop {1 10 100} {10 5 -1} {0 -1 z}} "*not a number*"
+}
+
+# ================================================================ worst_dev
+
+group worst_dev {
+    ok "worst first" {[meas::worst_dev {12 10 10.5} 10] eq [list [expr {abs(12.0 / 10 - 1) * 100}] 0]}
+    ok "worst last" {[meas::worst_dev {10.5 10 12} 10] eq [list [expr {abs(12.0 / 10 - 1) * 100}] 2]}
+    lassign [meas::worst_dev {10 7 12} 10] d i
+    near "negative deviation is the worst" $d 30.0 1e-9
+    ok "its index" {$i == 1}
+    lassign [meas::worst_dev {-12 -10} -10] d i
+    near "negative ref" $d 20.0 1e-9
+    lassign [meas::worst_dev {10 10} 10] d i
+    near "no deviation" $d 0.0 1e-12
+    raises "ref 0" {meas::worst_dev {1 2} 0} "*REF is 0*"
+    raises "empty" {meas::worst_dev {} 1} "*empty*"
+    raises "garbled" {meas::worst_dev {1 a} 1} "*not a number*"
+}
+
+# ================================================================ settle
+
+group settle {
+    # first order, tau = 100 ns, step at 1 us, record to 3 us, 1 ns samples
+    set tau 1e-7
+    set t {}
+    set rise {}
+    set fall {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set tk [expr {$k * 1e-9}]
+        lappend t $tk
+        set e [expr {$tk < 1e-6 ? 1.0 : exp(-($tk - 1e-6) / $tau)}]
+        lappend rise [expr {1.0 - $e}]
+        lappend fall [expr {0.5 + 0.5 * $e}]
+    }
+    # |1 - e - yf| <= band with yf = 1 - exp(-20): x = -tau ln(band + exp(-20))
+    set want [expr {-$tau * log(1e-3 + exp(-20))}]
+    near "rise, band 1e-3 (tau ln 1000)" [meas::settle $t $rise 1e-6 3e-6 1e-3] $want 0.2e-9
+    set want [expr {-$tau * log(1e-3 / 0.5 + exp(-20))}]
+    near "fall, band 1e-3 of a 0.5 step" [meas::settle $t $fall 1e-6 3e-6 1e-3] $want 0.2e-9
+    near "T0 before the edge" [meas::settle $t $rise 0.5e-6 3e-6 1e-3] \
+        [expr {0.5e-6 - $tau * log(1e-3 + exp(-20))}] 0.2e-9
+    near "settled from T0" [meas::settle $t $rise 2.5e-6 3e-6 1e-3] 0.0 0
+    # T1 between samples: Yfinal is the last sample before it
+    near "T1 between samples" [meas::settle {0 1 2 3} {0 1 1 1} 0 2.5 0.1] 0.9 1e-12
+    # ngspice-written RC step: tau = 1 us, step at 1 us, to 8 us
+    set blk [meas::read_one [file join $ngs tran.dat]]
+    set tt [meas::column $blk time]
+    set vo [meas::column $blk vout]
+    set yf [lindex $vo end]
+    set want [expr {-1e-6 * log(0.01 + (1 - $yf))}]
+    near "ngspice RC, band 1% ([format %.4g $want] s)" [meas::settle $tt $vo 1e-6 8e-6 0.01] $want 10e-9
+    raises "T0 = T1" {meas::settle $t $rise 1e-6 1e-6 1e-3} "*not before*"
+    raises "T0 > T1" {meas::settle $t $rise 2e-6 1e-6 1e-3} "*not before*"
+    raises "record ends before T1" {meas::settle $t $rise 1e-6 4e-6 1e-3} "*ends*"
+    raises "T0 before the record" {meas::settle $t $rise -1e-6 2e-6 1e-3} "*outside*"
+    raises "band 0" {meas::settle $t $rise 1e-6 3e-6 0} "*BAND*"
+    raises "no sample in (T0, T1]" {meas::settle {0 1 2} {0 1 1} 1.2 1.5 0.1} "*no sample*"
+    raises "garbled" {meas::settle {0 1 2} {0 1 x} 0 2 0.1} "*not a number*"
+}
+
+# ================================================================ slew
+
+group slew {
+    # 0.2 V, rising at 5 V/us from 1 us to 1.6 V, flat, falling at 2 V/us from 5 us to 0.2 V
+    set t {0 1e-6 1.28e-6 5e-6 5.7e-6 8e-6}
+    set y {0.2 0.2 1.6 1.6 0.2 0.2}
+    near "rise 5 V/us" [meas::slew $t $y 0 4e-6] 5e6 1
+    near "fall 2 V/us, positive" [meas::slew $t $y 4e-6 8e-6] 2e6 1
+    # a first-order rise: 10-90% = tau ln 9
+    set tt {}
+    set yy {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        lappend tt [expr {$k * 1e-9}]
+        lappend yy [expr {1 - exp(-$k * 1e-9 / 1e-7)}]
+    }
+    set want [expr {0.8 * [lindex $yy end] / (1e-7 * log(9.0))}]
+    near "first order: 0.8/(tau ln 9)" [meas::slew $tt $yy 0 2e-6] $want [expr {1e-3 * $want}]
+    raises "flat" {meas::slew {0 1 2} {1 1 1} 0 2} "*no step*"
+    raises "T0 >= T1" {meas::slew $t $y 4e-6 4e-6} "*not before*"
+    raises "T1 after the record" {meas::slew $t $y 0 9e-6} "*outside*"
+    raises "instantaneous edge" {meas::slew {0 1 1 2} {0 0 1 1} 0 2} "*undefined*"
+    raises "garbled" {meas::slew {0 1 2} {0 q 1} 0 2} "*not a number*"
+}
+
+# ================================================================ t_on
+
+group t_on {
+    # y = ref + 0.05 exp(-(t - 1 us)/100 ns) after 1 us (0 before), ref = 1; tol 0.01: tau ln 5
+    set t {}
+    set y {}
+    set yn {}
+    set ramp {}
+    set yr {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set tk [expr {$k * 1e-9}]
+        lappend t $tk
+        set e [expr {$tk < 1e-6 ? 0.3 : 0.05 * exp(-($tk - 1e-6) / 1e-7)}]
+        lappend y [expr {1.0 + $e}]
+        lappend yn [expr {1.0 - $e}]
+        lappend ramp [expr {0.2 + 1e5 * $tk}]
+        lappend yr [expr {0.2 + 1e5 * $tk + $e}]
+    }
+    set want [expr {1e-7 * log(5.0)}]
+    near "from above" [meas::t_on $t $y 1.0 0.01 1e-6] $want 0.2e-9
+    near "from below" [meas::t_on $t $yn 1.0 0.01 1e-6] $want 0.2e-9
+    near "per-sample REF" [meas::t_on $t $yr $ramp 0.01 1e-6] $want 0.2e-9
+    # per-sample TOL = 1% of ref (ref = 1 here) gives the same
+    near "per-sample TOL" [meas::t_on $t $y 1.0 [lrepeat [llength $t] 0.01] 1e-6] $want 0.2e-9
+    near "T0 earlier" [meas::t_on $t $y 1.0 0.01 0.5e-6] [expr {0.5e-6 + $want}] 0.2e-9
+    near "holds from T0" [meas::t_on $t $y 1.0 0.01 2e-6] 0.0 0
+    # a later excursion counts: in the band, out at 2 us, back in by 2.1 us
+    set g [lmap tk $t yk $y {expr {$tk >= 2e-6 && $tk < 2.1e-6 ? 1.5 : $yk}}]
+    near "last entry after an excursion" [meas::t_on $t $g 1.0 0.01 1e-6] 1.1e-6 1e-9
+    raises "last sample outside" {meas::t_on $t [lreplace $y end end 1.02] 1.0 0.01 1e-6} "*last sample*"
+    raises "T0 after the record" {meas::t_on $t $y 1.0 0.01 4e-6} "*outside*"
+    raises "REF list too short" {meas::t_on $t $y {1 1} 0.01 1e-6} "*REF*"
+    raises "negative TOL" {meas::t_on $t $y 1.0 -0.01 1e-6} "*negative*"
+    raises "garbled REF" {meas::t_on {0 1} {1 1} {1 a} 0.1 0} "*not a number*"
+}
+
+# ================================================================ max_abs_err
+
+group max_abs_err {
+    set x {0.1 0.5 0.9 1.3}
+    set b {0.1 0.5 0.9 1.3}
+    set a [lmap v $b e {0.001 -0.004 0.002 0.003} {expr {$v + $e}}]
+    lassign [meas::max_abs_err $x $a $b] e at
+    near "negative error is the worst" $e 0.004 1e-12
+    near "at" $at 0.5 0
+    lassign [meas::max_abs_err {1 2 3} {1.004 2.001 3.002} {1 2 3}] e at
+    near "worst first" $e 0.004 1e-12
+    near "worst first at" $at 1 0
+    lassign [meas::max_abs_err {1 2 3} {1.001 2.002 2.996} {1 2 3}] e at
+    near "worst last" $e 0.004 1e-12
+    near "worst last at" $at 3 0
+    raises "lengths" {meas::max_abs_err {1 2} {1 2} {1}} "*lengths*"
+    raises "empty" {meas::max_abs_err {} {} {}} "*empty*"
+    raises "garbled" {meas::max_abs_err {1} {a} {1}} "*not a number*"
+}
+
+# ================================================================ trimspan
+
+# vos(code) = -20 + 0.7 code, -0.1 LSB at the 15/16 carry, +0.2 LSB at 31/32, -0.05 LSB at 47/48
+proc trim_vos {c} {
+    set v [expr {-20.0 + 0.7 * $c}]
+    if {$c >= 16} { set v [expr {$v - 0.07}] }
+    if {$c >= 32} { set v [expr {$v + 0.14}] }
+    if {$c >= 48} { set v [expr {$v - 0.035}] }
+    return $v
+}
+set trim_lsb [expr {([trim_vos 63] - [trim_vos 0]) / 63.0}]
+
+group trimspan {
+    set codes {}
+    set vos {}
+    for {set c 0} {$c < 64} {incr c} {
+        lappend codes $c
+        lappend vos [trim_vos $c]
+    }
+    set r [meas::trimspan $codes $vos]
+    near "low" [dict get $r low] [expr {-20.0 - (-20.0 + 22.4 + 0.07)}] 1e-9
+    near "high" [dict get $r high] [expr {(-20.0 + 44.1 + 0.035) - (-20.0 + 22.4 + 0.07)}] 1e-9
+    near "lsb" [dict get $r lsb] [expr {(44.1 + 0.035) / 63}] 1e-9
+    near "dnl 15/16" [dict get $r dnl_15_16] [expr {0.63 / $trim_lsb - 1}] 1e-9
+    near "dnl 31/32" [dict get $r dnl_31_32] [expr {0.84 / $trim_lsb - 1}] 1e-9
+    near "dnl 47/48" [dict get $r dnl_47_48] [expr {0.665 / $trim_lsb - 1}] 1e-9
+    set r2 [meas::trimspan [lreverse $codes] [lreverse $vos]]
+    ok "codes in reverse order" {$r2 eq $r}
+    set r3 [meas::trimspan [lmap c $codes {format %.10e $c}] $vos]
+    ok "codes written as floats" {$r3 eq $r}
+    set need {0 15 16 31 32 47 48 63}
+    set r4 [meas::trimspan $need [lmap c $need {trim_vos $c}]]
+    ok "only the needed codes" {$r4 eq $r}
+    raises "code 31 missing" {meas::trimspan {0 15 16 32 47 48 63} [lrepeat 7 1.0]} "*31*missing*"
+    raises "duplicate code" {meas::trimspan [linsert $need 0 15] [lrepeat 9 1.0]} "*twice*"
+    raises "code 64" {meas::trimspan [linsert $need 0 64] [lrepeat 9 1.0]} "*0..63*"
+    raises "code 1.5" {meas::trimspan [linsert $need 0 1.5] [lrepeat 9 1.0]} "*0..63*"
+    raises "lsb 0" {meas::trimspan $need [lrepeat 8 1.0]} "*lsb*"
+    raises "lengths" {meas::trimspan $need {1 2}} "*VOS*"
+}
+
+# ================================================================ emit
+
+# Runs tclsh on a small script that sources meas.tcl; returns {exit_code output}.
+proc tcl_child {body} {
+    set f [write_file $::gen/emit/child.tcl "source [list [file join $::root scripts meas.tcl]]\n$body\n"]
+    set rc [catch {exec [info nameofexecutable] $f 2>@1} out opts]
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $code $out]
+}
+
+group emit {
+    ok "format %.6g" {[tcl_child {meas::emit ugb_mhz 8412345.678}] eq {0 {ugb_mhz = 8.41235e+06}}}
+    ok "negative small" {[tcl_child {meas::emit x -0.000123456789}] eq {0 {x = -0.000123457}}}
+    ok "integer" {[tcl_child {meas::emit n 42}] eq {0 {n = 42}}}
+    foreach bad {NaN Inf -Inf abc {}} {
+        lassign [tcl_child "meas::emit x [list $bad]"] code out
+        ok "refuses \"$bad\"" {$code != 0 && ![string match "x = *" $out]}
+    }
+    raises "inf from a division" {meas::emit x [expr {1e308 * 10}]} "*non-finite*"
+    raises "bad name" {meas::emit "a b" 1} "*name*"
+    lassign [tcl_child {meas::emit_all [list a 1 b NaN]}] code out
+    ok "emit_all prints nothing on a bad value" {$code != 0 && ![string match "*a = *" $out]}
+    ok "emit_all" {[tcl_child {meas::emit_all {a 1 b 2.5}}] eq "0 {a = 1\nb = 2.5}"}
+    raises "emit_all odd" {meas::emit_all {a}} "*pairs*"
+}
+
+# ================================================================ post scripts
+
+group post_loop {
+    # cm 0.1, 0.8, 0.9, 1.6 with different loops; the lowest pm first (case a) and last (case b)
+    set sets {
+        a {{0.1 1000 1e4 1e7} {0.8 1000 1e4 3e7} {0.9 800 1e4 3e7} {1.6 1000 1e4 4e7}}
+        b {{0.1 1000 1e4 4e7} {0.8 1000 1e4 3e7} {0.9 800 1e4 3e7} {1.6 1000 1e4 1e7}}
+    }
+    foreach {case blocks} $sets {
+        set text ""
+        set res {}
+        foreach bl $blocks {
+            lassign $bl cm a0 fp1 fp2
+            append text [loop_block $cm $a0 $fp1 $fp2]
+            lassign [twopole_ugb_pm $a0 $fp1 $fp2] fu pm
+            lappend res [list $cm [expr {20 * log10($a0)}] [expr {$fu / 1e6}] $pm]
+        }
+        write_file $gen/loop_$case/loop.dat $text
+        set pms [lmap r $res {lindex $r 3}]
+        set ugbs [lmap r $res {lindex $r 2}]
+        set k [meas::argmin $pms]
+        ok "case $case: lowest pm is at index [expr {$case eq "a" ? 0 : 3}]" \
+            {$k == ($case eq "a" ? 0 : 3)}
+        foreach {vdd imid} {1.8 2 1.6 1} {
+            set mid [lindex $res $imid]
+            post_ok "loop $case vdd $vdd" loop $gen/loop_$case [dict create \
+                dc_gain_db [list [lindex $mid 1] 1e-3] \
+                ugb_mhz [list [lindex $mid 2] [expr {2e-3 * [lindex $mid 2]}]] \
+                pm_deg [list [lindex $pms $k] 0.2] \
+                pm_cm_v [list [lindex $res $k 0] 1e-9] \
+                pm_mid_deg [list [lindex $mid 3] 0.2] \
+                ugb_min_mhz [list [tcl::mathfunc::min {*}$ugbs] [expr {2e-3 * [tcl::mathfunc::min {*}$ugbs]}]] \
+                ugb_max_mhz [list [tcl::mathfunc::max {*}$ugbs] [expr {2e-3 * [tcl::mathfunc::max {*}$ugbs]}]]] \
+                $vdd
+        }
+    }
+    post_fails "loop: SIGNOFF_VDD unset" loop $gen/loop_a ""
+    post_fails "loop: SIGNOFF_VDD garbled" loop $gen/loop_a "1.8V"
+    post_fails "loop: no loop.dat" loop $gen/loop_none
+    write_file $gen/loop_garbled/loop.dat [string map {"e+00 " "e+0x "} [loop_block 0.9 1000 1e4 2e7]]
+    post_fails "loop: garbled" loop $gen/loop_garbled
+    write_file $gen/loop_nocm/loop.dat [wr_block {frequency mag_db phase_deg} {{1 10 100} {10 0 -10} {0 -45 -90}}]
+    post_fails "loop: no cm column" loop $gen/loop_nocm
+    # a block written as -T (DC phase 180)
+    set bad [loop_block 1.6 1000 1e4 2e7]
+    set rows [lrange [split [string trim $bad \n] \n] 1 end]
+    set text " frequency         cm                mag_db            phase_deg         \n"
+    foreach r $rows {
+        lassign $r f c m p
+        append text [format " % .10e  % .10e  % .10e  % .10e \n" $f $c $m [expr {$p + 180}]]
+    }
+    write_file $gen/loop_sign/loop.dat "[loop_block 0.9 1000 1e4 2e7]$text"
+    post_fails "loop: one block with DC phase 180" loop $gen/loop_sign
+    write_file $gen/loop_dupcm/loop.dat "[loop_block 0.9 1000 1e4 2e7][loop_block 0.9 1000 1e4 3e7]"
+    post_fails "loop: the same cm twice" loop $gen/loop_dupcm
+}
+
+# Blocks of one-pole-plus-far-pole loops whose UGBs are UGBS (MHz) at CMS.
+proc cm_blocks {cms ugbs} {
+    set text ""
+    foreach cm $cms u $ugbs {
+        # A0 = 1000, fp2 = 1 GHz: fp1 chosen so that the closed-form UGB is u MHz
+        set lo 1.0
+        set hi 1e7
+        for {set k 0} {$k < 200} {incr k} {
+            set mid [expr {sqrt($lo * $hi)}]
+            if {[lindex [twopole_ugb_pm 1000.0 $mid 1e9] 0] < $u * 1e6} { set lo $mid } else { set hi $mid }
+        }
+        append text [loop_block $cm 1000.0 $lo 1e9]
+    }
+    return $text
+}
+
+group post_cmsweep {
+    # worst deviation first (cm 0.1: -20%), then last (cm 1.7: +30%), then with the blocks out of order
+    set cms {0.1 0.5 0.9 1.3 1.7}
+    write_file $gen/cm_a/cmsweep.dat [cm_blocks $cms {8.0 9.5 10.0 10.5 11.5}]
+    post_ok "cmsweep worst first" cmsweep $gen/cm_a {
+        ugb_dev_pct {20.0 0.2} ugb_dev_cm_v {0.1 1e-9} ugb_mid_mhz {10.0 0.02}
+        ugb_lo_mhz {8.0 0.016} ugb_hi_mhz {11.5 0.023}}
+    write_file $gen/cm_b/cmsweep.dat [cm_blocks $cms {8.5 9.5 10.0 10.5 13.0}]
+    post_ok "cmsweep worst last" cmsweep $gen/cm_b {
+        ugb_dev_pct {30.0 0.2} ugb_dev_cm_v {1.7 1e-9} ugb_mid_mhz {10.0 0.02}
+        ugb_lo_mhz {8.5 0.017} ugb_hi_mhz {13.0 0.026}}
+    write_file $gen/cm_c/cmsweep.dat [cm_blocks {0.9 1.7 0.1 1.3 0.5} {10.0 13.0 8.5 10.5 9.5}]
+    post_ok "cmsweep blocks out of order" cmsweep $gen/cm_c {
+        ugb_dev_pct {30.0 0.2} ugb_dev_cm_v {1.7 1e-9} ugb_mid_mhz {10.0 0.02}
+        ugb_lo_mhz {8.5 0.017} ugb_hi_mhz {13.0 0.026}}
+    # VDD 1.7: mid-supply 0.85 -> nearest cm 0.9 (0.05) over 0.5 (0.35); with cms 0.1 0.8 0.9 1.6, VDD
+    # 1.6 -> 0.8
+    write_file $gen/cm_d/cmsweep.dat [cm_blocks {0.1 0.8 0.9 1.6} {8.0 8.8 10.0 11.0}]
+    post_ok "cmsweep vdd 1.6: mid at 0.8" cmsweep $gen/cm_d {
+        ugb_dev_pct {25.0 0.2} ugb_dev_cm_v {1.6 1e-9} ugb_mid_mhz {8.8 0.018}
+        ugb_lo_mhz {8.0 0.016} ugb_hi_mhz {11.0 0.022}} 1.6
+    write_file $gen/cm_one/cmsweep.dat [cm_blocks {0.9} {10.0}]
+    post_fails "cmsweep: one block" cmsweep $gen/cm_one
+    post_fails "cmsweep: no file" cmsweep $gen/cm_none
+    post_fails "cmsweep: SIGNOFF_VDD unset" cmsweep $gen/cm_a ""
+}
+
+# step.dat: vin 0.2 -> 1.6 V at 1 us (2 ns edge), back at 6 us, record to 11 us; vout slews
+# (SR_R from 1.01 us to 1.5 V, then 1.6 - 0.1 exp(-x/TAU_R); SR_F from 6.01 us to 0.3 V, then
+# 0.2 + 0.1 exp(-x/TAU_F)). 2 ns samples.
+proc step_table {srr taur srf tauf {tend 11e-6}} {
+    set t {}
+    set vi {}
+    set vo {}
+    set t1 [expr {1.01e-6 + 1.3 / $srr}]
+    set t2 [expr {6.01e-6 + 1.3 / $srf}]
+    for {set k 0} {$k * 2e-9 <= $tend * (1 + 1e-12)} {incr k} {
+        set tk [expr {$k * 2e-9}]
+        lappend t $tk
+        if {$tk <= 1e-6} {
+            set v 0.2
+        } elseif {$tk <= 1.002e-6} {
+            set v [expr {0.2 + 1.4 * ($tk - 1e-6) / 2e-9}]
+        } elseif {$tk <= 6e-6} {
+            set v 1.6
+        } elseif {$tk <= 6.002e-6} {
+            set v [expr {1.6 - 1.4 * ($tk - 6e-6) / 2e-9}]
+        } else {
+            set v 0.2
+        }
+        lappend vi $v
+        if {$tk <= 1.01e-6} {
+            set o 0.2
+        } elseif {$tk <= $t1} {
+            set o [expr {0.2 + $srr * ($tk - 1.01e-6)}]
+        } elseif {$tk <= 6.01e-6} {
+            set o [expr {1.6 - 0.1 * exp(-($tk - $t1) / $taur)}]
+        } elseif {$tk <= $t2} {
+            set o [expr {[expr {1.6 - 0.1 * exp(-(6.01e-6 - $t1) / $taur)}] - $srf * ($tk - 6.01e-6)}]
+        } else {
+            set o [expr {0.2 + 0.1 * exp(-($tk - $t2) / $tauf)}]
+        }
+        lappend vo $o
+    }
+    return [list $t $vi $vo]
+}
+
+group post_step {
+    # rise: 5 V/us, tau 100 ns; fall: 2 V/us, tau 150 ns. The 50% input crossings are at 1.001 and
+    # 6.001 us; band 1.4 mV; settle = 9 ns + 1.3 V / SR + tau ln(0.1 / 1.4 mV)
+    set cols [step_table 5e6 1e-7 2e6 1.5e-7]
+    write_file $gen/step_a/step.dat [wr_block {time vin vout} $cols]
+    set lnr [expr {log(0.1 / 1.4e-3)}]
+    post_ok "step" step $gen/step_a [dict create \
+        settle_us [list [expr {0.009 + 0.26 + 0.1 * $lnr}] 0.001] \
+        settle_fall_us [list [expr {0.009 + 0.65 + 0.15 * $lnr}] 0.001] \
+        slew_rise_v_per_us {5.0 0.01} \
+        slew_fall_v_per_us {2.0 0.004}]
+    # the other way round: slow rise, fast fall
+    write_file $gen/step_b/step.dat [wr_block {time vin vout} [step_table 2e6 1.5e-7 5e6 1e-7]]
+    post_ok "step, swapped speeds" step $gen/step_b [dict create \
+        settle_us [list [expr {0.009 + 0.65 + 0.15 * $lnr}] 0.001] \
+        settle_fall_us [list [expr {0.009 + 0.26 + 0.1 * $lnr}] 0.001] \
+        slew_rise_v_per_us {2.0 0.004} \
+        slew_fall_v_per_us {5.0 0.01}]
+    # no falling edge: the record stops at 5 us
+    set c [step_table 5e6 1e-7 2e6 1.5e-7 5e-6]
+    write_file $gen/step_nofall/step.dat [wr_block {time vin vout} $c]
+    post_fails "step: no falling edge" step $gen/step_nofall
+    write_file $gen/step_nocol/step.dat [wr_block {time vin out} $cols]
+    post_fails "step: no vout column" step $gen/step_nocol
+    write_file $gen/step_two/step.dat "[wr_block {time vin vout} $cols][wr_block {time vin vout} $cols]"
+    post_fails "step: two blocks" step $gen/step_two
+    post_fails "step: no file" step $gen/step_none
+}
+
+group post_startup {
+    # vdd 0 -> 1.8 V in 10 us, vin = vdd / 2, vout = vin (1 - exp(-(t - 9.5 us) / 2 us)) after 9.5 us:
+    # t90 = 9 us; |vout - vin| <= 1% vin from 9.5 us + 2 us ln 100
+    set t {}
+    set vd {}
+    set vi {}
+    set vo {}
+    set vo2 {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set tk [expr {$k * 1e-8}]
+        lappend t $tk
+        set d [expr {$tk < 1e-5 ? 1.8 * $tk / 1e-5 : 1.8}]
+        lappend vd $d
+        lappend vi [expr {$d / 2}]
+        lappend vo [expr {$tk < 9.5e-6 ? 0.0 : $d / 2 * (1 - exp(-($tk - 9.5e-6) / 2e-6))}]
+        lappend vo2 [expr {$d / 2 * 1.02}]
+    }
+    write_file $gen/su_a/startup.dat [wr_block {time vdd vin vout} [list $t $vd $vi $vo]]
+    post_ok "startup" startup $gen/su_a [dict create t_on_us [list [expr {0.5 + 2 * log(100.0)}] 0.002]]
+    # vdd already up, vout = vin from the start: 0
+    set up [lrepeat [llength $t] 1.8]
+    set half [lrepeat [llength $t] 0.9]
+    write_file $gen/su_b/startup.dat [wr_block {time vdd vin vout} [list $t $up $half $half]]
+    post_ok "startup: already on" startup $gen/su_b {t_on_us {0.0 0}}
+    write_file $gen/su_c/startup.dat [wr_block {time vdd vin vout} [list $t $vd $vi $vo2]]
+    post_fails "startup: the end is outside" startup $gen/su_c
+    write_file $gen/su_d/startup.dat [wr_block {time vin vout} [list $t $vi $vo]]
+    post_fails "startup: no vdd column" startup $gen/su_d
+    post_fails "startup: no file" startup $gen/su_none
+}
+
+group post_follow {
+    set vin {}
+    for {set k 0} {$k <= 32} {incr k} {
+        lappend vin [expr {0.1 + 0.05 * $k}]
+    }
+    set n [llength $vin]
+    # worst first: -3 mV at 0.1 V
+    set ea [lmap v $vin {expr {$v < 0.11 ? -3e-3 : 1e-3 * sin(10 * $v)}}]
+    set voa [lmap v $vin e $ea {expr {$v + $e}}]
+    write_file $gen/fo_a/follow.dat [wr_block {v-sweep vin vout} [list $vin $vin $voa]]
+    post_ok "follow worst first" follow $gen/fo_a {err_mv {3.0 1e-4} err_vin_v {0.1 1e-9}}
+    # worst last: +4 mV at 1.7 V
+    set eb [lmap v $vin {expr {$v > 1.69 ? 4e-3 : 1e-3 * sin(10 * $v)}}]
+    set vob [lmap v $vin e $eb {expr {$v + $e}}]
+    write_file $gen/fo_b/follow.dat [wr_block {v-sweep vin vout} [list $vin $vin $vob]]
+    post_ok "follow worst last" follow $gen/fo_b {err_mv {4.0 1e-4} err_vin_v {1.7 1e-9}}
+    write_file $gen/fo_c/follow.dat "[wr_block {v-sweep vin vout} [list $vin $vin $voa]] 1.0 1.0\n"
+    post_fails "follow: ragged last row" follow $gen/fo_c
+    post_fails "follow: no file" follow $gen/fo_none
+}
+
+group post_trimspan {
+    # one block per code, as an op loop with appendwrite writes (with the op plot's first vector)
+    set text ""
+    for {set c 0} {$c < 64} {incr c} {
+        append text [wr_block {in code vos_mv} [list {1.0} [list $c] [list [trim_vos $c]]]]
+    }
+    write_file $gen/ts_a/trimspan.dat $text
+    set expect [dict create \
+        low_mv [list [expr {[trim_vos 0] - [trim_vos 32]}] 1e-4] \
+        high_mv [list [expr {[trim_vos 63] - [trim_vos 32]}] 1e-4] \
+        lsb_mv [list $trim_lsb 1e-5] \
+        dnl_15_16 [list [expr {0.63 / $trim_lsb - 1}] 1e-5] \
+        dnl_31_32 [list [expr {0.84 / $trim_lsb - 1}] 1e-5] \
+        dnl_47_48 [list [expr {0.665 / $trim_lsb - 1}] 1e-5]]
+    post_ok "trimspan, a block per code" trimspan $gen/ts_a $expect
+    set codes {}
+    for {set c 63} {$c >= 0} {incr c -1} {
+        lappend codes $c
+    }
+    write_file $gen/ts_b/trimspan.dat [wr_block {code vos_mv} [list $codes [lmap c $codes {trim_vos $c}]]]
+    post_ok "trimspan, one block, codes descending" trimspan $gen/ts_b $expect
+    set codes [lsearch -all -inline -not -exact $codes 48]
+    write_file $gen/ts_c/trimspan.dat [wr_block {code vos_mv} [list $codes [lmap c $codes {trim_vos $c}]]]
+    post_fails "trimspan: code 48 missing" trimspan $gen/ts_c
+    write_file $gen/ts_d/trimspan.dat "[wr_block {code vos_mv} {{0 15 16 31} {1 2 3 4}}][wr_block {code vos} {{32 47 48 63} {5 6 7 8}}]"
+    post_fails "trimspan: blocks with different columns" trimspan $gen/ts_d
+    post_fails "trimspan: no file" trimspan $gen/ts_none
+}
+
+# ================================================================ package index
+
+group package {
+    set f [write_file $gen/pkg/req.tcl "lappend auto_path [list [file join $root scripts]]\nputs [package require meas]\n"]
+    ok "package require meas" {[exec [info nameofexecutable] $f] eq "1.0"}
+}
+
+# ================================================================ ngspice (only with -ngspice)
+
+# tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and
+# checks that every table it writes reads (or is refused) exactly as the committed one.
+if {"-ngspice" in $argv} {
+    group ngspice {
+        set d $gen/ngspice
+        file mkdir $d
+        file copy -force [file join $ngs wrdata_probe.sp] $d
+        write_file $d/.spiceinit "set num_threads=1\nset ngbehavior=hsa\n"
+        set rc [catch {exec sh -c "cd [list $d] && ngspice -b wrdata_probe.sp" 2>@1} out]
+        ok "ngspice ran" {$rc == 0}
+        if {$rc} { puts "ngspice output (tail): [string range $out end-1500 end]" }
+        foreach t {append_ac cm tran op noss cplx} {
+            set a [catch {meas::read_table [file join $ngs $t.dat]} ra]
+            set b [catch {meas::read_table [file join $d $t.dat]} rb]
+            ok "$t.dat: same outcome" {$a == $b}
+            if {!$a && !$b} {
+                ok "$t.dat: same blocks and columns" {[lmap x $ra {dict keys $x}] eq [lmap x $rb {dict keys $x}]}
+                ok "$t.dat: same row counts" {[lmap x $ra {llength [lindex $x 1]}] eq [lmap x $rb {llength [lindex $x 1]}]}
+            }
+        }
+    }
+}
+
+# ================================================================ result
+
+puts "meas tests: $npass passed, $nfail failed"
+exit [expr {$nfail == 0 ? 0 : 1}]

@@ -1,0 +1,322 @@
+// tb_rrbuf_trim -- self-checking Icarus bench of rrbuf_trim (iverilog -g2012).
+//
+// A behavioural comparator stands in for the analog side: with the engine's code and the half-LSB unit on in test
+// mode, x = offset + (code - 32 - 1/2) (offset in LSB), and cmp = test & (x > 0). The decision is shown only in a
+// window of one clock centred WAIT clocks after pre falls (the engine's sampling edge); outside it cmp shows the
+// complement, so a sample taken one clock early or late gives a wrong code. The right code rounds:
+// round(32 - offset) = floor(32.5 - offset).
+//
+// Cases: reset (asynchronous assert with the clock stopped, no unknown output during or after it), normal mode
+// code = trim_in ^ 32 for all 64 words, known-answer searches at x.3 and x.7 LSB of both signs and every code
+// 0..63 from both sides, the cycle count and pre pulses of each search, re-entry after test falls and rises
+// again, test dropped mid-search (abort, done cleared, a later search is correct), offsets beyond the span and
+// cmp stuck at 0 and at 1 (range_err), test already high as reset releases (a search starts), trim_in moving
+// during a search (no effect). Every output is checked for X/Z on each falling clock edge from the first reset.
+// Prints a failure count and exits with status 1 on any failure ($fatal), 0 when all pass.
+//
+// Parameters PRE_CLK and WAIT pass to the engine (iverilog -P tb_rrbuf_trim.WAIT=5 ...).
+
+`timescale 1ns / 1ps
+
+module tb_rrbuf_trim;
+
+  parameter int PRE_CLK = 20;
+  parameter int WAIT    = 30;
+
+  localparam real TCLK      = 1000.0;  // 1 MHz tester clock, ns
+  localparam int  BIT_CLK   = PRE_CLK + WAIT + 2;
+  localparam int  SEARCH_CLK = 3 + 6 * BIT_CLK;  // first edge after test rises to the edge that raises done
+
+  logic       clk = 1'b0;
+  logic       clk_en = 1'b1;
+  logic       rst_n;  // X until the first statement drives it low: the X -> 0 edge asserts the reset
+  logic       test = 1'b0;
+  logic       cmp;
+  logic [5:0] trim_in = 6'd0;
+  logic [5:0] code, fuse;
+  logic       pre, done, range_err;
+  logic [14:0] outs;  // every output in one vector: Icarus 13 reads $isunknown of a concatenation as 1
+  assign outs = {range_err, done, fuse, pre, code};
+
+  rrbuf_trim #(
+      .PRE_CLK(PRE_CLK),
+      .WAIT   (WAIT)
+  ) dut (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .test     (test),
+      .cmp      (cmp),
+      .trim_in  (trim_in),
+      .code     (code),
+      .pre      (pre),
+      .fuse     (fuse),
+      .done     (done),
+      .range_err(range_err)
+  );
+
+  always #(TCLK / 2.0) if (clk_en) clk = ~clk;
+
+  // ---------------------------------------------------------------- comparator model
+  int  cmp_mode = 0;  // 0 model, 1 stuck at 0, 2 stuck at 1
+  real offset = 0.0;  // LSB
+  logic valid = 1'b0;
+  logic decision;
+
+  always @(negedge pre) begin
+    valid = 1'b0;
+    #((WAIT - 0.5) * TCLK) valid = 1'b1;
+    #(TCLK) valid = 1'b0;
+  end
+  always @(posedge pre) valid = 1'b0;
+
+  always_comb decision = (offset + ($itor(code) - 32.0 - 0.5)) > 0.0;
+
+  always_comb begin
+    case (cmp_mode)
+      1:       cmp = 1'b0;
+      2:       cmp = test;
+      default: cmp = test & (valid ? decision : ~decision);
+    endcase
+  end
+
+  // ---------------------------------------------------------------- bookkeeping
+  int failures = 0;
+  int checks   = 0;
+  logic reset_seen = 1'b0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %0t: %s", $realtime, what);
+    end
+  endtask
+
+  // No unknown output from the first reset on.
+  always @(negedge clk) begin
+    if (reset_seen && $isunknown(outs)) begin
+      failures++;
+      $display("FAIL %0t: unknown output code=%b pre=%b fuse=%b done=%b range_err=%b", $realtime, code, pre, fuse,
+               done, range_err);
+    end
+  end
+
+  // Pre pulses: count them and check each lasts PRE_CLK clocks (while pre_check is on: not across aborts).
+  int  pre_pulses = 0;
+  int  pre_bad = 0;
+  logic pre_check = 1'b0;
+  realtime t_pre_rise = 0;
+  always @(posedge pre) begin
+    pre_pulses++;
+    t_pre_rise = $realtime;
+  end
+  always @(negedge pre) begin
+    if (pre_check && ($realtime - t_pre_rise) != PRE_CLK * TCLK) begin
+      pre_bad++;
+      $display("FAIL %0t: pre pulse of %0.1f ns, expected %0.1f", $realtime, $realtime - t_pre_rise,
+               PRE_CLK * TCLK);
+    end
+  end
+
+  function automatic logic [5:0] rounded(input real off);
+    real c;
+    c = $floor(32.5 - off);
+    if (c < 0.0) c = 0.0;
+    if (c > 63.0) c = 63.0;
+    return 6'($rtoi(c));
+  endfunction
+
+  // Drive a stimulus change away from the clock edges.
+  task automatic at_quiet();
+    @(negedge clk);
+    #(TCLK / 4.0);
+  endtask
+
+  task automatic clocks(input int n);
+    repeat (n) @(posedge clk);
+    #(TCLK / 4.0);
+  endtask
+
+  // One search from test low: sets the comparator, raises test, checks the cycle count, pre pulses, result and
+  // hold, then lowers test and checks the return to normal mode.
+  task automatic search(input real off, input int mode, input logic [5:0] want, input logic want_err,
+                        input string name);
+    int n;
+    logic [5:0] held_code;
+    check(!test, {name, ": test low before the search"});
+    offset   = off;
+    cmp_mode = mode;
+    clocks(5);
+    pre_pulses = 0;
+    pre_bad    = 0;
+    pre_check  = 1'b1;
+    test = 1'b1;
+    // Count edges from the first one after test rises to the one that raises done.
+    n = 0;
+    while (!done && n < 2 * SEARCH_CLK) begin
+      @(posedge clk);
+      n++;
+      #1;
+      // trim_in must not matter in test mode.
+      trim_in = 6'($urandom);
+    end
+    check(done, {name, ": done rose"});
+    check(n == SEARCH_CLK, $sformatf("%s: %0d clocks, expected %0d", name, n, SEARCH_CLK));
+    check(pre_pulses == 6, $sformatf("%s: %0d pre pulses, expected 6", name, pre_pulses));
+    check(pre_bad == 0, {name, ": pre pulse length"});
+    pre_check = 1'b0;
+    check(!pre, {name, ": pre low with done"});
+    check(code == want, $sformatf("%s: offset %0.2f LSB code %0d, expected %0d", name, off, code, want));
+    check(fuse == (code ^ 6'd32), $sformatf("%s: fuse %0d, expected code ^ 32 = %0d", name, fuse, code ^ 6'd32));
+    check(range_err == want_err, $sformatf("%s: range_err %0b, expected %0b", name, range_err, want_err));
+    // Hold until test falls.
+    held_code = code;
+    clocks(20);
+    check(done && code == held_code && fuse == (held_code ^ 6'd32) && !pre, {name, ": result held"});
+    // Back to normal mode: code follows trim_in ^ 32 at once, done and range_err clear within 3 clocks.
+    at_quiet();
+    trim_in = 6'd5;
+    test = 1'b0;
+    #1;
+    check(code == (6'd5 ^ 6'd32), {name, ": code = trim_in ^ 32 at once when test falls"});
+    clocks(3);
+    check(!done && !range_err && !pre, {name, ": done, range_err and pre cleared after test falls"});
+    trim_in = 6'd0;
+  endtask
+
+  // ---------------------------------------------------------------- the cases
+  real offs[$];
+  int  n_search;
+
+  initial begin
+    cmp_mode = 0;
+    n_search = 0;
+    $timeformat(-9, 0, " ns", 0);
+
+    // Reset: asserted at time 0 with defined inputs; outputs known at once, before any clock edge.
+    rst_n = 1'b0;
+    #1;
+    reset_seen = 1'b1;
+    check(!$isunknown(outs), "outputs known in reset at time 0");
+    check(code == 6'd32 && !pre && !done && !range_err, "reset state: code 32, pre, done, range_err low");
+    clocks(4);
+    rst_n = 1'b1;
+    clocks(4);
+    check(!$isunknown(outs), "outputs known after reset");
+
+    // Normal mode: code = trim_in ^ 32 for every word, combinational.
+    for (int w = 0; w < 64; w++) begin
+      trim_in = 6'(w);
+      #10;
+      check(code == (6'(w) ^ 6'd32), $sformatf("normal mode trim_in %0d code %0d", w, code));
+      check(!pre && !done, "normal mode: pre and done low");
+    end
+    trim_in = 6'd0;
+
+    // Known answers at x.3 and x.7 LSB, both signs (review R1).
+    offs = '{3.3, 3.7, -3.3, -3.7, 7.7, -7.7, 0.3, -0.3, 0.7, -0.7, 15.3, -15.7, 29.7, -29.3};
+    foreach (offs[k]) begin
+      search(offs[k], 0, rounded(offs[k]), 1'b0, $sformatf("known answer %0.1f", offs[k]));
+      n_search++;
+    end
+
+    // Every code from both sides: residual -0.3 and +0.3 LSB.
+    for (int c = 0; c < 64; c++) begin
+      search(32.0 - c - 0.3, 0, 6'(c), (c == 0) || (c == 63), $sformatf("code %0d from below", c));
+      search(32.0 - c + 0.3, 0, 6'(c), (c == 0) || (c == 63), $sformatf("code %0d from above", c));
+      n_search += 2;
+    end
+
+    // Beyond the span and stuck comparators (review R7).
+    search(40.0, 0, 6'd0, 1'b1, "offset +40 LSB beyond the span");
+    search(-40.0, 0, 6'd63, 1'b1, "offset -40 LSB beyond the span");
+    search(0.0, 1, 6'd63, 1'b1, "cmp stuck at 0");
+    search(0.0, 2, 6'd0, 1'b1, "cmp stuck at 1");
+    n_search += 4;
+
+    // Re-entry: the same part searched twice in a row gives the same code; a new offset a new code.
+    search(-5.3, 0, 6'd37, 1'b0, "re-entry first");
+    search(-5.3, 0, 6'd37, 1'b0, "re-entry second");
+    search(9.7, 0, 6'd22, 1'b0, "re-entry new offset");
+    n_search += 3;
+
+    // Test dropped mid-search, once in a pre phase and once in a wait phase: abort, done stays low, pre falls,
+    // and a later search starts from code 32 and is correct.
+    for (int a = 0; a < 2; a++) begin
+      offset   = 12.3;
+      cmp_mode = 0;
+      clocks(5);
+      test = 1'b1;
+      // bit 5 and half of bit 4: into bit 4's pre phase (a = 0) or wait phase (a = 1).
+      clocks(3 + BIT_CLK + (a == 0 ? PRE_CLK / 2 : PRE_CLK + WAIT / 2));
+      check(a == 0 ? pre : !pre, $sformatf("abort %0d: in the intended phase", a));
+      test = 1'b0;
+      #1;
+      check(code == (trim_in ^ 6'd32), $sformatf("abort %0d: code = trim_in ^ 32 at once", a));
+      clocks(3);
+      check(!pre && !done && !range_err, $sformatf("abort %0d: pre, done, range_err low", a));
+      clocks(2 * SEARCH_CLK);
+      check(!pre && !done, $sformatf("abort %0d: no search while test is low", a));
+      search(-12.7, 0, rounded(-12.7), 1'b0, $sformatf("after abort %0d", a));
+      n_search++;
+    end
+
+    // Asynchronous reset in mid-search with the clock stopped: every output clears at once. Test stays high
+    // through reset, so a search starts as reset releases.
+    offset   = -20.3;
+    cmp_mode = 0;
+    at_quiet();
+    test = 1'b1;
+    clocks(3 + 2 * BIT_CLK + 5);
+    @(negedge clk);
+    clk_en = 1'b0;  // clock held low
+    #(TCLK);
+    rst_n = 1'b0;
+    #10;
+    check(!$isunknown(outs), "async reset: outputs known");
+    check(!pre && !done && !range_err && code == 6'd0 && fuse == 6'd32,
+          $sformatf("async reset with no clock: pre %0b done %0b code %0d fuse %0d", pre, done, code, fuse));
+    #(3 * TCLK);
+    clk_en = 1'b1;
+    clocks(3);
+    pre_pulses = 0;
+    rst_n = 1'b1;
+    begin : wait_done
+      int n;
+      n = 0;
+      while (!done && n < 2 * SEARCH_CLK + 10) begin
+        @(posedge clk);
+        n++;
+        #1;
+      end
+      // two reset-synchroniser clocks, then the test synchroniser and start
+      check(n == SEARCH_CLK + 2, $sformatf("search from reset release: %0d clocks, expected %0d", n,
+                                           SEARCH_CLK + 2));
+    end
+    #1;
+    check(done && code == rounded(-20.3) && !range_err && pre_pulses == 6,
+          $sformatf("search with test high at reset release: code %0d expected %0d", code, rounded(-20.3)));
+    n_search++;
+    at_quiet();
+    test = 1'b0;
+    clocks(4);
+
+    $display("tb_rrbuf_trim PRE_CLK=%0d WAIT=%0d: %0d searches, %0d clocks a search (%0.1f us at 1 MHz)", PRE_CLK,
+             WAIT, n_search, SEARCH_CLK, SEARCH_CLK * TCLK / 1000.0);
+    $display("tb_rrbuf_trim: %0d checks, %0d failures", checks, failures);
+    if (failures != 0) begin
+      $display("RTL TEST FAIL");
+      $fatal(1, "tb_rrbuf_trim: %0d failures", failures);
+    end
+    $display("RTL TEST PASS");
+    $finish(0);
+  end
+
+  // Watchdog: a hung engine is a failure, not a pass.
+  initial begin
+    #(400.0 * (SEARCH_CLK + 100) * TCLK);
+    $display("RTL TEST FAIL: watchdog");
+    $fatal(1, "tb_rrbuf_trim: watchdog");
+  end
+
+endmodule
