@@ -1,5 +1,5 @@
 # cmsweep.tcl - post script of the cmsweep bench.
-# Reads $SIGNOFF_DIR/cmsweep.dat: one block per input common-mode point (at least 3), columns
+# Reads $SIGNOFF_DIR/cm_ac.dat: one block per input common-mode point (at least 3), columns
 # frequency cm mag_db phase_deg (the loop gain T). Prints, with VDD from $SIGNOFF_VDD:
 #   ugb_dev_pct, ugb_dev_cm_v  the worst |ugb/ugb_mid - 1| x 100 (>= 0) and the cm where it is
 #   ugb_mid_mhz                the UGB at the block whose cm is nearest VDD/2 (the lower cm on a tie)
@@ -9,9 +9,9 @@ source [file join [file dirname [file normalize [info script]]] .. .. scripts me
 
 meas::run_post {
     set vdd [meas::signoff_vdd]
-    set res [meas::loop_table [meas::signoff_file cmsweep.dat]]
+    set res [meas::loop_table [meas::signoff_file cm_ac.dat]]
     if {[llength $res] < 6} {
-        error "cmsweep.dat: [expr {[llength $res] / 2}] common-mode point(s), at least 3 needed"
+        error "cm_ac.dat: [expr {[llength $res] / 2}] common-mode point(s), at least 3 needed"
     }
     set mid [dict get [dict get $res [meas::nearest $res [expr {$vdd / 2.0}]]] ugb_hz]
     set cms {}

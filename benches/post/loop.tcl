@@ -1,5 +1,5 @@
 # loop.tcl - post script of the loop bench.
-# Reads $SIGNOFF_DIR/loop.dat: one block per input common-mode point, columns frequency cm mag_db
+# Reads $SIGNOFF_DIR/cm_ac.dat (written by benches/cmsweep.sp): one block per input common-mode point, columns frequency cm mag_db
 # phase_deg (the loop gain T, DC phase near 0). Prints, with VDD from $SIGNOFF_VDD:
 #   dc_gain_db, ugb_mhz       at the block whose cm is nearest VDD/2 (the lower cm on a tie)
 #   pm_deg, pm_cm_v           the lowest phase margin over all blocks, and the cm where it is
@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. scripts me
 
 meas::run_post {
     set vdd [meas::signoff_vdd]
-    set res [meas::loop_table [meas::signoff_file loop.dat]]
+    set res [meas::loop_table [meas::signoff_file cm_ac.dat]]
     set mid [dict get $res [meas::nearest $res [expr {$vdd / 2.0}]]]
     set cms {}
     set pms {}

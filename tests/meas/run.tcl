@@ -571,7 +571,7 @@ group post_loop {
             lassign [twopole_ugb_pm $a0 $fp1 $fp2] fu pm
             lappend res [list $cm [expr {20 * log10($a0)}] [expr {$fu / 1e6}] $pm]
         }
-        write_file $gen/loop_$case/loop.dat $text
+        write_file $gen/loop_$case/cm_ac.dat $text
         set pms [lmap r $res {lindex $r 3}]
         set ugbs [lmap r $res {lindex $r 2}]
         set k [meas::argmin $pms]
@@ -592,10 +592,10 @@ group post_loop {
     }
     post_fails "loop: SIGNOFF_VDD unset" loop $gen/loop_a ""
     post_fails "loop: SIGNOFF_VDD garbled" loop $gen/loop_a "1.8V"
-    post_fails "loop: no loop.dat" loop $gen/loop_none
-    write_file $gen/loop_garbled/loop.dat [string map {"e+00 " "e+0x "} [loop_block 0.9 1000 1e4 2e7]]
+    post_fails "loop: no cm_ac.dat" loop $gen/loop_none
+    write_file $gen/loop_garbled/cm_ac.dat [string map {"e+00 " "e+0x "} [loop_block 0.9 1000 1e4 2e7]]
     post_fails "loop: garbled" loop $gen/loop_garbled
-    write_file $gen/loop_nocm/loop.dat [wr_block {frequency mag_db phase_deg} {{1 10 100} {10 0 -10} {0 -45 -90}}]
+    write_file $gen/loop_nocm/cm_ac.dat [wr_block {frequency mag_db phase_deg} {{1 10 100} {10 0 -10} {0 -45 -90}}]
     post_fails "loop: no cm column" loop $gen/loop_nocm
     # a block written as -T (DC phase 180)
     set bad [loop_block 1.6 1000 1e4 2e7]
@@ -605,9 +605,9 @@ group post_loop {
         lassign $r f c m p
         append text [format " % .10e  % .10e  % .10e  % .10e \n" $f $c $m [expr {$p + 180}]]
     }
-    write_file $gen/loop_sign/loop.dat "[loop_block 0.9 1000 1e4 2e7]$text"
+    write_file $gen/loop_sign/cm_ac.dat "[loop_block 0.9 1000 1e4 2e7]$text"
     post_fails "loop: one block with DC phase 180" loop $gen/loop_sign
-    write_file $gen/loop_dupcm/loop.dat "[loop_block 0.9 1000 1e4 2e7][loop_block 0.9 1000 1e4 3e7]"
+    write_file $gen/loop_dupcm/cm_ac.dat "[loop_block 0.9 1000 1e4 2e7][loop_block 0.9 1000 1e4 3e7]"
     post_fails "loop: the same cm twice" loop $gen/loop_dupcm
 }
 
@@ -630,25 +630,25 @@ proc cm_blocks {cms ugbs} {
 group post_cmsweep {
     # worst deviation first (cm 0.1: -20%), then last (cm 1.7: +30%), then with the blocks out of order
     set cms {0.1 0.5 0.9 1.3 1.7}
-    write_file $gen/cm_a/cmsweep.dat [cm_blocks $cms {8.0 9.5 10.0 10.5 11.5}]
+    write_file $gen/cm_a/cm_ac.dat [cm_blocks $cms {8.0 9.5 10.0 10.5 11.5}]
     post_ok "cmsweep worst first" cmsweep $gen/cm_a {
         ugb_dev_pct {20.0 0.2} ugb_dev_cm_v {0.1 1e-9} ugb_mid_mhz {10.0 0.02}
         ugb_lo_mhz {8.0 0.016} ugb_hi_mhz {11.5 0.023}}
-    write_file $gen/cm_b/cmsweep.dat [cm_blocks $cms {8.5 9.5 10.0 10.5 13.0}]
+    write_file $gen/cm_b/cm_ac.dat [cm_blocks $cms {8.5 9.5 10.0 10.5 13.0}]
     post_ok "cmsweep worst last" cmsweep $gen/cm_b {
         ugb_dev_pct {30.0 0.2} ugb_dev_cm_v {1.7 1e-9} ugb_mid_mhz {10.0 0.02}
         ugb_lo_mhz {8.5 0.017} ugb_hi_mhz {13.0 0.026}}
-    write_file $gen/cm_c/cmsweep.dat [cm_blocks {0.9 1.7 0.1 1.3 0.5} {10.0 13.0 8.5 10.5 9.5}]
+    write_file $gen/cm_c/cm_ac.dat [cm_blocks {0.9 1.7 0.1 1.3 0.5} {10.0 13.0 8.5 10.5 9.5}]
     post_ok "cmsweep blocks out of order" cmsweep $gen/cm_c {
         ugb_dev_pct {30.0 0.2} ugb_dev_cm_v {1.7 1e-9} ugb_mid_mhz {10.0 0.02}
         ugb_lo_mhz {8.5 0.017} ugb_hi_mhz {13.0 0.026}}
     # VDD 1.7: mid-supply 0.85 -> nearest cm 0.9 (0.05) over 0.5 (0.35); with cms 0.1 0.8 0.9 1.6, VDD
     # 1.6 -> 0.8
-    write_file $gen/cm_d/cmsweep.dat [cm_blocks {0.1 0.8 0.9 1.6} {8.0 8.8 10.0 11.0}]
+    write_file $gen/cm_d/cm_ac.dat [cm_blocks {0.1 0.8 0.9 1.6} {8.0 8.8 10.0 11.0}]
     post_ok "cmsweep vdd 1.6: mid at 0.8" cmsweep $gen/cm_d {
         ugb_dev_pct {25.0 0.2} ugb_dev_cm_v {1.6 1e-9} ugb_mid_mhz {8.8 0.018}
         ugb_lo_mhz {8.0 0.016} ugb_hi_mhz {11.0 0.022}} 1.6
-    write_file $gen/cm_one/cmsweep.dat [cm_blocks {0.9} {10.0}]
+    write_file $gen/cm_one/cm_ac.dat [cm_blocks {0.9} {10.0}]
     post_fails "cmsweep: one block" cmsweep $gen/cm_one
     post_fails "cmsweep: no file" cmsweep $gen/cm_none
     post_fails "cmsweep: SIGNOFF_VDD unset" cmsweep $gen/cm_a ""

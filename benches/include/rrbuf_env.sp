@@ -1,0 +1,22 @@
+* rrbuf_env -- what every rrbuf bench shares: the supply, the buffer, the signal's source impedance and the full
+* load. The deck adds its input source (node VINS), ties FB (to OUT at the load, or breaks the loop there), and
+* drives the logic pins (include/pins.sp for static pins).
+* Parameters a deck may set after this include (a later .param wins): vin (V), rload (Ohm), vdd_t0 and t_ramp
+* (the supply starts at vdd_t0 and reaches {vdd} after t_ramp; by default it is {vdd} from t = 0).
+.include $ROOT/cells/rrbuf.spice
+.param vin=0.9 rload=10k vdd_t0={vdd} t_ramp=1n
+
+* supply: an ideal source behind 0.5 Ohm of supply routing
+Vdd VDDS 0 PWL(0 {vdd_t0} {t_ramp} {vdd})
+Rdd VDDS VDD 0.5
+
+* the buffer
+XDUT VDD 0 INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP rrbuf
+
+* signal source impedance: 1 kOhm, a DAC or reference output; 0.2 pF of input route
+Rsrc VINS INP 1k
+Csrc INP 0 0.2p
+
+* full load: 5 pF in parallel with 10 kOhm to VSS (rload sets the resistor; 1e12 is unloaded)
+RL OUT 0 {rload}
+CL OUT 0 5p
