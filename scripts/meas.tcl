@@ -37,6 +37,10 @@
 #   t_on T Y REF TOL T0             -> time from T0 after which |Y - REF| <= TOL holds to the end
 #   max_abs_err X A B               -> {err x}: the largest |A - B| and the X where it is
 #   trimspan CODES VOS              -> dict low high lsb dnl_15_16 dnl_31_32 dnl_47_48
+#   read_echo TEXT NAMES            -> dict NAME -> number from "NAME = NUMBER" lines, each exactly once
+#   bits_code LEVELS VDD            -> integer from pin voltages, MSB first (error between the rails)
+#   decisions T PRE CMP LEVEL FROM TO -> per falling PRE edge: time until CMP's last crossing of LEVEL
+#   drift VOS TEMPS VOS0 T0         -> the largest |VOS - VOS0| / |T - T0|
 #   emit NAME VALUE                 -> prints "NAME = VALUE" (%.6g); refuses a non-finite value
 #   emit_all {NAME VALUE ...}       -> checks every pair first, then prints them all (all or nothing)
 #   loop_table FILE                 -> {cm loopdict ...}: loop per block of a frequency cm mag_db phase_deg table
@@ -54,7 +58,7 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
-        max_abs_err trimspan loop_table nearest join_blocks argmin argmax \
+        max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
         emit emit_all signoff_file signoff_vdd run_post
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
@@ -562,6 +566,125 @@ proc meas::trimspan {codes vos} {
         dict set r dnl_${a}_$b [expr {([dict get $v $b] - [dict get $v $a]) / $lsb - 1.0}]
     }
     return $r
+}
+
+
+# ---------------------------------------------------------------- trim bench (benches/trim.tcl)
+
+# read_echo TEXT NAMES -> dict NAME -> number, from lines "NAME = NUMBER" in TEXT (an ngspice log with
+# `echo NAME = $&vec` lines). Each NAME must appear exactly once, with one decimal number after " = ".
+proc meas::read_echo {text names} {
+    variable NUM_RE
+    set who "meas::read_echo"
+    set r [dict create]
+    foreach n $names {
+        set hits [regexp -all -inline -line "^\\s*[string map {( \\( ) \\) . \\.} $n]\\s*=\\s*(.*?)\\s*$" $text]
+        if {[llength $hits] == 0} {
+            error "$who: no line \"$n = ...\""
+        }
+        if {[llength $hits] > 2} {
+            error "$who: \"$n\" is given [expr {[llength $hits] / 2}] times"
+        }
+        dict set r $n [_num [lindex $hits 1] "$who: $n"]
+    }
+    return $r
+}
+
+# bits_code LEVELS VDD -> the integer that the pin voltages LEVELS (MSB first) stand for: a level above
+# 0.7 VDD is 1, below 0.3 VDD is 0. Error on a level between (a pin not driven to a rail), an empty list
+# or VDD not positive.
+proc meas::bits_code {levels vdd} {
+    set who "meas::bits_code"
+    set levels [_nums $levels "$who: LEVELS"]
+    set vdd [_num $vdd "$who: VDD"]
+    if {$vdd <= 0} {
+        error "$who: VDD ($vdd) is not positive"
+    }
+    if {[llength $levels] == 0} {
+        error "$who: no levels"
+    }
+    set code 0
+    set i 0
+    foreach v $levels {
+        if {$v > 0.7 * $vdd} {
+            set b 1
+        } elseif {$v < 0.3 * $vdd} {
+            set b 0
+        } else {
+            error "$who: bit $i (MSB first) is at $v V, between the rails"
+        }
+        set code [expr {2 * $code + $b}]
+        incr i
+    }
+    return $code
+}
+
+# decisions T PRE CMP LEVEL FROM TO -> one time per falling edge of PRE (through LEVEL) in [FROM, TO]:
+# from that edge to the last crossing of LEVEL by CMP (either way) before the next rise of PRE or TO,
+# 0 if CMP does not cross in that window (it was already on its final side). Errors: as cross, and
+# no falling edge of PRE in [FROM, TO].
+proc meas::decisions {t pre cmp level from to} {
+    set who "meas::decisions"
+    _xy t pre 2 $who
+    _xy t cmp 2 $who
+    set from [_num $from "$who: FROM"]
+    set to [_num $to "$who: TO"]
+    set out {}
+    set at $from
+    while {1} {
+        if {[catch {cross $t $pre $level fall $at} tf] || $tf > $to} {
+            break
+        }
+        if {[catch {cross $t $pre $level rise $tf} tr] || $tr > $to} {
+            set tr $to
+        }
+        set last $tf
+        set x $tf
+        while {![catch {cross $t $cmp $level either $x} tc] && $tc <= $tr} {
+            if {$tc > $last} {
+                set last $tc
+            }
+            # the next sample after the crossing, so that the same crossing is not found again
+            set k [lsearch -sorted -real -bisect $t $tc]
+            if {$k + 1 >= [llength $t]} {
+                break
+            }
+            set x [lindex $t [expr {$k + 1}]]
+        }
+        lappend out [expr {$last - $tf}]
+        set at $tr
+        if {$tr >= $to} {
+            break
+        }
+    }
+    if {[llength $out] == 0} {
+        error "$who: PRE has no falling edge between $from and $to"
+    }
+    return $out
+}
+
+# drift VOS TEMPS VOS0 T0 -> the largest |VOS(i) - VOS0| / |TEMPS(i) - T0| (units of VOS per kelvin).
+# Errors: lists empty or of unequal length, a temperature equal to T0.
+proc meas::drift {vos temps vos0 t0} {
+    set who "meas::drift"
+    set vos [_nums $vos "$who: VOS"]
+    set temps [_nums $temps "$who: TEMPS"]
+    set vos0 [_num $vos0 "$who: VOS0"]
+    set t0 [_num $t0 "$who: T0"]
+    if {[llength $vos] == 0 || [llength $vos] != [llength $temps]} {
+        error "$who: VOS has [llength $vos] values, TEMPS [llength $temps] (need equal, at least one)"
+    }
+    set worst 0.0
+    foreach v $vos t $temps {
+        if {$t == $t0} {
+            error "$who: temperature $t equals T0"
+        }
+        set s [expr {abs($v - $vos0) / abs($t - $t0)}]
+        if {$s > $worst} {
+            set worst $s
+        }
+    }
+    return $worst
 }
 
 

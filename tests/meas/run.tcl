@@ -811,6 +811,63 @@ group package {
     ok "package require meas" {[exec [info nameofexecutable] $f] eq "1.0"}
 }
 
+# ================================================================ trim bench procedures
+
+group read_echo {
+    set log "Circuit: x\nfound_code = 3.7000000000e+01\n  vos_27 = -1.25e-04  \nvos_mid=2e-3\nnoise line\n"
+    set r [meas::read_echo $log {found_code vos_27 vos_mid}]
+    near "code" [dict get $r found_code] 37 1e-9
+    near "negative sign kept" [dict get $r vos_27] -1.25e-4 1e-12
+    near "no blanks around =" [dict get $r vos_mid] 2e-3 1e-12
+    raises "missing name" {meas::read_echo $log {vos_105}} "*no line*vos_105*"
+    raises "name twice" {meas::read_echo "a = 1\na = 2\n" {a}} "*2 times*"
+    raises "garbled value" {meas::read_echo "a = 1.2.3\n" {a}} "*a*"
+    raises "empty value" {meas::read_echo "a = \n" {a}} "*a*"
+    raises "prefix is not the name" {meas::read_echo "xa = 1\n" {a}} "*no line*"
+}
+
+group bits_code {
+    ok "100101 = 37" {[meas::bits_code {1.8 0 0 1.79 0.01 1.8} 1.8] == 37}
+    ok "MSB first: 1 0 = 2" {[meas::bits_code {1.8 0} 1.8] == 2}
+    ok "0 1 = 1" {[meas::bits_code {0 1.8} 1.8] == 1}
+    ok "all ones 63" {[meas::bits_code [lrepeat 6 1.7] 1.7] == 63}
+    raises "level between rails" {meas::bits_code {1.8 0.9 0} 1.8} "*bit 1*between*"
+    raises "empty" {meas::bits_code {} 1.8} "*empty*"
+    raises "vdd 0" {meas::bits_code {0 0} 0} "*positive*"
+    raises "garbled" {meas::bits_code {1.8 abc} 1.8} "*"
+}
+
+group decisions {
+    # PRE falls at 10 and 30, rises at 20 and 40; CMP crosses at 12 (window 1) and at 31 and 35 (window 2)
+    set t   {0 9.9 10.1 11 13 19.9 20.1 29.9 30.1 30.5 31.5 34 36 39.9 40.1 50}
+    set pre {1 1   0    0  0  0    1    1    0    0    0    0  0  0    1    1}
+    set cmp {0 0   0    0  1  1    1    1    1    1    0    0  1  1    1    1}
+    set d [meas::decisions $t $pre $cmp 0.5 0 50]
+    ok "two windows" {[llength $d] == 2}
+    # crossing of CMP 0 -> 1 between 11 and 13 at 12; PRE 1 -> 0 between 9.9 and 10.1 at 10
+    near "first: 12 - 10" [lindex $d 0] 2.0 1e-9
+    # last crossing in window 2 between 34 and 36 at 35; PRE falls at 30
+    near "second: last crossing 35 - 30" [lindex $d 1] 5.0 1e-9
+    # a window with no CMP crossing gives 0; TO cuts the search
+    set d2 [meas::decisions $t $pre [lrepeat [llength $t] 1] 0.5 0 50]
+    ok "no crossing: zeros" {$d2 eq {0.0 0.0}}
+    set d3 [meas::decisions $t $pre $cmp 0.5 0 25]
+    ok "TO cuts the second window" {[llength $d3] == 1}
+    raises "no PRE fall" {meas::decisions $t [lrepeat [llength $t] 1] $cmp 0.5 0 50} "*no falling edge*"
+    raises "ragged" {meas::decisions {0 1 2} {1 0} {0 0 0} 0.5 0 2} "*"
+}
+
+group drift {
+    # +1 mV at 105 C (78 K), -0.5 mV at -40 C (67 K): slopes 12.8 and 7.46 uV/K; the larger is picked
+    near "worst last" [meas::drift {-0.0005 0.001} {-40 105} 0 27] [expr {0.001 / 78.0}] 1e-12
+    near "worst first" [meas::drift {0.001 -0.0005} {105 -40} 0 27] [expr {0.001 / 78.0}] 1e-12
+    near "relative to vos0" [meas::drift {0.0012} {127} 0.0002 27] 1e-5 1e-15
+    near "sign-free" [meas::drift {-0.0008} {127} 0.0002 27] 1e-5 1e-15
+    raises "unequal lists" {meas::drift {1 2} {3} 0 27} "*"
+    raises "T equals T0" {meas::drift {1} {27} 0 27} "*equals*"
+    raises "empty" {meas::drift {} {} 0 27} "*"
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and
