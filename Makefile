@@ -1,6 +1,11 @@
-# rrbuf trim engine: lint, synthesis check, Icarus bench and the Verilated d_cosim library.
+# rrbuf: the trim engine's library, the buffer's benches at typical, and the project's tests.
 #
-#   make                 build/rrbuf_trim_cosim.so (Verilator through `ngspice vlnggen`)
+#   make                 build/rrbuf_trim_cosim.so, then the main benches at the typical corner (`signoff sim`,
+#                        schematic, no mismatch), printing the buffer's figures
+#   make lib             build/rrbuf_trim_cosim.so only (Verilator through `ngspice vlnggen`)
+#   make typical         the main benches at typical (needs the library)
+#   make meas-test       tests of the Tcl measurement library and the post scripts (tests/meas/run.tcl)
+#   make signoff         `signoff run` on each configuration in signoff/, then signoff/pending printed
 #   make lint            verilator --lint-only -Wall on the engine and the wrapper
 #   make synth           yosys read_slang + synth -top rrbuf_trim (read_slang is built into this Yosys)
 #   make rtl-test        self-checking Icarus bench tests/rtl/tb_rrbuf_trim.sv (exit non-zero on any failure)
@@ -8,7 +13,7 @@
 #   make cosim-order     benches/cosim_order.sp: proves the d_cosim bit order (walking one through trim_in ^ 32)
 #   make cosim-search    benches/cosim_search.sp: searches against a behavioural comparator, checks the codes
 #   make cosim-rerun     benches/cosim_rerun.sp: outputs right after alterparam and reset (the shim's stale history)
-#   make test            all of the above
+#   make test            all of the above, meas-test and signoff: what .ci/run calls
 #
 # PRE_CLK and WAIT are the engine's parameters (clocks); the integrator sets WAIT from the measured slowest
 # decision: `make WAIT=40`. The library is rebuilt when they change (build/params.stamp).
@@ -23,7 +28,7 @@ SHELL     := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-PRE_CLK   ?= 20
+PRE_CLK   ?= 5
 WAIT      ?= 30
 
 NGSPICE   ?= ngspice
@@ -41,9 +46,21 @@ PARAMS    := build/params.stamp
 # (gcc 12 miscompiles under it on some hosts).
 BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
-.PHONY: all lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun test clean FORCE
+.PHONY: all lib typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
+        test clean FORCE
 
-all: $(SO)
+all: $(SO) typical
+
+lib: $(SO)
+
+# The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
+# the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
+TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux trim
+typical: $(SO)
+	@for b in $(TYPICAL_BENCHES); do \
+	    signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 2>&1 | grep -v '^Not a sign-off' \
+	        || { echo "FAIL: bench $$b"; exit 1; }; \
+	done
 
 build:
 	mkdir -p build
@@ -122,7 +139,20 @@ cosim-rerun: $(SO) build/run/cosim_rerun.sp build/run/include/trim_engine.sp
 	@grep -E '^(rerun|RERUN)' build/run/cosim_rerun.log || true
 	@grep -q '^RERUN PASS' build/run/cosim_rerun.log || { echo "FAIL: cosim_rerun (see build/run/cosim_rerun.log)"; exit 1; }
 
-test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun
+meas-test:
+	tclsh tests/meas/run.tcl
+
+# Every configuration in signoff/ (the included limits files are not configurations); the verdict is the last
+# line of each run, and only SIGNOFF PASS is signed off. signoff exits non-zero on FAIL and ERROR.
+signoff: $(SO)
+	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c || exit 1; \
+	done
+	@echo "== signoff/pending (open items: not met yet, or not built yet)"
+	@cat signoff/pending
+
+test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff
 
 clean:
 	rm -rf build

@@ -28,7 +28,8 @@
 .subckt rrbuf_testmux VDD VSS TEST PRE INP FB INN OUT CMP
 
 * --- weak pull-downs: two nfet_01v8 W=0.5 L=20 in series (L_eff = 40 um), gate at VDD: ~1.5 uA with the pin high.
-* W=0.5, not the minimum 0.42: at W=0.42 L=20 the kit's ss model gives no operating point at -40 C (notes/)
+* W=0.5, not the minimum 0.42: at W=0.42 L=20 the kit's ss model gives no operating point at -40 C
+* (docs/notes/testmux-pulldown-width.md)
 XMPDT1 TEST VDD PDT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPDT2 PDT VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0 as=0.145 pd=0 ps=1.58
 XMPDP1 PRE VDD PDP VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

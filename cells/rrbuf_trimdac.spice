@@ -18,10 +18,10 @@
 * unit's current is already there (no drain node to charge from 0 V) when TEST rises. Cost: I_u from VDD, 50 nA.
 *
 * Unit: two nfet_01v8 W=0.7 L=20 in series with a common gate (see rrbuf_trimdac_unit below). Its replica, the
-* diode that makes VBT and lives in rrbuf_bias, must be exactly one such unit: two sky130_fd_pr__nfet_01v8
-* W=0.7 L=20 nf=1 in series, gates and upper drain tied to VBT, lower source and both bodies at VSS, fed with I_u.
-* VBT carries the gates of 64 units (~128 x 72 fF, about 9.3 pF): the replica alone (gm ~ 0.6 uS at 50 nA) sets a
-* ~15 us time constant on VBT after power-up; see notes/trimdac_unit_area.md.
+* diode that makes VBT in rrbuf_bias, is 40 such units in parallel (two nfet_01v8 W=28 L=20 nf=40 in series)
+* fed with 2 uA: 50 nA a unit. VBT carries the gates of 64 units (~128 x 72 fF, about 9.3 pF); a single-unit
+* replica (gm ~ 0.6 uS) would settle it in ~15 us after power-up, the 40-unit one (gm ~ 24 uS) in about 0.6 us
+* (docs/notes/trimdac-unit-area.md).
 *
 * Digital pins D0..D5 and TEST come from a logic driver (0 / VDD): each drives a first inverter (complement, gate
 * of the NDA-side switch), which drives a second (true, gate of the NDB-side switch), so the driver sees one

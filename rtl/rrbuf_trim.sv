@@ -14,7 +14,7 @@
 //   raw cmp captured by the first synchroniser flop at edge PRE_CLK + WAIT (WAIT clocks after pre falls);
 //   the decision (and the next bit's set with pre high again) at edge PRE_CLK + WAIT + 2.
 // A whole search: 6 * (PRE_CLK + WAIT + 2) clocks after the start edge, plus 3 clocks of test synchroniser and
-// start. Defaults (PRE_CLK = 20, WAIT = 30): 315 clocks, 315 us at a 1 MHz tester clock. PRE_CLK >= 1, WAIT >= 1
+// start. Defaults (PRE_CLK = 5, WAIT = 30): 225 clocks, 225 us at a 1 MHz tester clock. PRE_CLK >= 1, WAIT >= 1
 // (with WAIT = 0 the first synchroniser flop would capture cmp at the edge that releases pre, i.e. the follower's
 // preset state and not the open-loop decision); other values stop elaboration.
 //
@@ -27,7 +27,7 @@
 `timescale 1ns / 1ps
 
 module rrbuf_trim #(
-    parameter int PRE_CLK = 20,  // clocks of pre (follower preset) before each decision
+    parameter int PRE_CLK = 5,  // clocks of pre (follower preset) before each decision
     parameter int WAIT    = 30   // clocks from pre's fall to the sampling of raw cmp
 ) (
     input  logic       clk,

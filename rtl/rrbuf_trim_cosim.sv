@@ -19,12 +19,12 @@
 // in the first 20 ns of each run: the 0 phase brings the shim's history to all-zero (what XSPICE holds), the last
 // rise reports every 1 bit. See docs/notes/cosim-stale-outputs-after-reset.md.
 //
-// PRE_CLK and WAIT pass straight to the engine; their defaults are the engine's (20 and 30 clocks).
+// PRE_CLK and WAIT pass straight to the engine; their defaults are the engine's (5 and 30 clocks).
 
 `timescale 1ns / 1ps
 
 module rrbuf_trim_cosim #(
-    parameter int PRE_CLK = 20,
+    parameter int PRE_CLK = 5,
     parameter int WAIT    = 30
 ) (
     input  logic [10:0] i,

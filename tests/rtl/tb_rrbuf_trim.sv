@@ -20,7 +20,7 @@
 
 module tb_rrbuf_trim;
 
-  parameter int PRE_CLK = 20;
+  parameter int PRE_CLK = 5;
   parameter int WAIT    = 30;
 
   localparam real TCLK      = 1000.0;  // 1 MHz tester clock, ns
@@ -62,12 +62,18 @@ module tb_rrbuf_trim;
   logic valid = 1'b0;
   logic decision;
 
-  always @(negedge pre) begin
+  // The window opens WAIT - 0.5 clocks after pre falls, for one clock. A rise of pre cancels a pending window:
+  // the X -> 0 of pre at time 0 and its fall at an asynchronous reset start the block too, and without the
+  // cancel it would still be waiting when the first real pre fall comes (seen with PRE_CLK = 5).
+  always @(negedge pre) begin : cmp_window
     valid = 1'b0;
     #((WAIT - 0.5) * TCLK) valid = 1'b1;
     #(TCLK) valid = 1'b0;
   end
-  always @(posedge pre) valid = 1'b0;
+  always @(posedge pre) begin
+    disable cmp_window;
+    valid = 1'b0;
+  end
 
   always_comb decision = (offset + ($itor(code) - 32.0 - 0.5)) > 0.0;
 

@@ -1,0 +1,12 @@
+# trim bench: `>` in an ngspice `let` is an output redirection
+
+**What failed.** The first trim bench computed the found code in its .control block as
+`let cf = 32*(fd5 > 0.9) + ...`. ngspice took `>` as a redirection of the command's output to a file named
+after the rest of the line; `cf` was never defined, `echo found_code = $&cf` failed ("&cf: no such variable")
+and `alterparam code =` had no value, so the normal-mode offset was measured at code 32.
+
+**Cause.** In ngspice's control language `>` and `<` redirect, as in a shell; the comparison operators are
+`gt`, `lt`, `ge`, `le`.
+
+**Fix.** benches/trim.tcl writes `gt`. The bench also cross-checks the code it reads from the D pins in the
+written waveforms against the deck's `found_code`, and fails on any "Error" line in the ngspice log.
