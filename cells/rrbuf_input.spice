@@ -26,8 +26,8 @@ XMSW NSW VSW PS PS sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 p
 
 * switch mirror 1:k, k = 0.8 (MNM2 : MNM1 = 8 : 10 fingers): the N pair's gm/ID at k I_T/2 is higher than the P
 * pair's at I_T/2, so a ratio below 1 matches the two ends of the common-mode range
-XMNM1 NSW NSW VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10 ad=2.9 as=3.48 pd=8 ps=11
-XMNM2 NS NSW VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=6.4 ps=9.6
+XMNM1 NSW NSW VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.5
+XMNM2 NS NSW VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
 
 * N pair: W=20 L=0.5 in 4 fingers; 6.4 uA each at the top-CM end is 0.32 uA/um, gm/ID ~ 22 S/A
 XMN1 NDA INN NS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=22 ps=32

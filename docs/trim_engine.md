@@ -34,6 +34,6 @@ inputs by adc_bridge at vdd/2 with 1 ns delay and 5 fF load each; engine delay 1
 | deck | figure |
 |---|---|
 | benches/cosim_order.sp | walking one on TI0..TI5 returns on D0..D5 as trim_in ^ 32 (7 of 7 steps); cmp stuck at 1 gives code 0, fuse 32, done, range_err, 6 pre pulses: ORDER PASS |
-| benches/cosim_search.sp | offsets +3.3, -7.7, +5.7, -2.3 LSB give codes 29, 40, 26, 34 (residual +0.3, +0.3, -0.3, -0.3 LSB), fuse = code ^ 32, range_err 0; search 314.2 us from TEST crossing vdd/2 to DONE crossing vdd/2 at 1 MHz: SEARCH PASS |
+| benches/cosim_search.sp | offsets +3.3, -7.7, +5.7, -2.3 LSB give codes 29, 40, 26, 34 (residual +0.3, +0.3, -0.3, -0.3 LSB), fuse = code ^ 32, range_err 0; search 224.2 us from TEST crossing vdd/2 to DONE crossing vdd/2 at 1 MHz (PRE_CLK = 5, WAIT = 30): SEARCH PASS |
 | benches/cosim_rerun.sp | search (code 29), then alterparam + reset, normal mode with fuse word 61: code 29, fuse 32: RERUN PASS |
 | tests/rtl (Icarus) | 152 searches a parameter set at (5, 30), (1, 1), (3, 7): 1955 checks, 0 failures each; 12 of 12 planted slips caught |
