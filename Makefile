@@ -6,6 +6,7 @@
 #   make typical         the main benches at typical (needs the library)
 #   make meas-test       tests of the Tcl measurement library and the post scripts (tests/meas/run.tcl)
 #   make signoff         `signoff run` on each configuration in signoff/, then signoff/pending printed
+#   make readme          README.md's results table from the last `make signoff` (scripts/results_table.tcl)
 #   make lint            verilator --lint-only -Wall on the engine and the wrapper
 #   make synth           yosys read_slang + synth -top rrbuf_trim (read_slang is built into this Yosys)
 #   make rtl-test        self-checking Icarus bench tests/rtl/tb_rrbuf_trim.sv (exit non-zero on any failure)
@@ -46,7 +47,7 @@ PARAMS    := build/params.stamp
 # (gcc 12 miscompiles under it on some hosts).
 BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
-.PHONY: all lib typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
+.PHONY: readme all lib typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE
 
 all: $(SO) typical
@@ -55,10 +56,12 @@ lib: $(SO)
 
 # The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
 # the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
-TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux trim
+# The poles bench reads device values by name, so it runs on the schematic (--schematic).
+TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux poles trim
 typical: $(SO)
 	@for b in $(TYPICAL_BENCHES); do \
-	    signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 2>&1 | grep -v '^Not a sign-off' \
+	    if [ $$b = poles ]; then opt=--schematic; else opt=; fi; \
+	    signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 $$opt 2>&1 | grep -v '^Not a sign-off' \
 	        || { echo "FAIL: bench $$b"; exit 1; }; \
 	done
 
@@ -147,10 +150,17 @@ meas-test:
 signoff: $(SO)
 	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$c"; \
+	    n=$$(basename $$c .toml); \
+	    { git rev-parse --short HEAD 2>/dev/null || echo unknown; } > build/signoff.$$n.commit; \
+	    if [ -n "$$(git status --porcelain -- cells benches signoff rtl scripts 2>/dev/null)" ]; then \
+	        echo "with uncommitted changes to cells, benches, signoff, rtl or scripts" >> build/signoff.$$n.commit; fi; \
 	    signoff run $$c || exit 1; \
 	done
 	@echo "== signoff/pending (open items: not met yet, or not built yet)"
 	@cat signoff/pending
+
+readme:
+	tclsh scripts/results_table.tcl
 
 test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff
 

@@ -16,9 +16,11 @@
 * and it holds a floating pin at VSS against junction leakage and coupling. A keeper (gate from the inverter) would
 * draw nothing in test mode too, but can latch a floating pin high at power-up: not used.
 *
-* TG_fb: R_on <= 1.1 kOhm for FB = 0.1 .. VDD-0.1 at every corner keeps the TG_fb-INN pole (0.5 pF of input-pair
-* gates) >= 280 MHz = 20 x the highest UGB (review R9). TG_cmp: small (its R_on only has to settle INN onto INP
-* within ns in compare mode), so its off leakage into INN in normal mode and its charge injection stay small.
+* TG_fb: R_on at most 540 / 1219 / 393 Ohm for FB = 0.1 .. VDD-0.1 V at typical / slow_cold / fast_hot (testmux
+* bench), so the TG_fb-INN pole with 0.5 pF of input-pair gates is at least 261 MHz, over 20 x the UGB at each
+* corner (review R9). In compare mode at fast_hot the open TG_fb leaks about 1.4 uA with 1.6 V across it (a trim
+* runs at 27 C, where it is 3 nA). TG_cmp: small (its R_on only has to settle INN onto INP within ns in compare
+* mode), so its off leakage into INN in normal mode and its charge injection stay small.
 *
 * Junction areas: 0.29 um x finger width per diffusion strip, shared strips once (drain strips int((nf+1)/2),
 * source strips int((nf+2)/2)); wire loads Cw_* are estimates, not devices.
