@@ -4,7 +4,7 @@
 #
 # Reads RUN_DIR/spec/table.md (the run's specification table: every row with its limit, worst figure, where it
 # was worst, and whether it was met on the schematic, extracted layout or model) and RUN_DIR/report.json (the
-# verdict and the signoff version) and build/signoff.rrbuf.commit (the commit that `make signoff` recorded as
+# verdict and the signoff version) and RUN_DIR/../../signoff.rrbuf.commit (build/signoff.rrbuf.commit: the commit that `make signoff` recorded as
 # it started the run), and replaces the text of README.md between the lines
 # "<!-- results:begin -->" and "<!-- results:end -->" with a provenance line and that table, unchanged.
 # Fails, changing nothing, on a missing or empty table, a missing verdict, or missing markers.
@@ -36,7 +36,7 @@ if {[catch {
     regexp {"version"\s*:\s*"([^"]+)"} $report -> version
     set when [clock format [file mtime [file join $run report.json]] -format "%Y-%m-%d" -gmt 1]
     # the commit that `make signoff` recorded as it started the run
-    set cl [split [string trim [slurp [file join $root build signoff.rrbuf.commit]]] \n]
+    set cl [split [string trim [slurp [file join [file dirname [file dirname $run]] signoff.rrbuf.commit]]] \n]
     set commit [lindex $cl 0]
     set dirty [expr {[llength $cl] > 1 ? " ([lindex $cl 1])" : ""}]
     set body [list \
