@@ -7,15 +7,17 @@
 #      runs its search against the transistors: a 1 MHz tester clock and RSTN through 1 kOhm with 1 ns edges,
 #      TEST rising at 20 us; the engine drives D5..D0 and PRE, and reads CMP. The input sits at VDD/2.
 #   2. normal mode: the found code goes to D5..D0 as a static pin (alterparam sel=1 code=FOUND, reset; the engine
-#      is cut off by 1 GOhm), TEST low, op: vos_trimmed at 27 C; then op at -40 C and 105 C (drift).
+#      is cut off by 1 GOhm), TEST low, op: vos_trimmed at the corner's temperature T0 (27 C at typical, where
+#      the offset rows run); then op at the other two of -40, 27 and 105 C with the code held (drift).
 #   3. code 32 (mid-scale, untrimmed), reset, op: vos_untrimmed.
 # vos = V(OUT) - V(INP) at the pins, in normal mode, input at VDD/2, full load.
 #
 # Prints (figures of the rows offset_trimmed, offset_untrimmed, drift_stretch; the rest for review R1 and R5):
-#   vos_trimmed_mv     |vos| after trim, 27 C
+#   vos_trimmed_mv     |vos| after trim, at T0
 #   vos_untrimmed_mv   |vos| at code 32
 #   vos_signed_uv      signed vos after trim (R1: the residuals must centre on zero)
-#   drift_uv_per_c     the larger of |vos(-40) - vos(27)| / 67 K and |vos(105) - vos(27)| / 78 K, code held
+#   drift_uv_per_c     the larger of |vos(T) - vos(T0)| / |T - T0| over the two other temperatures, code held
+#                      (at typical: |vos(-40) - vos(27)| / 67 K and |vos(105) - vos(27)| / 78 K)
 #   code               the code the engine found (from the D pins at the end of the search)
 #   search_us          from TEST's rising edge to DONE's rising edge
 #   decide_us          the slowest comparator decision of the search: from PRE's fall to CMP's last crossing of
@@ -112,7 +114,17 @@ meas::run_post {
             "VS$k DS$k 0 \{vdd*(floor(code/$w) - 2*floor(code/[expr {2 * $w}]))\}" \
             "RS$k DS$k D$k \{1k + (1 - sel)*1e9\}"
     }
-    set t27 27
+    # the search and vos_trimmed at the corner's temperature T0 (27 C at typical, where the offset rows run); drift
+    # from two more ops at the other ends of {-40, 27, 105} C with the code held
+    if {![info exists env(SIGNOFF_TEMP)] || ![string is double -strict $env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set to a number"
+    }
+    set temp0 $env(SIGNOFF_TEMP)
+    set tprobe [lmap t {-40 27 105} {expr {$t == $temp0 ? [continue] : $t}}]
+    if {[llength $tprobe] == 3} {
+        set tprobe {-40 105}
+    }
+    lassign $tprobe ta tb
     lappend deck \
         ".control" \
         "save time v(test) v(pre) v(cmp) v(done) v(rerr) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(out) v(inp)" \
@@ -134,15 +146,15 @@ meas::run_post {
         "reset" \
         "op" \
         "let vos = v(out) - v(inp)" \
-        "echo vos_27 = \$&vos" \
-        "option temp=-40" \
+        "echo vos_t0 = \$&vos" \
+        "option temp=$ta" \
         "op" \
         "let vos = v(out) - v(inp)" \
-        "echo vos_m40 = \$&vos" \
-        "option temp=105" \
+        "echo vos_ta = \$&vos" \
+        "option temp=$tb" \
         "op" \
         "let vos = v(out) - v(inp)" \
-        "echo vos_105 = \$&vos" \
+        "echo vos_tb = \$&vos" \
         "alterparam code = 32" \
         "reset" \
         "op" \
@@ -158,19 +170,19 @@ meas::run_post {
     puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
     close $fh
 
-    set t0 [clock milliseconds]
+    set t_start [clock milliseconds]
     set log [file join $dir trim.log]
     if {[catch {exec sh -c "cd '$dir' && ngspice -b trim.sp > trim.log 2>&1"} msg]} {
         error "ngspice failed ($msg); see $log"
     }
-    set run_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set run_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
     set fh [open $log r]
     set logtext [read $fh]
     close $fh
     if {[regexp -line {^.*(Error|error:|ERROR).*$} $logtext bad]} {
         error "ngspice reported: $bad (see $log)"
     }
-    set r [meas::read_echo $logtext {found_code vos_27 vos_m40 vos_105 vos_mid}]
+    set r [meas::read_echo $logtext {found_code vos_t0 vos_ta vos_tb vos_mid}]
 
     # the search, from the written waveforms
     set blk [meas::read_one [file join $dir trim_search.dat]]
@@ -191,13 +203,13 @@ meas::run_post {
         error "expected 6 decisions in the search, found [llength $dec]"
     }
     set rerr [expr {[lindex [meas::column $blk v(rerr)] end] > $half ? 1 : 0}]
-    set drift [meas::drift [list [dict get $r vos_m40] [dict get $r vos_105]] {-40 105} \
-                   [dict get $r vos_27] $t27]
+    set drift [meas::drift [list [dict get $r vos_ta] [dict get $r vos_tb]] [list $ta $tb] \
+                   [dict get $r vos_t0] $temp0]
 
     meas::emit_all [list \
-        vos_trimmed_mv [expr {abs([dict get $r vos_27]) * 1e3}] \
+        vos_trimmed_mv [expr {abs([dict get $r vos_t0]) * 1e3}] \
         vos_untrimmed_mv [expr {abs([dict get $r vos_mid]) * 1e3}] \
-        vos_signed_uv [expr {[dict get $r vos_27] * 1e6}] \
+        vos_signed_uv [expr {[dict get $r vos_t0] * 1e6}] \
         drift_uv_per_c [expr {$drift * 1e6}] \
         code $code \
         search_us [expr {($t_done - $t_rise) * 1e6}] \
