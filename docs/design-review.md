@@ -30,11 +30,7 @@ Runs named here:
 | R10 | LVT overlap at slow_cold, VSW from a replica | run2: cmsweep slow_cold | UGB over CM at slow_cold within 15.8%, lowest at the top end (1.6 V), not in the hand-over (UGB 8.7-9.8 MHz from 0.1 to 1.55 V). The 10 mV sweep across the hand-over in the crossings run is not done yet | open: crossings run |
 | R11 | near misses | testmux; run2 | TG_fb on-resistance at most 540 / 1219 / 393 Ohm over FB 0.1 .. VDD-0.1 V (typical / slow_cold / fast_hot), the TG_fb-INN pole >= 261 MHz with 0.5 pF; in compare mode at fast_hot the open TG_fb leaks 1.4 uA with 1.6 V across it (3 nA at typical, where the trim runs); a floating TEST pin sits at VSS, CMP stays at 0 and the mux draws 1.2 nA at typical (312 nA at fast_hot, junction leakage). Code = trim_in ^ 32 in normal mode: rtl (64 words) and benches/cosim_rerun.sp. Drift after trim: 0.8-29 uV/C over 30 samples (run2), the stretch row missed as the review expected. The follow bench at trim_in = 0 through the engine is not run yet (the follow bench drives code 32 on static pins) | partly open |
 
-## Cases of the second review of the plan
+## Cases of later reviews
 
-| case | run | what it showed | status |
-|---|---|---|---|
-| 1. phase margin judged at one common mode; worse near the bottom rail | run2: loop (benches/cmsweep.sp with post benches/post/loop.tcl) | the loop bench now finds the phase margin at every cmsweep point (0.1 V to VDD-0.1 V in 50 mV steps, full load) and reports the lowest as loop.pm_deg, with its CM as pm_cm_v and the mid-supply value as pm_mid_deg. Lowest: 78.2 / 80.2 / 78.0 deg, at CM 1.25 / 1.6 / 1.8 V; at mid-supply 87.9 / 87.7 / 86.6 deg. The case held for the plan (a single mid-supply figure would have read about 10 deg high); in this design the worst point is near the top rail and in the hand-over, not the bottom. The output-pole budget is checked at mid-supply by the poles bench; at the worst point the measured margin is the check | fixed |
-
-This table is the project's review record (docs/design-review.md, as the architecture's review names it); the case
-above was asked for in a separate review file, and is entered here so that one table holds every finding.
+The cases of the second review of the plan are entered in doc/design_review.rst, where that review asked for
+them: case 1 (phase margin at every common-mode point; the loop bench's pm_deg is now the lowest over the sweep).
