@@ -116,6 +116,7 @@ While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH 
 | signoff/ | rrbuf.toml (cells, benches, faults), rrbuf.limits.toml (the locked limits), pending (open items) |
 | tests/ | meas/ (tests of the measurement library), rtl/ (the engine's Icarus bench and planted slips), faults/ (planted circuit faults), cases/ (test inputs) |
 | docs/ | design-review.md (R1-R11: the run that answers each), trim_engine.md, notes/ (each design failure: what, why, the fix) |
+| doc/ | design_review.rst: the cases of later reviews of the plan, with their runs |
 
 The specification's order of work is followed: this landing is step 1 (the whole buffer at typical, every block
 as transistors, every bench). Corners and mismatch closure, layout of the input, summing and output stages, the
