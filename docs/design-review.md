@@ -5,9 +5,9 @@ answers it and what the run showed. Every figure is from the schematic (no block
 
 Runs named here:
 - **run2**: `signoff run signoff/rrbuf.toml` at commit b90a783 (typical, slow_cold, fast_hot; 30 fixed-seed
-  mismatch samples for the trim rows), verdict SIGNOFF OPEN. CI's run of `make test` in a fresh clone at
-  314cc7d (same cells) gave a values.csv equal to run2's byte for byte; README's table is generated from that
-  CI run.
+  mismatch samples for the trim rows), verdict SIGNOFF OPEN. CI's runs of `make test` in fresh clones at
+  314cc7d and b5af612 (same cells) gave a values.csv equal to run2's byte for byte; README's table is generated
+  from the run at b5af612.
 - **poles**: `signoff sim signoff/rrbuf.toml poles --schematic` at the three corners, on b90a783's cells.
 - **testmux**: `signoff sim signoff/rrbuf.toml testmux` at the three corners, on b90a783's cells.
 - **trim0**: `signoff sim signoff/rrbuf.toml trim --corner typical --samples 0` (no mismatch), on b90a783's cells.
