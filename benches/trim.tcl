@@ -92,7 +92,7 @@ meas::run_post {
         [inline [file join $ROOT benches include rrbuf_env.sp]] \
         [inline [file join $ROOT benches include trim_engine.sp]] \
         "* input at mid-supply; FB tied to OUT at the load" \
-        ".param vin=\{vdd/2\} sel=0 code=32 testlvl=1" \
+        ".param vin=\{vdd/2\} sel=0 testlvl=1" \
         "Vin VINS 0 \{vin\}" \
         "Vfb OUT FB 0" \
         "* tester: 1 MHz clock and reset through 1 kOhm, 1 ns edges; TEST rises at [expr {$t_test * 1e6}] us" \
@@ -105,14 +105,13 @@ meas::run_post {
         "* the engine: trim_in tied low (an unblown fuse word), code on DE5..DE0, PRE to the buffer" \
         "XENG CLK RSTN TEST CMP 0 0 0 0 0 0 DE0 DE1 DE2 DE3 DE4 DE5 PRE DONE RERR F0 F1 F2 F3 F4 F5 rrbuf_trim_dig" \
     ]
-    # D pins: the engine (sel = 0) or a static driver of the parameter code through 1 kOhm (sel = 1);
-    # the side not selected is cut off by 1 GOhm
+    # D pins: the engine (sel = 0) or the static drivers of include/code_pins.sp at the parameter code (sel = 1),
+    # each through 1 kOhm; the side not selected is cut off by 1 GOhm
+    lappend deck \
+        [inline [file join $ROOT benches include code_pins.sp]] \
+        ".param rcode=\{1k + (1 - sel)*1e9\}"
     foreach k {0 1 2 3 4 5} {
-        set w [expr {1 << $k}]
-        lappend deck \
-            "Rsel$k DE$k D$k \{1 + sel*1e9\}" \
-            "VS$k DS$k 0 \{vdd*(floor(code/$w) - 2*floor(code/[expr {2 * $w}]))\}" \
-            "RS$k DS$k D$k \{1k + (1 - sel)*1e9\}"
+        lappend deck "Rsel$k DE$k D$k \{1 + sel*1e9\}"
     }
     # the search and vos_trimmed at the corner's temperature T0 (27 C at typical, where the offset rows run); drift
     # from two more ops at the other ends of {-40, 27, 105} C with the code held
@@ -166,9 +165,8 @@ meas::run_post {
     set fh [open [file join $dir trim.sp] w]
     puts $fh [join $deck \n]
     close $fh
-    set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
-    close $fh
+    # the project's ngspice start-up file (one thread a run, the kit's compatibility mode)
+    file copy -force [file join $ROOT .spiceinit] [file join $dir .spiceinit]
 
     set t_start [clock milliseconds]
     set log [file join $dir trim.log]
