@@ -1,13 +1,4 @@
-* rrbuf -- trimmed rail-to-rail buffer, analog top (not a signoff cell: benches .include it)
-*
-* Blocks (architecture.md rev B): rrbuf_bias feeds every block; rrbuf_input's two LVT pairs with their current
-* switch drive the folding nodes NDA/NDB (N pair) and PDA/PDB (P pair) of rrbuf_sum; rrbuf_sum's output branch
-* drives GP/GN of rrbuf_output; the Miller caps return to NDB (CCP) and PDB (CCN); rrbuf_trimdac steers its units
-* between NDA and NDB; rrbuf_testmux closes the follower loop from FB to INN (normal mode, or PRE in test mode) or
-* ties INN to INP (test mode: comparator) and gives CMP = AND(OUT, TEST).
-* Wire loads Cw_* on the nets between blocks are estimates (about 0.1 fF/um of route), not devices.
-*
-* Pins: VDD VSS INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP
+* rrbuf buffer top
 .subckt rrbuf VDD VSS INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP
 Xbias VDD VSS VBN VBP VCN VCP VSW VAN VAP VBT rrbuf_bias
 Xin   VDD VSS INP INN VBN VBP VSW NDA NDB PDA PDB rrbuf_input

@@ -4,7 +4,7 @@
 # (vin(first sample) + max vin) / 2, rising and then falling. Prints:
 #   settle_us       from the rising edge until vout stays within 0.1% of the input step
 #                   (0.1% x |vin_high - vin_low|: 1.4 mV for 0.2 -> 1.6 V) of its value at the last
-#                   sample before the falling edge
+#                   sample before vin leaves its top by that band
 #   settle_fall_us  the same from the falling edge, final value at the end of the record
 #   slew_rise_v_per_us, slew_fall_v_per_us  10%-90% slew of vout between its values at the edges
 #                   (the rise between the two edges, the fall from the falling edge to the end);
@@ -27,8 +27,12 @@ meas::run_post {
     set tf [meas::cross $t $vin $half fall $tr]
     set tend [lindex $t end]
     set band [expr {1e-3 * ($vhi - $vlo)}]
+
+    # End the rising record where vin leaves its top, not at its 50% crossing: the falling edge couples
+    # into vout within its first nanosecond, before vin is half-way down.
+    set tleave [meas::cross $t $vin [expr {$vhi - $band}] fall $tr]
     meas::emit_all [list \
-        settle_us [expr {[meas::settle $t $vout $tr $tf $band] * 1e6}] \
+        settle_us [expr {[meas::settle $t $vout $tr $tleave $band] * 1e6}] \
         settle_fall_us [expr {[meas::settle $t $vout $tf $tend $band] * 1e6}] \
         slew_rise_v_per_us [expr {[meas::slew $t $vout $tr $tf] / 1e6}] \
         slew_fall_v_per_us [expr {[meas::slew $t $vout $tf $tend] / 1e6}]]

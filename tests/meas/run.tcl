@@ -656,15 +656,23 @@ group post_cmsweep {
 
 # step.dat: vin 0.2 -> 1.6 V at 1 us (2 ns edge), back at 6 us, record to 11 us; vout slews
 # (SR_R from 1.01 us to 1.5 V, then 1.6 - 0.1 exp(-x/TAU_R); SR_F from 6.01 us to 0.3 V, then
-# 0.2 + 0.1 exp(-x/TAU_F)). 2 ns samples.
-proc step_table {srr taur srf tauf {tend 11e-6}} {
+# 0.2 + 0.1 exp(-x/TAU_F)). 2 ns samples. KICK moves vout down from 6.0005 to 6.004 us, with one more
+# sample at 6.0008 us, while vin is still above its 50% level.
+proc step_table {srr taur srf tauf {tend 11e-6} {kick 0}} {
     set t {}
     set vi {}
     set vo {}
     set t1 [expr {1.01e-6 + 1.3 / $srr}]
     set t2 [expr {6.01e-6 + 1.3 / $srf}]
+    set times {}
     for {set k 0} {$k * 2e-9 <= $tend * (1 + 1e-12)} {incr k} {
-        set tk [expr {$k * 2e-9}]
+        lappend times [expr {$k * 2e-9}]
+        # one sample inside the falling edge, still above its 50% level
+        if {$kick != 0 && $k == 3000} {
+            lappend times 6.0008e-6
+        }
+    }
+    foreach tk $times {
         lappend t $tk
         if {$tk <= 1e-6} {
             set v 0.2
@@ -684,8 +692,14 @@ proc step_table {srr taur srf tauf {tend 11e-6}} {
             set o [expr {0.2 + $srr * ($tk - 1.01e-6)}]
         } elseif {$tk <= 6.01e-6} {
             set o [expr {1.6 - 0.1 * exp(-($tk - $t1) / $taur)}]
+            if {$tk > 6.0005e-6} {
+                set o [expr {$o - $kick}]
+            }
         } elseif {$tk <= $t2} {
             set o [expr {[expr {1.6 - 0.1 * exp(-(6.01e-6 - $t1) / $taur)}] - $srf * ($tk - 6.01e-6)}]
+            if {$tk <= 6.004e-6} {
+                set o [expr {$o - $kick}]
+            }
         } else {
             set o [expr {0.2 + 0.1 * exp(-($tk - $t2) / $tauf)}]
         }
@@ -712,6 +726,14 @@ group post_step {
         settle_fall_us [list [expr {0.009 + 0.26 + 0.1 * $lnr}] 0.001] \
         slew_rise_v_per_us {2.0 0.004} \
         slew_fall_v_per_us {5.0 0.01}]
+    # the falling edge kicks vout 5 mV down while vin is still above its 50% level: the rising settle
+    # time is that of the clean record
+    write_file $gen/step_kick/step.dat [wr_block {time vin vout} [step_table 5e6 1e-7 2e6 1.5e-7 11e-6 5e-3]]
+    post_ok "step, feedthrough at the falling edge" step $gen/step_kick [dict create \
+        settle_us [list [expr {0.009 + 0.26 + 0.1 * $lnr}] 0.001] \
+        settle_fall_us [list [expr {0.009 + 0.65 + 0.15 * $lnr}] 0.001] \
+        slew_rise_v_per_us {5.0 0.01} \
+        slew_fall_v_per_us {2.0 0.01}]
     # no falling edge: the record stops at 5 us
     set c [step_table 5e6 1e-7 2e6 1.5e-7 5e-6]
     write_file $gen/step_nofall/step.dat [wr_block {time vin vout} $c]
