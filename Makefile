@@ -48,7 +48,7 @@ PARAMS    := build/params.stamp
 BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
 .PHONY: readme all lib typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE
+        test clean FORCE crossings mismatch
 
 all: $(SO) typical
 
@@ -161,6 +161,47 @@ signoff: $(SO)
 
 readme:
 	tclsh scripts/results_table.tcl
+
+# The mismatch record, outside CI: 200 trim searches and 200 DAC sweeps at typical, the quiescent current, the
+# follower error after trim and the slowest decision over 30 samples at each corner, and the trim step at each
+# corner's own temperature and at 27 C. Figures go to build/mismatch/GROUP.txt, statistics to record.txt.
+MISMATCH_JOBS ?= $(shell nproc)
+mismatch: $(SO)
+	mkdir -p build/mismatch
+	signoff sim benches/mismatch.toml trim --corner typical --samples 200 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/trim200 2>&1 | tee build/mismatch/trim200.txt
+	signoff sim benches/mismatch.toml trimspan --corner typical --samples 200 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/dac200 2>&1 | tee build/mismatch/dac200.txt
+	signoff sim benches/mismatch.toml op trim --corner typical,slow_cold,fast_hot --samples 30 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/corners 2>&1 | tee build/mismatch/corners.txt
+	signoff sim benches/mismatch.toml trimspan --corner typical,slow_cold,fast_hot --samples 0 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/lsb 2>&1 | tee build/mismatch/lsb.txt
+	{ echo "== 200 searches at typical"; \
+	  tclsh scripts/mismatch_record.tcl build/mismatch/trim200/spec/values.csv residual_signed:-500:500:20 \
+	      offset_trimmed offset_untrimmed:-15:15:15 decision; \
+	  echo "== 200 DAC sweeps at typical"; \
+	  tclsh scripts/mismatch_record.tcl build/mismatch/dac200/spec/values.csv dnl_15_16 dnl_31_32:-0.15:0.15:12 \
+	      dnl_47_48; \
+	  echo "== 30 samples at each corner"; \
+	  tclsh scripts/mismatch_record.tcl build/mismatch/corners/spec/values.csv iq_spread follow_trimmed decision; \
+	} 2>&1 | tee build/mismatch/record.txt
+
+# The crossings, outside CI: each block's shortest bench at the corners of benches/crossings.toml, the loop at
+# 10 mV steps across the pairs' hand-over, and the trim search on a slow and a fast die at 27 C and 1.8 V.
+# Each group's figures go to build/crossings/GROUP.txt, its runs to build/crossings/GROUP/.
+CROSS_CORNERS  ?= ss_1v7_hot,ff_1v7_hot,ff_1v9_cold,sf_1v7,sf_1v9,fs_1v7,fs_1v9,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high
+CROSS_BENCHES  ?= cmsweep loop step startup op trimspan testmux follow
+HANDOVER_CORNERS ?= slow_cold,sf_1v7,sf_1v9,fs_1v7,fs_1v9
+HANDOVER_LEVELS := $(shell seq -s, 0.50 0.01 1.50)
+CROSS_JOBS     ?= $(shell nproc)
+crossings: $(SO)
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
+	    --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
+	signoff sim benches/crossings.toml loop1 --corner $(HANDOVER_CORNERS) --samples 0 -j $(CROSS_JOBS) \
+	    --at vin=$(HANDOVER_LEVELS) --out build/crossings/handover 2>&1 | tee build/crossings/handover.txt
+	signoff sim benches/crossings.toml trim --corner ss_trim,ff_trim --samples 0 -j $(CROSS_JOBS) \
+	    --out build/crossings/trim 2>&1 | tee build/crossings/trim.txt
 
 test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff
 

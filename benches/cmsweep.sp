@@ -1,11 +1,7 @@
-* cmsweep -- the follower's loop gain at every input common mode from 0.1 V to VDD - 0.1 V in 50 mV steps, full
-* load. The loop is broken at FB: a 1 GH inductor from OUT to FB holds the DC operating point, a 1 F capacitor
-* injects the AC test signal into FB, and T = -v(out)/v(fb) is the loop gain (the TG_fb-INN path inside the
-* buffer is in the loop). Writes cm_ac.dat: one block per common-mode point, columns frequency cm mag_db
-* phase_deg. Two benches run this deck: loop (post loop.tcl: DC gain and UGB at mid-supply, the lowest phase
-* margin over all points) and cmsweep (post cmsweep.tcl: the UGB's worst deviation from mid-supply).
+* cmsweep -- the follower's loop gain over the input common-mode range
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
+.include $ROOT/benches/include/wire_budget.sp
 Vin VINS 0 {vin}
 Lb OUT FB 1G
 Cb FB ACIN 1

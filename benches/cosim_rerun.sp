@@ -2,7 +2,7 @@
 * then (alterparam, reset) a second transient in normal mode with the found fuse word on TI0..TI5, which must
 * give the same code on D0..D5. This is the case where the output history of the vlnggen shim, kept across
 * `reset`, hides every bit that is 1 at the end of the first run and at the start of the second (see
-* docs/notes/cosim-stale-outputs-after-reset.md); the arm input of rtl/rrbuf_trim_cosim.sv is the fix.
+* doc/notes/cosim-stale-outputs-after-reset.md); the arm input of rtl/rrbuf_trim_cosim.sv is the fix.
 * Prints RERUN PASS or RERUN FAIL. Run: make cosim-rerun.
 
 .param vdd=1.8          $ typical supply (the engine has no transistors, so no kit models are loaded)

@@ -2,7 +2,7 @@
 * from the operating point: each pole is a node's conductance over its capacitance, with the small-signal
 * values (gm, gmbs, gds, BSIM4 self-capacitances css/cdd/cgg, junction capbd/capbs) that ngspice reports for the
 * devices on that node, plus the node's estimated wire load. An estimate, not a pole-zero analysis: ngspice's pz on
-* the whole netlist gave no usable list (docs/notes/pole-list.md). Run with --schematic (device names).
+* the whole netlist gave no usable list (doc/notes/pole-list.md). Run with --schematic (device names).
 * The loop is broken at FB as in cmsweep.sp; UGB is read from the same run's AC response.
 * Prints (MHz; ratio = pole / UGB; budgets of architecture.md rev B: output >= 3 x UGB, TG_fb-INN >= 20 x UGB,
 * every other pole >= 5 x UGB):

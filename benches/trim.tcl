@@ -1,34 +1,4 @@
-# trim.tcl -- the trim bench of rrbuf: a command bench of signoff/rrbuf.toml (one run per corner and sample).
-#
-# One ngspice run per sample (signoff sets the sample's mismatch through $SIGNOFF_HEADER; it holds across
-# alterparam and reset), on the six blocks of $SIGNOFF_NETLIST wired by cells/rrbuf.spice, in the shared bench
-# environment (benches/include/rrbuf_env.sp: supply, 1 kOhm source, 5 pF || 10 kOhm load, FB tied to OUT):
-#   1. test mode: the Verilated trim engine (benches/include/trim_engine.sp, build/rrbuf_trim_cosim.so from `make`)
-#      runs its search against the transistors: a 1 MHz tester clock and RSTN through 1 kOhm with 1 ns edges,
-#      TEST rising at 20 us; the engine drives D5..D0 and PRE, and reads CMP. The input sits at VDD/2.
-#   2. normal mode: the found code goes to D5..D0 as a static pin (alterparam sel=1 code=FOUND, reset; the engine
-#      is cut off by 1 GOhm), TEST low, op: vos_trimmed at the corner's temperature T0 (27 C at typical, where
-#      the offset rows run); then op at the other two of -40, 27 and 105 C with the code held (drift).
-#   3. code 32 (mid-scale, untrimmed), reset, op: vos_untrimmed.
-# vos = V(OUT) - V(INP) at the pins, in normal mode, input at VDD/2, full load.
-#
-# Prints (figures of the rows offset_trimmed, offset_untrimmed, drift_stretch; the rest for review R1 and R5):
-#   vos_trimmed_mv     |vos| after trim, at T0
-#   vos_untrimmed_mv   |vos| at code 32
-#   vos_signed_uv      signed vos after trim (R1: the residuals must centre on zero)
-#   drift_uv_per_c     the larger of |vos(T) - vos(T0)| / |T - T0| over the two other temperatures, code held
-#                      (at typical: |vos(-40) - vos(27)| / 67 K and |vos(105) - vos(27)| / 78 K)
-#   code               the code the engine found (from the D pins at the end of the search)
-#   search_us          from TEST's rising edge to DONE's rising edge
-#   decide_us          the slowest comparator decision of the search: from PRE's fall to CMP's last crossing of
-#                      VDD/2 before the next PRE rise (or DONE); the engine samples CMP WAIT clocks after PRE's fall
-#   wait_us            WAIT of the built engine in us at this clock (so decide_us can be read against it)
-#   range_err          1 if the engine flagged the search (code 0 or 63)
-#   run_s              wall time of the ngspice run, seconds (R5; printed, judged by no row)
-# Exits non-zero when ngspice fails, a measure fails, DONE never rises or a D pin sits between the rails.
-#
-# Deck: written to $SIGNOFF_DIR/trim.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project's includes with
-# $ROOT replaced by the project's root (the command runs from the root); logs in $SIGNOFF_DIR (trim.log).
+# trim.tcl -- rrbuf trim bench
 
 source [file join [file dirname [file normalize [info script]]] .. scripts meas.tcl]
 
@@ -79,7 +49,7 @@ meas::run_post {
     lassign [engine_params] pre_clk wait_clk
 
     # timing: 1 MHz clock; reset released at 2 us; TEST rises at 20 us; the search takes
-    # 3 + 6 (PRE_CLK + WAIT + 2) clocks (docs/trim_engine.md); 20 clocks of margin
+    # 3 + 6 (PRE_CLK + WAIT + 2) clocks (doc/trim_engine.md); 20 clocks of margin
     set tclk 1e-6
     set t_test 20e-6
     set n_search [expr {3 + 6 * ($pre_clk + $wait_clk + 2)}]
@@ -146,6 +116,9 @@ meas::run_post {
         "op" \
         "let vos = v(out) - v(inp)" \
         "echo vos_t0 = \$&vos" \
+        "dc Vin 0.1 [expr {$vdd - 0.1 + 1e-6}] 0.01" \
+        "let ferr = vecmax(abs(v(out) - v(vins))) * 1000" \
+        "echo follow_err = \$&ferr" \
         "option temp=$ta" \
         "op" \
         "let vos = v(out) - v(inp)" \
@@ -180,7 +153,7 @@ meas::run_post {
     if {[regexp -line {^.*(Error|error:|ERROR).*$} $logtext bad]} {
         error "ngspice reported: $bad (see $log)"
     }
-    set r [meas::read_echo $logtext {found_code vos_t0 vos_ta vos_tb vos_mid}]
+    set r [meas::read_echo $logtext {found_code vos_t0 follow_err vos_ta vos_tb vos_mid}]
 
     # the search, from the written waveforms
     set blk [meas::read_one [file join $dir trim_search.dat]]
@@ -208,6 +181,7 @@ meas::run_post {
         vos_trimmed_mv [expr {abs([dict get $r vos_t0]) * 1e3}] \
         vos_untrimmed_mv [expr {abs([dict get $r vos_mid]) * 1e3}] \
         vos_signed_uv [expr {[dict get $r vos_t0] * 1e6}] \
+        err_trimmed_mv [dict get $r follow_err] \
         drift_uv_per_c [expr {$drift * 1e6}] \
         code $code \
         search_us [expr {($t_done - $t_rise) * 1e6}] \

@@ -1,28 +1,4 @@
-// rrbuf_trim -- successive-approximation trim engine of the rrbuf buffer.
-//
-// In test mode (test = 1) the analog side runs the amplifier as a comparator: CMP = 1 when OUT > INP with the
-// trial code on D[5:0] and the half-LSB unit on. The engine searches the 6-bit code MSB first:
-//   for bit 5 down to 0: set the bit; hold pre high PRE_CLK clocks (the follower loop presets OUT to INP);
-//   release pre and wait WAIT clocks (the open-loop decision); sample cmp through a two-flop synchroniser;
-//   clear the bit if cmp = 1 (the trial code raised OUT above INP).
-// Then done rises; code and fuse hold until test falls; range_err = 1 if the final code is 0 or 63 (offset at or
-// beyond the span, or CMP stuck). A search starts on a synchronised rising edge of test with rst_n high (also when
-// test is already high as reset releases); test low at any time aborts to idle and clears done.
-//
-// Timing of one bit, in clocks from the edge that sets the bit (edge 0):
-//   pre high from edge 0 to edge PRE_CLK (exactly PRE_CLK clocks);
-//   raw cmp captured by the first synchroniser flop at edge PRE_CLK + WAIT (WAIT clocks after pre falls);
-//   the decision (and the next bit's set with pre high again) at edge PRE_CLK + WAIT + 2.
-// A whole search: 6 * (PRE_CLK + WAIT + 2) clocks after the start edge, plus 3 clocks of test synchroniser and
-// start. Defaults (PRE_CLK = 5, WAIT = 30): 225 clocks, 225 us at a 1 MHz tester clock. PRE_CLK >= 1, WAIT >= 1
-// (with WAIT = 0 the first synchroniser flop would capture cmp at the edge that releases pre, i.e. the follower's
-// preset state and not the open-loop decision); other values stop elaboration.
-//
-// Normal mode: code = trim_in ^ 32, so an unblown fuse word (all zero) is mid-scale code 32; fuse = sar ^ 32 is
-// the word to blow so that normal mode reproduces the searched code.
-//
-// Reset: rst_n asserts asynchronously (every flop clears at once, no clock needed) and de-asserts through a
-// two-flop reset synchroniser, so every register leaves reset on a clock edge.
+// rrbuf SAR trim engine
 
 `timescale 1ns / 1ps
 

@@ -47,6 +47,10 @@
 #   nearest PAIRS TARGET            -> the key of {key value ...} nearest TARGET (lower key on a tie)
 #   join_blocks BLOCKS              -> one block with the rows of all (same columns required)
 #   argmin LIST, argmax LIST        -> index of the smallest, largest value (first on ties)
+#   net_caps FILE                   -> dict net -> fF: the capacitors on each net of an extracted netlist
+#   read_values FILE                -> list of {row where value unit netlist}: a signoff values.csv
+#   stats VALUES                    -> dict n mean sigma min max imin imax (sample standard deviation)
+#   histogram VALUES LO HI N        -> dict counts under over: N equal bins over [LO, HI)
 #   signoff_file NAME               -> $env(SIGNOFF_DIR)/NAME (error if SIGNOFF_DIR is unset)
 #   signoff_vdd                     -> $env(SIGNOFF_VDD) as a number (error if unset or not positive)
 #   run_post SCRIPT                 -> runs SCRIPT at global level; on any error prints it and exits 1
@@ -59,7 +63,7 @@ package provide meas 1.0
 namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
         max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
-        emit emit_all signoff_file signoff_vdd run_post
+        emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable DBL_MAX 1.7976931348623157e308
@@ -568,6 +572,151 @@ proc meas::trimspan {codes vos} {
     return $r
 }
 
+
+# ---------------------------------------------------------------- extracted wiring
+
+# net_caps FILE -> dict net -> total capacitance in fF of the capacitor lines ("Cname n1 n2 value", as Magic's
+# ext2spice and signoff's extraction write them) attached to that net; a capacitor between two nets counts on
+# both. Values take SPICE's suffixes (a f p n u m) or an exponent. Continuation lines ("+") are refused, since
+# a capacitor split over lines would be read wrong. Errors: missing file, no capacitor line, a capacitor line
+# with fewer than four fields or a value that does not parse, a negative value.
+proc meas::net_caps {file} {
+    set who "meas::net_caps $file"
+    if {![file isfile $file]} {
+        error "$who: no such file"
+    }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    set scale {a 1e-3 f 1.0 p 1e3 n 1e6 u 1e9 m 1e12}
+    set caps [dict create]
+    set n 0
+    set lineno 0
+    set prev ""
+    foreach line [split $text \n] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [lindex $fields 0]
+        if {[string index $first 0] eq "+" && [string match -nocase {c*} $prev]} {
+            error "$who: line $lineno: a continued capacitor line is not read"
+        }
+        set prev $first
+        if {![string match -nocase {c*} $first]} {
+            continue
+        }
+        if {[llength $fields] < 4} {
+            error "$who: line $lineno: capacitor line with [llength $fields] fields"
+        }
+        lassign $fields name a b v
+        if {[regexp -nocase {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+))([afpnum])?$} $v -> mant -> suf]} {
+            set ff [expr {[_num $mant "$who: line $lineno"] * ($suf eq "" ? 1e15 : [dict get $scale [string tolower $suf]])}]
+        } elseif {[regexp -nocase {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)[eE][+-]?[0-9]+$} $v]} {
+            set ff [expr {[_num $v "$who: line $lineno"] * 1e15}]
+        } else {
+            error "$who: line $lineno: capacitor value \"$v\" does not parse"
+        }
+        if {$ff < 0} {
+            error "$who: line $lineno: negative capacitor value \"$v\""
+        }
+        foreach net [list $a $b] {
+            dict set caps $net [expr {[expr {[dict exists $caps $net] ? [dict get $caps $net] : 0.0}] + $ff}]
+        }
+        incr n
+    }
+    if {$n == 0} {
+        error "$who: no capacitor line"
+    }
+    return $caps
+}
+
+# ---------------------------------------------------------------- mismatch records
+
+# read_values FILE -> list of {row where value unit netlist}, one for each line of a values.csv that signoff
+# writes (header "row,where,value,unit,netlist"). Errors: missing file, another header, a line without exactly
+# five fields, a value that is not a decimal number, no line after the header.
+proc meas::read_values {file} {
+    set who "meas::read_values $file"
+    if {![file isfile $file]} {
+        error "$who: no such file"
+    }
+    set fh [open $file r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$who: header is \"[lindex $lines 0]\", not row,where,value,unit,netlist"
+    }
+    set out {}
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        set f [split $line ,]
+        if {[llength $f] != 5} {
+            error "$who: line $lineno: [llength $f] fields, 5 expected"
+        }
+        lset f 2 [_num [lindex $f 2] "$who: line $lineno: value"]
+        lappend out $f
+    }
+    if {[llength $out] == 0} {
+        error "$who: no values"
+    }
+    return $out
+}
+
+# stats VALUES -> dict n mean sigma min max imin imax: sigma is the sample standard deviation (n - 1); imin and
+# imax are the indices of the first smallest and first largest value. Errors: fewer than two values, a value
+# that is not a number.
+proc meas::stats {values} {
+    set v [_nums $values "meas::stats"]
+    set n [llength $v]
+    if {$n < 2} {
+        error "meas::stats: $n value(s), at least 2 needed"
+    }
+    set sum 0.0
+    foreach x $v {
+        set sum [expr {$sum + $x}]
+    }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach x $v {
+        set ss [expr {$ss + ($x - $mean) ** 2}]
+    }
+    set imin [argmin $v]
+    set imax [argmax $v]
+    return [dict create n $n mean $mean sigma [expr {sqrt($ss / ($n - 1))}] \
+                min [lindex $v $imin] max [lindex $v $imax] imin $imin imax $imax]
+}
+
+# histogram VALUES LO HI N -> dict counts (N counts of equal bins over [LO, HI); the last bin also takes HI)
+# under (values below LO) over (values above HI). Errors: N < 1, HI <= LO, a value that is not a number.
+proc meas::histogram {values lo hi n} {
+    set who "meas::histogram"
+    set v [_nums $values $who]
+    set lo [_num $lo "$who: LO"]
+    set hi [_num $hi "$who: HI"]
+    if {![string is integer -strict $n] || $n < 1} {
+        error "$who: N ($n) is not a positive integer"
+    }
+    if {$hi <= $lo} {
+        error "$who: HI ($hi) is not above LO ($lo)"
+    }
+    set counts [lrepeat $n 0]
+    set under 0
+    set over 0
+    foreach x $v {
+        if {$x < $lo} {
+            incr under
+        } elseif {$x > $hi} {
+            incr over
+        } else {
+            set k [expr {min($n - 1, int(floor(($x - $lo) / ($hi - $lo) * $n)))}]
+            lset counts $k [expr {[lindex $counts $k] + 1}]
+        }
+    }
+    return [dict create counts $counts under $under over $over]
+}
 
 # ---------------------------------------------------------------- trim bench (benches/trim.tcl)
 

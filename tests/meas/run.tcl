@@ -890,6 +890,87 @@ group drift {
     raises "empty" {meas::drift {} {} 0 27} "*"
 }
 
+# ================================================================ extracted wiring
+
+group net_caps {
+    # tests/cases/wiring/extracted.spice: GP 3f to VSUBS, 1.5f to GN, 2.5e-15 to VSUBS; GN 0.002p to VSUBS;
+    # GPX, a name that begins with GP, 7.25f apart
+    set w [file join $root tests cases wiring extracted.spice]
+    set c [meas::net_caps $w]
+    near "GP, coupling counted once" [dict get $c GP] 7.0 1e-9
+    near "GN, pF suffix and coupling" [dict get $c GN] 3.5 1e-9
+    near "GPX apart from GP" [dict get $c GPX] 7.25 1e-9
+    ok "a device terminal alone is no wiring" {![dict exists $c VDD]}
+    # the coupling capacitor listed the other way round gives the same sums
+    set text [string map {"C1 GP GN" "C1 GN GP"} [read [set fh [open $w]]]]
+    close $fh
+    set c2 [meas::net_caps [write_file $gen/wiring/swapped.spice $text]]
+    near "GP, coupling reversed" [dict get $c2 GP] 7.0 1e-9
+    near "GN, coupling reversed" [dict get $c2 GN] 3.5 1e-9
+    raises "no file" {meas::net_caps $gen/wiring/none.spice} "*no such file*"
+    raises "no capacitor" {meas::net_caps [write_file $gen/wiring/nocap.spice "X0 a b c d nfet w=1 l=1\n"]} "*no capacitor*"
+    raises "garbled value" {meas::net_caps [write_file $gen/wiring/bad.spice "C0 a b 3ff\n"]} "*does not parse*"
+    raises "three fields" {meas::net_caps [write_file $gen/wiring/short.spice "C0 a 3f\n"]} "*fields*"
+    raises "continued line" {meas::net_caps [write_file $gen/wiring/cont.spice "C0 a b 3f\n+ m=2\n"]} "*continued*"
+    raises "negative" {meas::net_caps [write_file $gen/wiring/neg.spice "C0 a b -3f\n"]} "*negative*"
+}
+
+group wiring_script {
+    set w [file join $root tests cases wiring extracted.spice]
+    set script [file join $root scripts wiring.tcl]
+    set rc [catch {exec tclsh $script $w GP=12 GN=3 2>@1} out]
+    ok "runs" {$rc == 0}
+    ok "GP within its budget" {[regexp {wiring GP +7\.00 fF +budget +12\.0 fF +within} $out]}
+    ok "GN over its budget" {[regexp {wiring GN +3\.50 fF +budget +3\.0 fF +OVER} $out]}
+    ok "summary" {[string match "*1 of 2 nets within budget*" $out]}
+    ok "a missing net fails" {[catch {exec tclsh $script $w GP=12 INN=30 2>@1}] == 1}
+    ok "a missing netlist fails" {[catch {exec tclsh $script $gen/wiring/none.spice GP=12 2>@1}] == 1}
+    ok "a garbled budget fails" {[catch {exec tclsh $script $w GP=twelve 2>@1}] == 1}
+}
+
+# ================================================================ mismatch records
+
+group stats {
+    # 2 4 4 4 5 5 7 9: mean 5, sample sigma sqrt(32/7)
+    set r [meas::stats {2 4 4 4 5 5 7 9}]
+    near "mean" [dict get $r mean] 5.0 1e-12
+    near "sigma (n - 1)" [dict get $r sigma] [expr {sqrt(32.0 / 7)}] 1e-12
+    ok "least and greatest" {[dict get $r min] == 2 && [dict get $r max] == 9}
+    ok "their indices" {[dict get $r imin] == 0 && [dict get $r imax] == 7}
+    set r [meas::stats {9 7 5 5 4 4 4 2}]
+    ok "reversed: indices" {[dict get $r imin] == 7 && [dict get $r imax] == 0}
+    set r [meas::stats {-3 1 -3 1}]
+    ok "ties: the first" {[dict get $r imin] == 0 && [dict get $r imax] == 1}
+    raises "one value" {meas::stats {1.0}} "*at least 2*"
+    raises "garbled" {meas::stats {1.0 x}} "*not a number*"
+}
+
+group histogram {
+    set h [meas::histogram {-0.5 0.0 0.1 0.25 0.5 0.99 1.0 1.5} 0 1 4]
+    ok "counts" {[dict get $h counts] eq {2 1 1 2}}
+    ok "under and over" {[dict get $h under] == 1 && [dict get $h over] == 1}
+    raises "no bins" {meas::histogram {1 2} 0 1 0} "*positive integer*"
+    raises "empty range" {meas::histogram {1 2} 1 1 4} "*not above*"
+}
+
+group read_values {
+    set f [write_file $gen/values/values.csv "row,where,value,unit,netlist\na,typical sample 1,1.5,mV,schematic\na,typical sample 2,-2.5e-1,mV,schematic\nb,typical,3,uA,schematic\n"]
+    set v [meas::read_values $f]
+    ok "three records" {[llength $v] == 3}
+    near "a value with an exponent" [lindex $v 1 2] -0.25 1e-12
+    raises "no file" {meas::read_values $gen/values/none.csv} "*no such file*"
+    raises "other header" {meas::read_values [write_file $gen/values/h.csv "row,where,value\na,b,1\n"]} "*header*"
+    raises "four fields" {meas::read_values [write_file $gen/values/f.csv "row,where,value,unit,netlist\na,b,1,mV\n"]} "*fields*"
+    raises "garbled value" {meas::read_values [write_file $gen/values/g.csv "row,where,value,unit,netlist\na,b,1.2.3,mV,x\n"]} "*not a number*"
+    raises "no values" {meas::read_values [write_file $gen/values/e.csv "row,where,value,unit,netlist\n"]} "*no values*"
+    set script [file join $root scripts mismatch_record.tcl]
+    set rc [catch {exec tclsh $script $f a:-3:3:2 2>@1} out]
+    ok "record script runs" {$rc == 0}
+    ok "record: mean and samples" {[string match "a: 2 samples, mean 0.625 mV*" $out]}
+    ok "record: least and greatest with where" {[string match "*least -0.25 (typical sample 2), greatest 1.5 (typical sample 1)*" $out]}
+    ok "record: a row without samples fails" {[catch {exec tclsh $script $f b 2>@1}] == 1}
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and

@@ -22,10 +22,10 @@ round(32 - offset/LSB).
 WAIT is to be set from the slowest decision measured on the transistors (`make WAIT=n`).
 
 ## d_cosim model
-`make` builds build/rrbuf_trim_cosim.so (Verilator via `ngspice -- vlnggen`, see docs/notes/vlnggen-build.md).
+`make` builds build/rrbuf_trim_cosim.so (Verilator via `ngspice -- vlnggen`, see doc/notes/vlnggen-build.md).
 Wrapper rtl/rrbuf_trim_cosim.sv: i[10:0] = {arm, trim_in[5:0], cmp, test, rst_n, clk},
 o[14:0] = {range_err, done, fuse[5:0], pre, code[5:0]}; vectors are listed MSB first in the instance.
-arm re-synchronises the outputs after `reset` (docs/notes/cosim-stale-outputs-after-reset.md).
+arm re-synchronises the outputs after `reset` (doc/notes/cosim-stale-outputs-after-reset.md).
 benches/include/trim_engine.sp: subcircuit `rrbuf_trim_dig CLK RSTN TEST CMP TI0..TI5 D0..D5 PRE DONE RERR F0..F5`;
 inputs by adc_bridge at vdd/2 with 1 ns delay and 5 fF load each; engine delay 1 ns; outputs 0/vdd by dac_bridge,
 1 ns edges, 1 kOhm each. One instance per run. Model line `simulation="$ROOT/build/rrbuf_trim_cosim"`.
@@ -37,3 +37,37 @@ inputs by adc_bridge at vdd/2 with 1 ns delay and 5 fF load each; engine delay 1
 | benches/cosim_search.sp | offsets +3.3, -7.7, +5.7, -2.3 LSB give codes 29, 40, 26, 34 (residual +0.3, +0.3, -0.3, -0.3 LSB), fuse = code ^ 32, range_err 0; search 224.2 us from TEST crossing vdd/2 to DONE crossing vdd/2 at 1 MHz (PRE_CLK = 5, WAIT = 30): SEARCH PASS |
 | benches/cosim_rerun.sp | search (code 29), then alterparam + reset, normal mode with fuse word 61: code 29, fuse 32: RERUN PASS |
 | tests/rtl (Icarus) | 152 searches a parameter set at (5, 30), (1, 1), (3, 7): 1955 checks, 0 failures each; 12 of 12 planted slips caught |
+
+## Trim bench (benches/trim.tcl)
+
+The trim bench is a command bench of signoff/rrbuf.toml: one ngspice run for each corner and mismatch sample, on
+the six blocks of the netlist that signoff hands it, wired by cells/rrbuf.spice in the shared bench environment
+(supply, 1 kOhm source, 5 pF parallel 10 kOhm, FB tied to OUT). Each run does three things.
+
+1. Test mode. The Verilated engine searches against the transistors: a 1 MHz tester clock and RSTN through
+   1 kOhm with 1 ns edges, TEST rising at 20 us, the input at VDD/2. The engine drives D5..D0 and PRE and reads CMP.
+2. Normal mode. The found code goes to D5..D0 as a static pin (alterparam, reset; the engine is cut off by
+   1 GOhm) with TEST low. An operating point gives the trimmed offset at the corner's temperature T0 (27 C at
+   typical, where the offset rows run), a DC sweep of the input from 0.1 V to VDD - 0.1 V gives the follower error
+   after trim, and two more operating points at the other two of -40, 27 and 105 C, code held, give the drift.
+3. Code 32, reset, an operating point: the untrimmed offset.
+
+The offset is V(OUT) - V(INP) at the pins, in normal mode, input at VDD/2, full load. The bench prints:
+
+| figure | meaning |
+|---|---|
+| vos_trimmed_mv | offset magnitude after trim, at T0 |
+| vos_untrimmed_mv | offset magnitude at code 32 |
+| vos_signed_uv | signed offset after trim (the residuals must centre on zero) |
+| err_trimmed_mv | largest follower error, input 0.1 V to VDD - 0.1 V, with the found code |
+| drift_uv_per_c | the larger of abs(vos(T) - vos(T0)) / abs(T - T0) over the two other temperatures |
+| code | the code the engine found, read from the D pins at the end of the search |
+| search_us | from TEST's rising edge to DONE's rising edge |
+| decide_us | the slowest comparator decision: from PRE's fall to CMP's last crossing of VDD/2 before the next PRE rise or DONE |
+| wait_us | WAIT of the built engine at this clock, to read decide_us against |
+| range_err | 1 if the engine flagged the search (code 0 or 63) |
+| run_s | wall time of the ngspice run |
+
+The bench exits non-zero when ngspice fails, a measure fails, DONE never rises or a D pin sits between the
+rails. Its deck is written to $SIGNOFF_DIR/trim.sp from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project's
+includes, with $ROOT replaced by the project's root.

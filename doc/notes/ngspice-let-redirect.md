@@ -13,5 +13,5 @@ written waveforms against the deck's `found_code`, and fails on any "Error" line
 
 **The same family, in benches/poles.sp.** A vector named `gt` (the TG's conductance) made
 `let p_inn = gt / (...)` a syntax error: `gt` is the operator. The vector is named `gtg`. The same deck's pole
-estimates from the op vanished with the following `ac` (docs/notes/wrdata-let-vector-lost-after-op.md); they are
+estimates from the op vanished with the following `ac` (doc/notes/wrdata-let-vector-lost-after-op.md); they are
 kept in control variables (`set pout = "$&p_out"`) across it.
