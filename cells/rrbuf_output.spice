@@ -16,6 +16,4 @@ XCCP2 CCP OUT sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCCN1 CCN OUT sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCCN2 CCN OUT sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
-* estimated wire load
-Cw_out OUT VSS 20f
 .ends rrbuf_output
