@@ -47,12 +47,26 @@ PARAMS    := build/params.stamp
 # (gcc 12 miscompiles under it on some hosts).
 BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
-.PHONY: readme all lib typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE crossings mismatch
 
-all: $(SO) typical
+all: $(SO) layout typical
 
 lib: $(SO)
+
+# Layouts: each script in layout/ draws its block with Magic's device generators into build/layout/CELL/.
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+layout-%: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > build.log 2>&1 \
+	    || { cat build.log; echo "FAIL: layout of $*"; exit 1; }
+	@test -f build/layout/$*/$*.mag || { echo "FAIL: layout/$*.tcl wrote no $*.mag"; exit 1; }
+	@echo "built build/layout/$*/$*.mag"
 
 # The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
 # the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
@@ -147,7 +161,7 @@ meas-test:
 
 # Every configuration in signoff/ (the included limits files are not configurations); the verdict is the last
 # line of each run, and only SIGNOFF PASS is signed off. signoff exits non-zero on FAIL and ERROR.
-signoff: $(SO)
+signoff: $(SO) layout
 	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$c"; \
 	    n=$$(basename $$c .toml); \

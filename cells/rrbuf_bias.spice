@@ -41,10 +41,11 @@ XMNC2 VCN VCN CN1 VSS sky130_fd_pr__nfet_01v8 W=2.2 L=1 nf=1 ad=0.638 as=0.638 p
 XMNC3 CN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * class-AB P control VAP, 32 uA
+* replicas written finger by finger, like the output and floating devices they copy
 * 8 fingers of MOP: 25/8 x 32 uA = 100 uA quiescent
-XMRP1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=9.6 L=0.5 nf=8 ad=1.392 as=1.74 pd=11.92 ps=14.9
+XMRP1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
 * 2 x MFPB, at its density
-XMRP2 VAP VAP RP VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMRP2 VAP VAP RP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 * 32 uA from VBN
 XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2
 
@@ -52,9 +53,9 @@ XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=40 ad=46.4 as=48.72 p
 * 32 uA from VBP
 XMRNS VAN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=2 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 * 2 x MFNB, at its density
-XMRN2 VAN VAN RN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMRN2 VAN VAN RN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
 * 8 fingers of MON
-XMRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6.4 L=0.15 nf=8 ad=0.928 as=1.16 pd=8.72 ps=10.9
+XMRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=8 mult=8
 
 * current-switch gate VSW, 4 uA
 * 0.25 V: the P tail's VSD(sat) and margin

@@ -13,9 +13,9 @@ XMCB GP VCP NDB VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=8
 
 * floating class-AB pairs
 * half the replica devices of the bias cell: each carries about half a branch
-XMFPB GN VAP GP VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XMFPB GN VAP GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XMFNB GP VAN GN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMFPA XA VAP YA VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XMFPA XA VAP YA VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XMFNA YA VAN XA VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * NMOS cascodes
