@@ -1,29 +1,4 @@
-# rrbuf: the trim engine's library, the buffer's benches at typical, and the project's tests.
-#
-#   make                 build/rrbuf_trim_cosim.so, then the main benches at the typical corner (`signoff sim`,
-#                        schematic, no mismatch), printing the buffer's figures
-#   make lib             build/rrbuf_trim_cosim.so only (Verilator through `ngspice vlnggen`)
-#   make typical         the main benches at typical (needs the library)
-#   make meas-test       tests of the Tcl measurement library and the post scripts (tests/meas/run.tcl)
-#   make signoff         `signoff run` on each configuration in signoff/, then signoff/pending printed
-#   make readme          README.md's results table from the last `make signoff` (scripts/results_table.tcl)
-#   make lint            verilator --lint-only -Wall on the engine and the wrapper
-#   make synth           yosys read_slang + synth -top rrbuf_trim (read_slang is built into this Yosys)
-#   make rtl-test        self-checking Icarus bench tests/rtl/tb_rrbuf_trim.sv (exit non-zero on any failure)
-#   make rtl-mutants     the bench must fail on each of 12 planted slips in the engine (tests/rtl/mutants.sh)
-#   make cosim-order     benches/cosim_order.sp: proves the d_cosim bit order (walking one through trim_in ^ 32)
-#   make cosim-search    benches/cosim_search.sp: searches against a behavioural comparator, checks the codes
-#   make cosim-rerun     benches/cosim_rerun.sp: outputs right after alterparam and reset (the shim's stale history)
-#   make test            all of the above, meas-test and signoff: what .ci/run calls
-#
-# PRE_CLK and WAIT are the engine's parameters (clocks); the integrator sets WAIT from the measured slowest
-# decision: `make WAIT=40`. The library is rebuilt when they change (build/params.stamp).
-#
-# vlnggen facts this file relies on (ngspice-45 script): it names its output after the first argument ending in
-# ".v"; with .sv sources there is none, and it writes a hidden ".so" and "_obj_dir" in the working directory. So it
-# runs in its own folder build/vlnggen/ and the result is moved to build/rrbuf_trim_cosim.so. ngspice parses
-# options itself unless "--" comes first, and exits 0 when Verilator or g++ fails, so the result is checked here
-# (file present, Cosim_setup exported) and an old library is deleted before each build.
+# rrbuf build and test
 
 SHELL     := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -87,6 +62,8 @@ $(PARAMS): FORCE | build
 	@echo "PRE_CLK=$(PRE_CLK) WAIT=$(WAIT)" > $@.new
 	@if cmp -s $@.new $@; then rm -f $@.new; else mv $@.new $@; fi
 
+# Build the library in a folder of its own and check it: vlnggen writes a hidden .so and _obj_dir into the working
+# directory (no .v argument names it), and exits 0 when Verilator or g++ fails.
 $(SO): $(WRAP) $(RTL) $(PARAMS) | build
 	rm -rf build/vlnggen $@
 	mkdir -p build/vlnggen

@@ -1,13 +1,4 @@
-* cosim_order -- proves the bit order of the d_cosim instance in benches/include/trim_engine.sp.
-*
-* Part 1 (normal mode, TEST = 0): code = trim_in ^ 32 is combinational, so a walking one on TI0..TI5 must come
-* back on the same D pin (and D5 falls when TI5 rises). A vector listed in the wrong order, or a swapped input or
-* output vector, maps TI_k to another D (or to clk/rst_n/test/cmp) and fails here.
-* Part 2 (TEST = 1, CMP stuck at 1): the search clears every bit, so the engine ends with code 0, fuse 100000
-* (F5 alone high), DONE = 1, RERR = 1 and six PRE pulses; this places the PRE, DONE, RERR and F pins.
-* Prints one line a step and ORDER PASS or ORDER FAIL (a missing library leaves every output at 0 and fails).
-* Run: make cosim-order (a plain run of the copy under build/run/, $ROOT replaced).
-
+* cosim_order -- bit order of the d_cosim instance
 .param vdd=1.8          $ typical supply (the engine has no transistors, so no kit models are loaded)
 .include include/trim_engine.sp
 

@@ -1,10 +1,4 @@
-* cosim_rerun -- the engine's outputs after `reset`, as a trim bench uses them: a search in the first transient,
-* then (alterparam, reset) a second transient in normal mode with the found fuse word on TI0..TI5, which must
-* give the same code on D0..D5. This is the case where the output history of the vlnggen shim, kept across
-* `reset`, hides every bit that is 1 at the end of the first run and at the start of the second (see
-* doc/notes/cosim-stale-outputs-after-reset.md); the arm input of rtl/rrbuf_trim_cosim.sv is the fix.
-* Prints RERUN PASS or RERUN FAIL. Run: make cosim-rerun.
-
+* cosim_rerun -- engine outputs after reset
 .param vdd=1.8          $ typical supply (the engine has no transistors, so no kit models are loaded)
 .include include/trim_engine.sp
 

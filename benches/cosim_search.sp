@@ -1,16 +1,4 @@
-* cosim_search -- the Verilated trim engine (benches/include/trim_engine.sp) searching against a behavioural
-* comparator written here. A test of the engine and its bridges, not of the IP.
-*
-* Comparator (B-sources): with the code read back from D0..D5 and the half-LSB unit on while TEST = 1,
-*   x = offset + (code - 32 + test_half) (in LSB),  test_half = -1/2 in test mode (review R1: the unit lowers OUT-INP),
-*   CMP = AND(x > 0, TEST), through 1 kOhm.
-* While PRE (delayed by an RC of 5 us, a stand-in for the preset's settling) is high, CMP shows the complement of
-* the decision, so a sample taken before the decision has settled gives a wrong code.
-* Four searches in one run, offsets at x.3 and x.7 LSB of both signs; TEST falls between them and the offset
-* changes while it is low, so each later search is also a re-entry. The right code rounds: round(32 - offset).
-* Prints one line a search (code, fuse, flags, search time) and SEARCH PASS or SEARCH FAIL.
-* Run: make cosim-search (a plain run of the copy under build/run/, $ROOT replaced).
-
+* cosim_search -- engine search against a behavioural comparator
 .param vdd=1.8          $ typical supply (the engine has no transistors, so no kit models are loaded)
 .include include/trim_engine.sp
 

@@ -1,6 +1,4 @@
-* op -- quiescent supply current, unloaded (no resistive load; the 5 pF stays), input at mid-supply, code 32,
-* taken from a transient (a failed operating point would silently become a transient one): the mean supply
-* current over 15..20 us after a settled start.
+* op -- quiescent supply current
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
 .param rload=1e12 vin={vdd/2}

@@ -1,18 +1,4 @@
-* poles -- the follower loop's non-dominant poles at mid-supply input, full load (review R9), estimated node by node
-* from the operating point: each pole is a node's conductance over its capacitance, with the small-signal
-* values (gm, gmbs, gds, BSIM4 self-capacitances css/cdd/cgg, junction capbd/capbs) that ngspice reports for the
-* devices on that node, plus the node's estimated wire load. An estimate, not a pole-zero analysis: ngspice's pz on
-* the whole netlist gave no usable list (doc/notes/pole-list.md). Run with --schematic (device names).
-* The loop is broken at FB as in cmsweep.sp; UGB is read from the same run's AC response.
-* Prints (MHz; ratio = pole / UGB; budgets of architecture.md rev B: output >= 3 x UGB, TG_fb-INN >= 20 x UGB,
-* every other pole >= 5 x UGB):
-*   ugb_mhz          the loop's unity-gain frequency at VDD/2
-*   p_out_mhz        output pole gm_out / C_out (MOP + MON transconductance, 5 pF load and the drains)
-*   p_ndb_mhz        folding node NDB (the N pair's output, CCP's return): (gm + gmbs) of the PMOS cascode / C_NDB
-*   p_pdb_mhz        folding node PDB (the P pair's output, CCN's return): (gm + gmbs) of the NMOS cascode / C_PDB
-*   p_mirror_mhz     the bottom mirror's gate node XA: gm of its diode device / C_XA (a pole-zero doublet)
-*   p_inn_mhz        TG_fb-INN: the gate's channel conductance (gds of both devices) / C_INN (both pairs' gates)
-*   r_out, r_ndb, r_pdb, r_mirror, r_inn   each pole / UGB
+* poles -- non-dominant pole estimates at mid-supply
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
 .param vin={vdd/2}

@@ -1,6 +1,4 @@
-* startup -- VDD ramps from 0 to {vdd} in 10 us; VIN, a reference derived from the same supply, ramps to VDD/2 with
-* it (through the 1 kOhm source impedance); full load; FB tied to OUT; code 32. Writes startup.dat (time vdd vin
-* vout); the post script prints t_on_us, the time from VDD reaching 90 % until VOUT stays within 1 % of VIN.
+* startup -- supply ramp from zero
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
 .param vdd_t0=0 t_ramp=10u

@@ -1,17 +1,4 @@
-* testmux -- block bench of rrbuf_testmux: its gates' on-resistance, the floating TEST pin, CMP in both modes.
-* INN carries the input pairs' gates (0.5 pF, an upper estimate for W=80 + W=20 at L=0.5); TEST and PRE come
-* through 1 kOhm from a logic driver, or TEST floats (rtest = 1e12: only the block's own pull-down holds it).
-* OUT is driven by a source, as the output stage would. TG on-resistance: 10 uA drawn from INN, R = dV / 10 uA.
-* Prints (figures of no locked row; they answer reviews R9 and R11):
-*   ron_fb_max_ohm    TG_fb, TEST floating (normal mode), FB swept 0.1 .. VDD-0.1 V: the largest R_on
-*   tgfb_pole_mhz     1 / (2 pi ron_fb_max_ohm 0.5 pF): the TG_fb-INN pole, to hold at >= 20 x UGB
-*   test_float_v      the floating TEST pin's voltage (normal mode wants it near VSS)
-*   cmp_normal_v      CMP with TEST floating and OUT at VDD (must be 0: no test output in normal use)
-*   idd_normal_na     the block's supply current, TEST floating, OUT at VDD/2 (no crowbar in normal use)
-*   ron_cmp_max_ohm   TG_cmp, TEST = 1, PRE = 0, INP swept 0.1 .. VDD-0.1 V (1 uA drawn from INN)
-*   fb_leak_na        current through the open TG_fb in compare mode, FB at VDD-0.1, INN near 0.1 V
-*   cmp_test_hi_v, cmp_test_lo_v  CMP in test mode with OUT at VDD and at 0
-*   ron_fb_pre_ohm    TG_fb in test mode with PRE = 1 (the preset closes the loop), FB at VDD/2
+* testmux -- test-mode switches block bench
 .param rtest=1e12 test=0 pre=0 vfb={vdd/2} vinp={vdd/2} vout={vdd} iinn=10u
 .csparam vstop={vdd-0.1}
 .csparam vmid={vdd/2}

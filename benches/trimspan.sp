@@ -1,7 +1,4 @@
-* trimspan -- offset shift against the trim code: the follower at mid-supply input, full load, normal mode, every
-* code 0..63 applied as static pins (alterparam, reset, op). The row runs it at 27 C and 1.8 V at each corner's
-* process. Writes trimspan.dat (code vos_mv, one block per code, vos = VOUT - VIN); the post script prints low_mv
-* and high_mv against code 32, the mean LSB and the DNL at the carries 15/16, 31/32, 47/48.
+* trimspan -- offset shift against the trim code
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
 .param vin={vdd/2}

@@ -1,6 +1,4 @@
-* code_pins -- static drivers of the trim code pins D5..D0: 0 / vdd through rcode, as a logic output.
-* Parameters (a later .param wins): code (trim code 0..63, D5 the MSB; 32 is mid-scale), rcode (the drivers'
-* source resistance, 1 kOhm; the trim bench makes it 1 GOhm while its engine drives the pins).
+* code_pins -- static drivers of the trim code pins
 .param code=32 rcode=1k
 VD5 D5S 0 {vdd*floor(code/32)}
 VD4 D4S 0 {vdd*(floor(code/16)-2*floor(code/32))}

@@ -1,6 +1,4 @@
-* pins -- static logic drivers for the buffer's digital pins: 0 / vdd through 1 kOhm, as a logic output.
-* Parameters (a later .param wins): code (trim code 0..63, D5 the MSB; 32 is mid-scale; from code_pins.sp),
-* test, pre (0 or 1).
+* pins -- static drivers of the logic pins
 .include $ROOT/benches/include/code_pins.sp
 .param test=0 pre=0
 VTS TESTS 0 {vdd*test}

@@ -1,8 +1,4 @@
-* rrbuf_env -- what every rrbuf bench shares: the supply, the buffer, the signal's source impedance and the full
-* load. The deck adds its input source (node VINS), ties FB (to OUT at the load, or breaks the loop there), and
-* drives the logic pins (include/pins.sp for static pins).
-* Parameters a deck may set after this include (a later .param wins): vin (V), rload (Ohm), vdd_t0 and t_ramp
-* (the supply starts at vdd_t0 and reaches {vdd} after t_ramp; by default it is {vdd} from t = 0).
+* rrbuf_env -- supply, buffer, source and load shared by the benches
 .include $ROOT/cells/rrbuf.spice
 .param vin=0.9 rload=10k vdd_t0={vdd} t_ramp=1n
 

@@ -1,25 +1,4 @@
-* rrbuf_trim_dig -- the SAR trim engine (rtl/rrbuf_trim.sv, Verilated through rtl/rrbuf_trim_cosim.sv) as a
-* subcircuit with analog pins, for benches. Build the library first: `make` (build/rrbuf_trim_cosim.so).
-*
-* Inputs  CLK RSTN TEST CMP TI0..TI5: analog, read by adc_bridges with one threshold at vdd/2.
-* Outputs D0..D5 (trim code, D5 the MSB), PRE, DONE, RERR (range_err), F0..F5 (fuse word): 0 / vdd through
-*         dac_bridges with 1 ns edges and a 1 kOhm source resistance each (a small logic driver).
-* Needs .param vdd (the corner headers set it).
-*
-* Bit order of the d_cosim instance: MSB first inside each vector (benches/cosim_order.sp proves it):
-*   i[10:0] = {arm, trim_in[5:0], cmp, test, rst_n, clk}
-*   o[14:0] = {range_err, done, fuse[5:0], pre, code[5:0]}
-* arm: every output is held at 0 until arm's second rise at 15 ns of each run (rtl/rrbuf_trim_cosim.sv says why:
-* the shim's output history survives `reset`); read no output before 20 ns.
-* Only one instance of this subcircuit may exist in a run: the vlnggen shim keeps its output history in static
-* storage of the shared library, which a second instance would share.
-*
-* Timing set explicitly (the XSPICE defaults are 1 ns each): input bridge 1 ns (input buffer), engine 1 ns
-* (clock to output), output bridge 1 ns edges.
-*
-* The model line names the library from the project root; signoff sim replaces $ROOT with it (a plain ngspice run
-* uses a copy with the folder's absolute path, made by the Makefile's bench targets).
-
+* rrbuf_trim_dig -- the trim engine with analog pins
 .subckt rrbuf_trim_dig CLK RSTN TEST CMP TI0 TI1 TI2 TI3 TI4 TI5
 + D0 D1 D2 D3 D4 D5 PRE DONE RERR F0 F1 F2 F3 F4 F5
 
@@ -42,7 +21,9 @@ Varm arm 0 PWL(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd})
 ain [arm TI5 TI4 TI3 TI2 TI1 TI0 CMP TEST RSTN CLK] [i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0] trim_adc
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-9 fall_delay=1e-9)
 
-* The engine: input vector i[10:0], output vector o[14:0], each listed MSB first.
+* The engine. Instantiate this subcircuit once a run: the vlnggen shim keeps its output history in static storage
+* of the shared library, which a second instance would share. Both vectors are listed MSB first; read no output
+* before 20 ns, while arm re-synchronises them.
 atrim [i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0] [o14 o13 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] null trim_sar
 .model trim_sar d_cosim(simulation="$ROOT/build/rrbuf_trim_cosim" delay=1e-9)
 

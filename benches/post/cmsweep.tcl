@@ -1,10 +1,5 @@
-# cmsweep.tcl - post script of the cmsweep bench.
-# Reads $SIGNOFF_DIR/cm_ac.dat: one block per input common-mode point (at least 3), columns
-# frequency cm mag_db phase_deg (the loop gain T). Prints, with VDD from $SIGNOFF_VDD:
-#   ugb_dev_pct, ugb_dev_cm_v  the worst |ugb/ugb_mid - 1| x 100 (>= 0) and the cm where it is
-#   ugb_mid_mhz                the UGB at the block whose cm is nearest VDD/2 (the lower cm on a tie)
-#   ugb_lo_mhz, ugb_hi_mhz     the UGB at the lowest and at the highest cm
-# Exits non-zero on any error.
+# cmsweep.tcl -- post script of the cmsweep bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {

@@ -1,9 +1,5 @@
-# follow.tcl - post script of the follow bench.
-# Reads $SIGNOFF_DIR/follow.dat: one block (a DC sweep), columns vin vout (other columns, such as the
-# sweep's scale, are ignored). Prints:
-#   err_mv    the largest |vout - vin|, in mV
-#   err_vin_v the vin where it is (the first one on ties)
-# Exits non-zero on any error.
+# follow.tcl -- post script of the follow bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {

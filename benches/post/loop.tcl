@@ -1,11 +1,5 @@
-# loop.tcl - post script of the loop bench.
-# Reads $SIGNOFF_DIR/cm_ac.dat (written by benches/cmsweep.sp): one block per input common-mode point, columns frequency cm mag_db
-# phase_deg (the loop gain T, DC phase near 0). Prints, with VDD from $SIGNOFF_VDD:
-#   dc_gain_db, ugb_mhz       at the block whose cm is nearest VDD/2 (the lower cm on a tie)
-#   pm_deg, pm_cm_v           the lowest phase margin over all blocks, and the cm where it is
-#   pm_mid_deg                the phase margin at that mid-supply block
-#   ugb_min_mhz, ugb_max_mhz  over all blocks
-# Exits non-zero on any error.
+# loop.tcl -- post script of the loop bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {

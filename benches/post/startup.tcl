@@ -1,10 +1,5 @@
-# startup.tcl - post script of the startup bench.
-# Reads $SIGNOFF_DIR/startup.dat: one block, columns time vdd vin vout. t90 is the first time vdd
-# reaches 0.9 x its final value (its last sample; interpolated, or the first sample if already there).
-# Prints:
-#   t_on_us  the time from t90 after which |vout - vin| <= 1% of |vin| holds to the end of the record
-#            (0 if it holds from t90); an error if the last sample is outside
-# Exits non-zero on any error.
+# startup.tcl -- post script of the startup bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {

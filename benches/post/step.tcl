@@ -1,15 +1,5 @@
-# step.tcl - post script of the step bench.
-# Reads $SIGNOFF_DIR/step.dat: one block, columns time vin vout; a rising input edge (0.2 -> 1.6 V)
-# and later a falling edge back. The edge times are the crossings of vin through its 50% level,
-# (vin(first sample) + max vin) / 2, rising and then falling. Prints:
-#   settle_us       from the rising edge until vout stays within 0.1% of the input step
-#                   (0.1% x |vin_high - vin_low|: 1.4 mV for 0.2 -> 1.6 V) of its value at the last
-#                   sample before vin leaves its top by that band
-#   settle_fall_us  the same from the falling edge, final value at the end of the record
-#   slew_rise_v_per_us, slew_fall_v_per_us  10%-90% slew of vout between its values at the edges
-#                   (the rise between the two edges, the fall from the falling edge to the end);
-#                   both positive
-# Exits non-zero on any error.
+# step.tcl -- post script of the step bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {

@@ -1,10 +1,5 @@
-# trimspan.tcl - post script of the trimspan bench.
-# Reads $SIGNOFF_DIR/trimspan.dat: columns code vos_mv, one row per code, in one block or in several
-# (one wrdata per operating point with appendwrite gives one block per code; blocks are joined).
-# Prints (see meas::trimspan):
-#   low_mv = vos(0) - vos(32), high_mv = vos(63) - vos(32), lsb_mv = (vos(63) - vos(0)) / 63,
-#   dnl_15_16, dnl_31_32, dnl_47_48 = step / lsb - 1 at the carries
-# Exits non-zero on any error.
+# trimspan.tcl -- post script of the trimspan bench
+
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 
 meas::run_post {
