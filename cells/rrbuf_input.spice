@@ -24,8 +24,4 @@ XMNM2 NS NSW VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=3
 XMN1 NDA INN NS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMN2 NDB INP NS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* estimated wire loads
-Cw_ps PS VSS 10f
-Cw_ns NS VSS 10f
-Cw_nsw NSW VSS 10f
 .ends rrbuf_input
