@@ -28,8 +28,4 @@ XMNCB GN VCN PDB VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.
 * mirror's pole above five times the UGB
 XMBA PDA XA VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 XMBB PDB XA VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
-
-* estimated wire loads
-Cw_ya YA VSS 10f
-Cw_xa XA VSS 15f
 .ends rrbuf_sum
