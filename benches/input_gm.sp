@@ -23,6 +23,14 @@ VNDB NDBI NDB 0
 VPDA PDAI PDA 0
 VPDB PDBI PDB 0
 
+* Hold the folding nodes at AC ground (short-circuit transconductance): otherwise the open loop's output swing
+* comes back through the Miller capacitors onto the drain ports, and the pairs' output conductance adds to the
+* reading. The operating point is the summing stage's own.
+Cac_nda NDA 0 1
+Cac_ndb NDB 0 1
+Cac_pda PDA 0 1
+Cac_pdb PDB 0 1
+
 * estimated routes between blocks
 Cw_nda NDA 0 15f
 Cw_ndb NDB 0 15f

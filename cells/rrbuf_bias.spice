@@ -10,7 +10,7 @@ XMP2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17
 * master of every NMOS sink, 0.1 uA/um, near weak inversion
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 8 x MN1: dVGS = n UT ln 8, so a millivolt of VT mismatch moves the current less
-XMN2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2
+XMN2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=64 ad=46.4 as=47.13 pd=338.6 ps=343.9
 * 71 mV / 4 uA
 XRB NR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.5
 
@@ -28,7 +28,7 @@ XMS3 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58
 * 2 uA from VBN
 XMPC1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * triode: the top sources' VSD
-XMPC3 CP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC3 CP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * PMOS cascode's density, 0.4 uA/um
 XMPC2 VCP VCP CP1 VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -38,16 +38,16 @@ XMNC1 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.
 * NMOS cascode's density, 0.9 uA/um
 XMNC2 VCN VCN CN1 VSS sky130_fd_pr__nfet_01v8 W=2.2 L=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * triode: the bottom mirror's VDS
-XMNC3 CN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNC3 CN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * class-AB P control VAP, 32 uA
 * replicas written finger by finger, like the output and floating devices they copy
 * 8 fingers of MOP: 25/8 x 32 uA = 100 uA quiescent
 XMRP1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
-* 2 x MFPB, at its density
-XMRP2 VAP VAP RP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
+* 2 x MFPB, at its density, body at its source like MFPB
+XMRP2 VAP VAP RP RP sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 * 32 uA from VBN
-XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2
+XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=64 ad=46.4 as=47.13 pd=338.6 ps=343.9
 
 * class-AB N control VAN, 32 uA
 * 32 uA from VBP
@@ -60,8 +60,8 @@ XMRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.8 L=0.15 nf=1 ad=0.232 as=0.
 * current-switch gate VSW, 4 uA
 * 0.25 V: the P tail's VSD(sat) and margin
 XRSW VDD SW1 VSS sky130_fd_pr__res_high_po w=0.35 l=62
-* P pair's density, 0.05 uA/um
-XMSWR VSW VSW SW1 SW1 sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* P pair's density, 0.05 uA/um, body at VDD like the pair
+XMSWR VSW VSW SW1 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * 4 uA from VBN
 XMSWS VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
