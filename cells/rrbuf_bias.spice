@@ -44,8 +44,8 @@ XMNC3 CN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.
 * replicas written finger by finger, like the output and floating devices they copy
 * 8 fingers of MOP: 25/8 x 32 uA = 100 uA quiescent
 XMRP1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
-* 2 x MFPB, at its density, body at its source like MFPB
-XMRP2 VAP VAP RP RP sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
+* 2 x MFPB, at its density
+XMRP2 VAP VAP RP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 * 32 uA from VBN
 XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=64 ad=46.4 as=47.13 pd=338.6 ps=343.9
 
@@ -68,8 +68,8 @@ XMSWS VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42
 * trim-unit gate VBT
 * 4.4 uA: 40 units of 110 nA
 XMBTS VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=17.6 L=2 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
-* 40 trim units in parallel (m=40 mult=40), the DAC's unit stack: forty, not one, so that VBT settles in
-* well under a microsecond
+* 40 trim units in parallel (m=40 mult=40), the DAC's unit stack: forty, not one, so that the 60 pF of unit
+* gates on VBT settle to 0.1% within 14 us of the supply reaching its level
 XMBTD1 VBT VBT BT1 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=40 mult=40
 XMBTD2 BT1 VBT BT2 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0 as=0.406 pd=0 ps=3.38 m=40 mult=40
 XMBTD3 BT2 VBT BT3 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0 as=0.406 pd=0 ps=3.38 m=40 mult=40

@@ -12,11 +12,10 @@ XMCA YA VCP NDA VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=8
 XMCB GP VCP NDB VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * floating class-AB pairs
-* half the replica devices of the bias cell: each carries about half a branch. The PMOS sit in n-wells at their
-* sources: without the body effect the bias cell's replica stack leaves its sink room at 1.7 V and -40 C.
-XMFPB GN VAP GP GP sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+* half the replica devices of the bias cell: each carries about half a branch
+XMFPB GN VAP GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XMFNB GP VAN GN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMFPA XA VAP YA YA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+XMFPA XA VAP YA VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XMFNA YA VAN XA VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * NMOS cascodes

@@ -48,11 +48,14 @@ The other outputs of the bias cell:
 | VAP | floating PMOS of the class-AB control | eight fingers of the output PMOS in series with a replica of the floating PMOS, at 32 uA |
 | VAN | floating NMOS of the class-AB control | eight fingers of the output NMOS in series with a replica of the floating NMOS, at 32 uA |
 | VSW | gate of the current switch | VDD minus the drop of 4 uA on RSW minus a P-pair replica's source-gate voltage, so that the P tail stays in saturation where the switch takes its current |
-| VBT | trim-unit gates | a diode of forty trim units, 110 nA a unit |
+| VBT | trim-unit gates | a diode of forty trim units, 110 nA a unit; it settles to 0.1% within 14 us of the supply reaching its level (12 us at typical), because it carries the gates of all 64 units |
 
 ## Input stage
 
-The P pair (pfet_01v8_lvt, its body at the tail node PS) has a fixed tail of 32 uA. The switch device MSW shares
+The P pair (pfet_01v8_lvt) has a fixed tail of 32 uA. Its body is at VDD: the body effect raises its
+source-gate voltage, so that at 0.1 V input the tail node PS sits high enough above the bottom mirror for the pair
+to stay in saturation (at ff and 105 C an LVT PMOS in weak inversion needs only 0.15 V of source-gate voltage
+with its body at the source, which left it 77 mV of source-drain voltage). The switch device MSW shares
 PS. As the input common mode rises past VSW, MSW takes the tail current from the P pair and hands it, through the
 mirror MNM1/MNM2, to the N pair (nfet_01v8_lvt) as its tail. Below the hand-over only the P pair works, above it
 only the N pair, and inside it both.
@@ -61,7 +64,8 @@ In weak inversion gm is proportional to current, so the sum gm_P + gm_N stays co
 moves from one pair to the other. In moderate inversion gm grows more slowly than current, and two pairs sharing a
 tail give more gm than one pair with all of it: the hand-over shows a bump. The P pair is therefore wide (320 um
 at L = 0.5, 0.05 uA/um), where its gm/ID is close to the weak-inversion limit and the bump stays near 10%. The
-mirror ratio of 0.8 sets the N pair's end of the range level with the P pair's.
+mirror ratio of 0.9 sets the N pair's end of the range level with the P pair's; the input stage's transconductance
+stays within 9% of its mid-supply value over the whole input range at every corner (benches/input_gm.sp).
 
 LVT devices are needed for the overlap of the two pairs' ranges at 1.7 V and -40 C, where standard devices would
 leave a gap with neither pair working.
@@ -79,8 +83,9 @@ VGS(replica stack N) set the output stage's quiescent current: 25 output fingers
 voltages.
 
 The top sources are at L = 2 for output resistance and matching. The bottom mirror stays at L = 1 and is wide
-(W = 90): at L = 2 its gate capacitance put the mirror's pole below five times the unity-gain bandwidth, and its
-saturation voltage must stay below the headroom under the P pair at 0.1 V input.
+(W = 90): at L = 2 its gate capacitance put the mirror's pole below five times the unity-gain bandwidth. The
+cascode gate VCN holds it about 0.1 V above its saturation voltage at every corner, which is where the stage's
+output resistance comes from.
 
 ## Output stage
 
@@ -115,8 +120,9 @@ In test mode (TEST high) one more unit sinks from NDA, which lowers OUT - INP by
 instead of truncating. With TEST low that unit is steered to VDD rather than switched off, so VBT sees the same
 load in both modes.
 
-The trim step referred to the input is I_u / (gm_N + gm_P). It is a current ratio, nearly free of process at
-27 C, but it grows with absolute temperature, since gm falls as 1 / T at a fixed current ratio.
+Each code step moves one unit from NDA to NDB, a change of 2 I_u in the differential current, so the trim step
+referred to the input is 2 I_u / (gm_N + gm_P). It is a current ratio, nearly free of process at 27 C, but it
+grows with absolute temperature, since gm falls as 1 / T at a fixed current ratio.
 
 ## Test switches
 
