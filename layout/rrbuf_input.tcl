@@ -128,7 +128,7 @@ foreach side {-1 1} {
     via1 $x [expr {$ytail - 2.85}]
 }
 
-# --- P well at PS: dummies, switch halves, then the pair common-centroid by drain (ABBA)
+# --- P well at VDD: dummies, switch halves, then the pair common-centroid by drain (ABBA)
 # Contacts cover 30% of the 10 um fingers and carry no metal1 stripe, to keep PDA, PDB, INN and INP light.
 # MSW's drains join in two short buses beside the pair, so that no NSW line runs over it.
 foreach {bus dy} {pda -1.2 ps 0 pdb 1.2 nswl 1.2 nswr 1.2} { dict set busy $bus [expr {$yp + $dy}] }
@@ -139,7 +139,13 @@ set pxs [row $geometry $yp $prow $pnet ps -0.4]
 set ytap [expr {$yp - 5.6}]
 tap n [expr {$x0 - 40.0}] [expr {$x0 + 40.0}] $ytap
 rect nwell [expr {$x0 - 40.3}] [expr {$ytap - 0.38}] [expr {$x0 + 40.3}] [expr {$yp + 5.5}]
-foreach x [list [lindex $pxs 0] [lindex $pxs end]] { vwire metal1 $x $ytap [dict get $busy ps] 0.23 }
+
+# Tie the P well's tap to VDD on the tail's end straps, clear of the tail bus
+foreach side {-1 1} {
+    set x [expr {$x0 + $side * 37.4}]
+    vwire metal2 $x [dict get $busy vdd] $ytap 0.32
+    via1 $x $ytap
+}
 
 # --- N pair with dummies, common-centroid by drain
 foreach {bus dy} {nda -1.2 ns 0 ndb 1.2} { dict set busy $bus [expr {$yn + $dy}] }
@@ -153,7 +159,7 @@ set pm [expr {($cx2 - $cx1 - 0.17) / 2.0}]
 set half [expr {($gx2 - $gx1) / 2.0}]
 set low [expr {$ym + $py1 + 0.085}]
 set high [expr {$ym + $py2 - 0.085}]
-set mrow {D R O R O R O R O R R O R O R O R O R D}
+set mrow [list D {*}[lrepeat 9 R O] R D]
 set mnet {R MNM1 O MNM2 D DM}
 set n [llength $mrow]
 set mxs {}
@@ -184,9 +190,10 @@ foreach y [list $low $high] {
 
 # Tie the substrate below and above the mirror; its VSS bus reaches both taps at the ends
 set taps [list [expr {$ym - 2.0}] [expr {$ym + 1.95}]]
-foreach y $taps { tap p [expr {$x0 - 26.8}] [expr {$x0 + 26.8}] $y }
+set edge [expr {[lindex $mxs end] - $x0 + $pm}]
+foreach y $taps { tap p [expr {$x0 - $edge - 1.0}] [expr {$x0 + $edge + 1.0}] $y }
 foreach side {-1 1} {
-    set x [expr {$x0 + $side * 26.4}]
+    set x [expr {$x0 + $side * ($edge + 0.6)}]
     reach vss $x
     vwire metal2 $x {*}$taps 0.32
     foreach y $taps { via1 $x $y }
