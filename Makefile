@@ -38,7 +38,8 @@ layout: $(addprefix layout-,$(LAYOUT_CELLS))
 layout-%: layout/%.tcl
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
-	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > build.log 2>&1 \
+	@echo "drawing $* (layout/$*.tcl, log in build/layout/$*/build.log)"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > build.log 2>&1 \
 	    || { cat build.log; echo "FAIL: layout of $*"; exit 1; }
 	@test -f build/layout/$*/$*.mag || { echo "FAIL: layout/$*.tcl wrote no $*.mag"; exit 1; }
 	@echo "built build/layout/$*/$*.mag"

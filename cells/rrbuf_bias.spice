@@ -66,8 +66,8 @@ XMSWR VSW VSW SW1 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.
 XMSWS VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * trim-unit gate VBT
-* 4.4 uA: 40 units of 110 nA
-XMBTS VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=17.6 L=2 nf=4 ad=2.552 as=3.828 pd=18.76 ps=28.14
+* 4.6 uA: 40 units of 115 nA, for a trim step of 0.72 mV or more on the slow process at 27 C
+XMBTS VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18.4 L=2 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34
 * 40 trim units in parallel (m=40 mult=40), the DAC's unit stack: forty, not one, so that the 60 pF of unit
 * gates on VBT settle to 0.1% within 14 us of the supply reaching its level
 XMBTD1 VBT VBT BT1 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=40 mult=40
