@@ -25,7 +25,7 @@ BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MF
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE crossings mismatch
+        test clean FORCE crossings mismatch layout-png wiring extracted
 
 all: $(SO) layout typical
 
@@ -139,7 +139,35 @@ meas-test:
 
 # Every configuration in signoff/ (the included limits files are not configurations); the verdict is the last
 # line of each run, and only SIGNOFF PASS is signed off. signoff exits non-zero on FAIL and ERROR.
-signoff: $(SO) layout
+# Each drawn block's extraction (signoff extract: Magic, matched against the schematic) with its parallel fingers
+# merged into one instance each (scripts/merge_parallel.tcl), the netlist that signoff/rrbuf.toml simulates.
+extracted: layout
+	@$(foreach c,$(LAYOUT_CELLS), \
+	    echo "extracting $(c) (signoff extract signoff/$(c).toml $(c))"; \
+	    signoff extract signoff/$(c).toml $(c) > build/extract.$(c).log 2>&1 \
+	        || { cat build/extract.$(c).log; echo "FAIL: signoff extract of $(c)"; exit 1; }; \
+	    tclsh scripts/merge_parallel.tcl build/extracted/$(c).spice build/extracted/$(c).merged.spice;)
+
+# The extracted wiring of each drawn block's budgeted nets, against the layout plan's budget (fF).
+WIRING_rrbuf_input  := INN=30 INP=30 NDA=20 NDB=20 PDA=20 PDB=20
+WIRING_rrbuf_sum    := GP=12 GN=12 NDA=20 NDB=20 PDA=20 PDB=20
+WIRING_rrbuf_output := GP=12 GN=12 CCP=10 CCN=10
+wiring: extracted
+	@$(foreach c,$(LAYOUT_CELLS), \
+	    echo "== extracted wiring of $(c) (build/extracted/$(c).spice)"; \
+	    tclsh scripts/wiring.tcl build/extracted/$(c).spice $(WIRING_$(c));)
+
+# Small pictures of the layouts for the documents (doc/CELL.png), from the GDS that Magic writes of each build.
+PYTHON_EXE ?= python3
+layout-png: layout
+	@for c in $(LAYOUT_CELLS); do \
+	    (cd build/layout/$$c && CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/mag2gds.tcl \
+	        > gds.log 2>&1) || { cat build/layout/$$c/gds.log; exit 1; }; \
+	    test -f build/layout/$$c/$$c.gds || { echo "FAIL: no GDS of $$c"; exit 1; }; \
+	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$c/$$c.gds doc/$$c.png 640; \
+	done
+
+signoff: $(SO) layout extracted
 	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$c"; \
 	    n=$$(basename $$c .toml); \
@@ -195,7 +223,7 @@ crossings: $(SO)
 	signoff sim benches/crossings.toml trim --corner ss_trim,ff_trim --samples 0 -j $(CROSS_JOBS) \
 	    --out build/crossings/trim 2>&1 | tee build/crossings/trim.txt
 
-test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff
+test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test wiring signoff
 
 clean:
 	rm -rf build

@@ -971,6 +971,71 @@ group read_values {
     ok "record: a row without samples fails" {[catch {exec tclsh $script $f b 2>@1}] == 1}
 }
 
+# ================================================================ merged extraction
+
+source [file join $root scripts merge_parallel.tcl]
+
+# The merged instance lines of TEXT, as {d g s b model dict-of-parameters}.
+proc merged_lines {text} {
+    set merge::count 0
+    lassign [merge::netlist $text] out n_in n_out
+    set r {}
+    foreach line [split $out \n] {
+        if {[regexp {^XM[0-9]+ (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> d g s b model rest]} {
+            set p [dict create]
+            foreach kv $rest { lassign [split $kv =] k v; dict set p $k $v }
+            lappend r [list $d $g $s $b $model $p]
+        }
+    }
+    return [list $r $n_in $n_out $out]
+}
+
+group merge_parallel {
+    set fh [open [file join $root tests cases merge extracted.spice]]
+    set text [read $fh]
+    close $fh
+    lassign [merged_lines $text] r n_in n_out out
+    ok "five transistors in, three instances out" {$n_in == 5 && $n_out == 3}
+    # NMOS: X0 (drain VSS) and X1 (drain OUT) are one pair; the OUT node's areas 0.132 and 0.248 average to 0.19
+    set nm [lindex $r 0]
+    ok "NMOS between OUT and VSS" {[lrange $nm 0 4] eq {OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt}}
+    near "NMOS ad on OUT" [dict get [lindex $nm 5] ad] 0.19 1e-9
+    near "NMOS pd on OUT" [dict get [lindex $nm 5] pd] 1.675 1e-9
+    near "NMOS as on VSS" [dict get [lindex $nm 5] as] 0.132 1e-9
+    ok "NMOS m=2 mult=2" {[dict get [lindex $nm 5] m] == 2 && [dict get [lindex $nm 5] mult] == 2}
+    # PMOS of 1.2 um: X3's drain is VDD, so its 0.348 belongs to VDD's side
+    set pm [lindex $r 1]
+    ok "PMOS between OUT and VDD" {[lrange $pm 0 4] eq {OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt}}
+    near "PMOS ad on OUT" [dict get [lindex $pm 5] ad] 0.174 1e-9
+    near "PMOS as on VDD" [dict get [lindex $pm 5] as] 0.261 1e-9
+    ok "a finger of another width stays apart" {[dict get [lindex $r 2 5] w] == 1.0 && [dict get [lindex $r 2 5] m] == 1}
+    ok "the MIM and the capacitor are kept" {[string match "*X4 CCP OUT sky130_fd_pr__cap_mim_m3_1*" $out] && [string match "*C0 GP VSS 1.5f*" $out]}
+    # the same devices listed the other way round give the same instances
+    set lines [split $text \n]
+    set body [lrange $lines 2 end-2]
+    set rev [join [concat [lrange $lines 0 1] [lreverse $body] [lrange $lines end-1 end]] \n]
+    lassign [merged_lines $rev] r2
+    set nm2 [lsearch -inline -index 4 $r2 sky130_fd_pr__nfet_01v8_lvt]
+    near "reversed: NMOS ad on OUT" [dict get [lindex $nm2 5] ad] 0.19 1e-9
+    ok "reversed: three instances" {[llength $r2] == 3}
+    raises "garbled parameter" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=x pd=1 as=1 ps=1\n.ends\n"} "*not a number*"
+    lassign [merged_lines ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1.5k pd=2m as=3u ps=4e-3\n.ends\n"] r3
+    near "suffix k" [dict get [lindex $r3 0 5] ad] 1500 1e-9
+    near "suffix m" [dict get [lindex $r3 0 5] pd] 0.002 1e-12
+    near "suffix u" [dict get [lindex $r3 0 5] as] 3e-6 1e-15
+    near "exponent" [dict get [lindex $r3 0 5] ps] 0.004 1e-12
+    raises "unknown suffix" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1x pd=1 as=1 ps=1\n.ends\n"} "*not a number*"
+    raises "missing width" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 l=1 ad=1 pd=1 as=1 ps=1\n.ends\n"} "*no w*"
+    raises "already multiplied" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 pd=1 as=1 ps=1 m=2\n.ends\n"} "*already has m*"
+    raises "continuation" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n+ ad=1\n.ends\n"} "*continuation*"
+    raises "no .ends" {merge::netlist ".subckt a\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 pd=1 as=1 ps=1\n"} "*no .ends*"
+    set script [file join $root scripts merge_parallel.tcl]
+    ok "a netlist without transistors fails" {[catch {exec tclsh $script [write_file $gen/merge/none.spice ".subckt a\nC0 a b 1f\n.ends\n"] $gen/merge/out.spice 2>@1}] == 1}
+    ok "a missing netlist fails" {[catch {exec tclsh $script $gen/merge/missing.spice $gen/merge/out.spice 2>@1}] == 1}
+    set rc [catch {exec tclsh $script [file join $root tests cases merge extracted.spice] $gen/merge/out.spice 2>@1} msg]
+    ok "the script writes the merged netlist" {$rc == 0 && [file isfile $gen/merge/out.spice] && [string match "*5 transistors -> 3 instances*" $msg]}
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and
