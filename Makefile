@@ -186,7 +186,7 @@ readme:
 # follower error after trim and the slowest decision over 30 samples at each corner, and the trim step at each
 # corner's own temperature and at 27 C. Figures go to build/mismatch/GROUP.txt, statistics to record.txt.
 MISMATCH_JOBS ?= $(shell nproc)
-mismatch: $(SO)
+mismatch: $(SO) extracted
 	mkdir -p build/mismatch
 	signoff sim benches/mismatch.toml trim --corner typical --samples 200 -j $(MISMATCH_JOBS) \
 	    --out build/mismatch/trim200 2>&1 | tee build/mismatch/trim200.txt
@@ -214,7 +214,7 @@ CROSS_BENCHES  ?= cmsweep loop step startup op trimspan testmux follow
 HANDOVER_CORNERS ?= slow_cold,sf_1v7,sf_1v9,fs_1v7,fs_1v9
 HANDOVER_LEVELS := $(shell seq -s, 0.50 0.01 1.50)
 CROSS_JOBS     ?= $(shell nproc)
-crossings: $(SO)
+crossings: $(SO) extracted
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
 	    --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
