@@ -40,18 +40,18 @@ XMNC2 VCN VCN CN1 VSS sky130_fd_pr__nfet_01v8 W=2.2 L=1 nf=1 ad=0.638 as=0.638 p
 * triode: the bottom mirror's VDS
 XMNC3 CN1 VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* class-AB P control VAP, 32 uA
+* class-AB P control VAP, 36 uA
 * replicas written finger by finger, like the output and floating devices they copy
-* 8 fingers of MOP: 25/8 x 32 uA = 100 uA quiescent
+* 8 fingers of MOP: 25/8 x 36 uA = 112 uA quiescent, about 62 uA at 1.7 V and -40 C
 XMRP1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
 * 2 x MFPB, at its density
 XMRP2 VAP VAP RP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
-* 32 uA from VBN
-XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=2 nf=64 ad=46.4 as=47.13 pd=338.6 ps=343.9
+* 36 uA from VBN
+XMRPS VAP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=360 L=2 nf=72 ad=52.2 as=53.65 pd=380.9 ps=391.5
 
-* class-AB N control VAN, 32 uA
-* 32 uA from VBP
-XMRNS VAN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=2 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+* class-AB N control VAN, 36 uA
+* 36 uA from VBP
+XMRNS VAN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 * 2 x MFNB, at its density
 XMRN2 VAN VAN RN VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2
 * 8 fingers of MON
