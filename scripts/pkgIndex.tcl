@@ -1,2 +1,2 @@
-# Lets `lappend auto_path scripts; package require meas` find meas.tcl.
+# meas package index
 package ifneeded meas 1.0 [list source [file join $dir meas.tcl]]

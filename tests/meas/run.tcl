@@ -1,4 +1,4 @@
-# run.tcl - tests of scripts/meas.tcl and benches/post/*.tcl.   Run: tclsh tests/meas/run.tcl
+# meas.tcl tests
 #
 # Known answers are closed forms of synthetic signals (two-pole loops, first-order settling, ramps),
 # with tolerances well inside a factor of 2, a swapped edge or a flipped sign; wherever a worst is

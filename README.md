@@ -38,6 +38,18 @@ loop so that OUT starts at INP, then the loop opens, INN is tied to INP, and CMP
 comparator's answer. With TEST high the DAC adds half an LSB the other way, so the search rounds instead of
 truncating. The found code is the fuse word's complement in bit 5: fuse = code ^ 32.
 
+## What is built and what is not
+
+Built: the six analog blocks as hand-written SPICE subcircuits (cells/), the trim engine in SystemVerilog (rtl/),
+the benches (benches/), the input, summing and output stages drawn in Magic from the kit's device generators
+(layout/) and simulated from their extractions in the sign-off, one planted fault in a circuit and one in a layout.
+The bias, the trim DAC and the test switches stay schematics.
+
+Not built yet: the real-number model and the records made from it, the logic bench around the model, the Icarus
+reset test, the trim engine through the OpenROAD flow, the model's circuit fault and the logic fault, the
+datasheet and the production trim procedure. signoff/pending lists each of them, and `make test` prints that list
+at its end.
+
 ## Results
 
 <!-- results:begin -->
@@ -73,37 +85,47 @@ the model: no block is drawn yet, so every transistor figure here is from the sc
 | Worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 <!-- results:end -->
 
-Every figure above comes from one run of `make signoff` (`signoff run signoff/rrbuf.toml`). Figures not in a
-row of the specification (slew, falling-edge settling, the UGB at each end of the common-mode range, the phase
-margin at mid-supply, the trim engine's search time and slowest decision, the DAC's DNL at the carries) are in
-that run's logs, build/signoff/rrbuf/. The testmux and poles benches feed no row, so `signoff run` does not run
-them: `make` runs them at typical, and `signoff sim signoff/rrbuf.toml testmux` (or `poles --schematic`) at every
-corner. docs/design-review.md quotes the figures it relies on and names their runs.
+Every figure above comes from one run of `make signoff` (`signoff run signoff/rrbuf.toml`). Figures that are not
+a row of the specification (slew, falling-edge settling, the UGB at each end of the input range, the phase margin
+at mid-supply, the trim engine's search time and slowest decision, the DAC's DNL at the carries) are in that run's
+logs, build/signoff/rrbuf/. The two stretch rows (90 dB of DC gain at typical, 5 uV/C of drift after trim) are
+missed and printed; they gate nothing. Why the drift row is missed: doc/notes/drift-budget.md.
 
-What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
+The drawn blocks have their own configurations (signoff/rrbuf_input.toml, rrbuf_sum.toml, rrbuf_output.toml):
+zero DRC errors in KLayout and Magic, an LVS match and one row on the block alone, from its extracted netlist
+(doc/layout.md).
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs and does not contain: it must be installed on the
-machine (here it is, under /opt/signoff). `signoff run signoff/rrbuf.toml` simulates every bench at the typical,
-slow_cold and fast_hot corners (30 fixed-seed mismatch samples for the offset rows), holds each figure to the
-specification's locked limits (signoff/rrbuf.limits.toml, an unchanged copy of the lock), and plants the faults
-of tests/faults/. Its last line is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that
-everything that failed stands in signoff/pending; it is not a sign-off.
+The project's sign-off is `signoff`, a tool that the project needs and does not contain: it must be installed and
+on PATH. `signoff run signoff/rrbuf.toml` simulates every bench at the typical, slow_cold and fast_hot corners
+(30 fixed-seed mismatch samples for the offset and mismatch rows), holds each figure to the specification's locked
+limits (signoff/rrbuf.limits.toml, an unchanged copy of the lock) and plants the faults of tests/faults/. Its last
+line is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that failed stands
+in signoff/pending; it is not a sign-off.
 
 ## Set-up and commands
 
-Tools used where they are installed: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys
-(read_slang built in), tclsh 8.6, the sky130A kit under $PDK_ROOT, and `signoff`. `.ci/run` installs what is
-missing from the distribution's packages.
+Tools, used where they are installed: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys
+(read_slang built in), tclsh 8.6, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and `signoff`.
+`.ci/run` installs what is missing from the distribution's packages.
 
-    make          # builds the trim engine's d_cosim library, then runs the main benches at typical and
-                  # prints the buffer's figures (schematic, no mismatch; about 6 minutes)
-    make test     # what CI runs (.ci/run): lint, synthesis check, the engine's Icarus bench and its 12 planted
-                  # slips, the d_cosim order/search/rerun decks, the measurement library's tests, then
-                  # `signoff run` on each configuration in signoff/ and the pending list
+    make              # builds the trim engine's d_cosim library, then runs the main benches at typical and
+                      # prints the buffer's figures
+    make test         # what CI runs (.ci/run): lint, synthesis check, the engine's Icarus bench and its
+                      # planted slips, the d_cosim decks, the measurement library's tests, the layouts, their
+                      # extraction and wiring, then `signoff run` on each configuration in signoff/ and the
+                      # pending list
+    make signoff      # the layouts, their extraction, and `signoff run` on each configuration
+    make readme       # the results table above, from the last `make signoff`
+    make layout       # the three layouts (build/layout/); `make extracted`, `make wiring`, `make layout-png`
+    make crossings    # outside CI: each block's shortest bench at the crossings of benches/crossings.toml,
+                      # the hand-over sweep and the trim search on a slow and a fast die (doc/crossings.md)
+    make mismatch     # outside CI: 200 trim searches, 200 DAC sweeps, 30 samples at each corner
+                      # (doc/mismatch.md)
 
 While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH --corner typical`.
+`--schematic` simulates the drawn blocks from their schematics instead.
 
 ## Files
 
@@ -111,13 +133,9 @@ While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (rrbuf_bias, _input, _sum, _output, _trimdac, _testmux) and the top rrbuf.spice; the reason for each size is beside the device |
 | rtl/ | rrbuf_trim.sv (the SAR trim engine) and rrbuf_trim_cosim.sv (its one-vector wrapper for d_cosim) |
-| benches/ | ngspice decks op, follow, cmsweep (with the loop and cmsweep posts), step, startup, trimspan, testmux, poles (pole estimates for review R9, run with --schematic); trim.tcl (the trim command bench); include/ (supply, source impedance, load, logic pins, the engine); post/ (Tcl post scripts); cosim_*.sp (d_cosim checks with a behavioural comparator) |
-| scripts/ | meas.tcl (the measurement library of the post scripts and the trim bench), results_table.tcl (writes the table above) |
-| signoff/ | rrbuf.toml (cells, benches, faults), rrbuf.limits.toml (the locked limits), pending (open items) |
-| tests/ | meas/ (tests of the measurement library), rtl/ (the engine's Icarus bench and planted slips), faults/ (planted circuit faults), cases/ (test inputs) |
-| docs/ | design-review.md (R1-R11: the run that answers each), trim_engine.md, notes/ (each design failure: what, why, the fix) |
-| doc/ | design_review.rst: the cases of later reviews of the plan, with their runs |
-
-The specification's order of work is followed: this landing is step 1 (the whole buffer at typical, every block
-as transistors, every bench). Corners and mismatch closure, layout of the input, summing and output stages, the
-real-number model, the logic's model bench and OpenROAD flow come next; signoff/pending lists them.
+| layout/ | one Magic Tcl script a drawn block (rrbuf_input, rrbuf_sum, rrbuf_output) |
+| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl (the trim command bench), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
+| scripts/ | meas.tcl (the measurement library), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
+| signoff/ | rrbuf.toml and the three drawn blocks' configurations, rrbuf.limits.toml (the locked limits), pending (open items) |
+| tests/ | meas/ (tests of the measurement library and scripts), rtl/ (the engine's Icarus bench and planted slips), faults/ (planted faults), cases/ (test inputs) |
+| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, crossings.md, mismatch.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |

@@ -8,5 +8,5 @@ runs at typical, slow_cold and fast_hot (`signoff sim ... trim --samples 0`) pri
 milliseconds, so the drift was divided by about 1.7e12 kelvin.
 
 **Fix.** Separate names (temp0, t_start); SIGNOFF_TEMP must be set to a number, or the bench fails. Rerun at the
-three corners: see docs/design-review.md (R5, R11). The drift procedure itself (meas::drift) was right and is
+three corners: see doc/design_review.rst (R5, R11). The drift procedure itself (meas::drift) was right and is
 tested in tests/meas/run.tcl with slopes that differ in both orders.
