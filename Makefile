@@ -148,7 +148,7 @@ extracted: layout
 	        || { cat build/extract.$(c).log; echo "FAIL: signoff extract of $(c)"; exit 1; }; \
 	    tclsh scripts/merge_parallel.tcl build/extracted/$(c).spice build/extracted/$(c).merged.spice;)
 
-# The extracted wiring of each drawn block's budgeted nets, against the layout plan's budget (fF).
+# Extracted wiring of each drawn block's budgeted nets, against its budget (fF)
 WIRING_rrbuf_input  := INN=30 INP=30 NDA=20 NDB=20 PDA=20 PDB=20
 WIRING_rrbuf_sum    := GP=12 GN=12 NDA=20 NDB=20 PDA=20 PDB=20
 WIRING_rrbuf_output := GP=12 GN=12 CCP=10 CCN=10

@@ -44,7 +44,7 @@ XSTA NDA TESTT NT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1
 XSTV VDD TESTB NT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current weights
-* A unit is four nfet_01v8 W=1.4 L=20 in series, 110 nA: 112 um2 of gate for 0.4% current matching.
+* A unit is four nfet_01v8 W=1.4 L=20 in series, 115 nA: 112 um2 of gate for 0.4% current matching.
 * A weight of k units is one stack with m=k and mult=k: the kit divides the VT spread by sqrt(mult), so
 * the weight draws the spread of k units in parallel, and every weight keeps the unit's geometry.
 * weight 1 (D0)

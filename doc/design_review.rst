@@ -1,21 +1,209 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-Cases that held for the plan, each with the run that shows it and what was done. The architecture's own
-findings R1-R11 are in docs/design-review.md. Every figure here is from the schematic.
+Each case that the plan's reviews could show, with its severity, what was done, and the run that covers it.
+R1-R11 come from the review of the first plan, R12-R15 from the review of the first cut and its layout plan,
+R16-R18 from the first cut run with mismatch, P1 from the second review of the plan, and C1-C8 from the review of
+the changed plan (this design's repairs for mismatch and margin). Severity is high where a locked row or the
+trim would fail, medium where a margin or a target is lost, and low for a near miss or a document. Figures are
+typical / slow_cold / fast_hot unless the entry says otherwise.
 
-Case 1: phase margin judged at one common mode
-----------------------------------------------
+Runs
+----
 
-A loop bench that measures phase margin only at mid-supply can miss a lower margin elsewhere in the input range,
-where the output devices carry different currents and the output pole moves. The loop bench now reads the loop
-gain at every cmsweep input point (0.1 V to VDD - 0.1 V in 50 mV steps, full load) and reports the lowest phase
-margin as ``loop.pm_deg``, with the input level where it occurs (``pm_cm_v``) and the mid-supply value
-(``pm_mid_deg``).
+S
+   ``make signoff`` at commit b1105cd: ``signoff run`` of signoff/rrbuf.toml, with the input, summing and output
+   stages from their extracted layouts and the bias, trim DAC and test switches from their schematics, mismatch
+   rows on 30 fixed-seed samples (SIGNOFF OPEN, every transistor row met, the model, logic and flow rows not
+   built), and of signoff/rrbuf_input.toml, rrbuf_sum.toml and rrbuf_output.toml (SIGNOFF PASS each).
+B
+   ``signoff sim signoff/rrbuf.toml cmsweep --schematic --at wire_budget=1`` at the three corners on the cells of
+   commit 9cc579f (the same cells as b1105cd): the schematic with the layout plan's wiring budgets as capacitors.
+L
+   ``signoff sim signoff/rrbuf.toml loop --schematic`` at the three corners on the same cells, for the schematic's
+   DC gain.
+P
+   ``signoff sim signoff/rrbuf.toml poles --schematic`` at the three corners on the same cells.
+T
+   ``signoff sim signoff/rrbuf.toml testmux --schematic`` at the three corners on the same cells.
+X
+   ``make crossings`` at commit b1105cd (doc/crossings.md).
+M
+   ``make mismatch`` at commit b1105cd (doc/mismatch.md).
+RTL
+   ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
+   (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
 
-Run: ``signoff run signoff/rrbuf.toml`` at commit b90a783 (and CI's run at 314cc7d, the same figures). Lowest
-phase margin 78.2 / 80.2 / 78.0 deg at inputs of 1.25 / 1.6 / 1.8 V (typical / slow_cold / fast_hot), against
-87.9 / 87.7 / 86.6 deg at mid-supply: a mid-supply figure alone would have read about 10 deg high. In this design
-the worst points are near the top rail and in the pairs' hand-over, not near the bottom rail. The output-pole
-budget (at least 3 x UGB) is estimated at mid-supply by the poles bench (5.6 x UGB at fast_hot); at the worst
-points the measured margin is the check.
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - The half-LSB unit pointed the wrong way: the search landed one code low on about 3 dies in 4.
+     - high
+     - In test mode the extra unit lowers OUT - INP by half an LSB.
+     - S: offset after trim at most 0.381 mV over 30 samples (limit 0.5), signed residual -382 to +296 uV, mean
+       -50 uV. M: M_R1. RTL: known answers at x.3 and x.7 LSB of both signs. The logic bench around the model
+       is not built yet.
+   * - R2
+     - The residual budget did not close: (1/2 + DNL) LSB plus the decision band reached 0.58 mV.
+     - high
+     - Budget (1/2 + DNL + delta) LSB + eps with DNL at most 0.1 LSB at the carries.
+     - S: trim step 0.724 / 0.708 / 0.744 mV (27 C, 1.8 V, each corner's process), offset after trim at most
+       0.381 mV. M: M_R2.
+   * - R3
+     - A 1:1 transfer of the tail is not constant gm in moderate inversion: ugb_cm past 25% at fast_hot.
+     - high
+     - P pair wide, near weak inversion; switch mirror 1:0.9; target 15%.
+     - S: ugb_cm 10.7 / 8.4 / 11.9% (limit 25), extracted core. X: at most 17.6% (ss_1v7_hot).
+   * - R4
+     - Slew, flatness and settling pull gm/ID three ways.
+     - medium
+     - Slew at least 4 V/us (2.5 at slow_cold), settling at most 0.7 us (0.9 at slow_cold) as targets.
+     - S: settling 0.269 / 0.412 / 0.228 us (limit 1), slew rising 5.81 / 3.80 / 8.95 V/us and falling 7.06 /
+       4.37 / 11.5 V/us. The targets are met.
+   * - R5
+     - Comparator decisions from a rail take 0.3-0.5 ms a bit.
+     - high
+     - PRE phase: the follower presets OUT before each decision; WAIT from the slowest measured decision.
+     - S: search 224.5 us a sample at 1 MHz, slowest decision 18.4 us after PRE falls over 30 samples (WAIT
+       30 us), 20 to 26 s of ngspice a sample. X: 1.6 us (ss) and 20.2 us (ff) at 27 C. M: M_R5.
+   * - R6
+     - The engine started only on reset release with TEST high, and a TEST drop left a stale code with DONE high.
+     - high
+     - Start on a synchronised rising edge of TEST; TEST low aborts to idle and clears DONE.
+     - RTL: TEST high at reset release, TEST dropped in a preset and in a wait, re-entry, 0 failures. The Icarus
+       reset test and the logic bench are not built yet.
+   * - R7
+     - An offset beyond the span or a stuck CMP gave a normal-looking code 0 or 63.
+     - high
+     - range_err when the search ends at 0 or 63.
+     - RTL: offsets of +-40 LSB and CMP stuck at 0 and 1 end with range_err. S: range_err 0 on all 30 samples.
+   * - R8
+     - The UGB spread over corners with tail currents set by 1/(mu R^2).
+     - high
+     - Tail currents proportional to U_T / R from a beta multiplier in weak inversion.
+     - S: UGB 10.98 / 8.21 / 14.83 MHz (limit 6, target 8.5 at typical), extracted core. X: 8.65 to 14.46 MHz.
+   * - R9
+     - The phase-margin budget could not give its target once every pole was counted.
+     - high
+     - Output pole at least 3 x UGB, the TG_fb-INN pole at least 20 x UGB, every other pole at least 5 x UGB.
+     - S: lowest phase margin over the input range 78.2 / 77.8 / 75.9 deg (limit 55). P: poles over UGB at
+       mid-supply, output 6.98 / 7.06 / 6.76, NDB 20.1 / 20.6 / 18.3, PDB 37.2 / 39.2 / 33.7, bottom mirror
+       14.0 / 15.1 / 12.0, TG_fb-INN 132 / 51.7 / 151.
+   * - R10
+     - The pairs' overlap at slow_cold is narrower than a fixed VSW's hand-over: gm dips near 0.8 V.
+     - high
+     - VSW from a replica of the P pair's source-gate voltage plus its tail's saturation voltage.
+     - S: ugb_cm 8.4% at slow_cold. X: 10 mV sweep over the hand-over at slow_cold, sf and fs, largest step
+       between two points 0.8% at slow_cold, a notch of 7.7% under the mid-supply UGB at 1.194 V on sf at 1.9 V.
+   * - R11
+     - Near misses: TG_fb resistance, a floating TEST, an unblown fuse word, drift of the trimmed offset, the
+       class-AB current moving with common mode and code.
+     - medium
+     - LVT gates; weak pull-down on TEST; code = trim_in ^ 32 in normal mode; drift noted; Iq watched.
+     - T: TG_fb at most 540 / 1219 / 393 Ohm, its pole at 589 / 261 / 810 MHz; floating TEST at VSS; open TG_fb
+       leaks 3 nA / 2 pA / 1.39 uA in compare mode. RTL: code = trim_in ^ 32 for all 64 words. S: drift after
+       trim 0.68 to 13.7 uV/C, the stretch row (5 uV/C) missed on 10 of 30 samples (doc/notes/drift-budget.md).
+       The follow bench through the engine at trim_in = 0 is not run.
+   * - R12
+     - Wiring on GP and GN could take ugb_cm past 25% at fast_hot once drawn.
+     - high
+     - GP and GN at most 12 fF a cell; ugb_cm at most 18% with the budgets as capacitors before drawing.
+     - B: ugb_cm 11.2 / 8.5 / 11.9%. Extracted wiring GP 7.7 + 9.9 fF, GN 6.8 + 8.2 fF over the two cells
+       (doc/layout.md). S: ugb_cm 10.7 / 8.4 / 11.9% extracted.
+   * - R13
+     - With the MIM bottom plate on OUT, the schematic's terminal order failed LVS.
+     - high
+     - Schematic lists the top plate first (XCCP1 CCP OUT).
+     - S: LVS match of rrbuf_output.
+   * - R14
+     - A DC-gain target against layout guards nothing, and its lever (output NMOS at L = 0.3) undid ugb_cm.
+     - medium
+     - No gain target against layout; the output NMOS stays at L = 0.15.
+     - L: schematic DC gain 87.88 / 91.70 / 82.46 dB. S: extracted core 87.88 / 91.75 / 82.37 dB, within 0.1 dB.
+   * - R15
+     - Scaling the pairs' gm without the DAC unit shrinks the trim span past its limits.
+     - high
+     - The DAC unit current scaled with the pairs' gm (115 nA a unit).
+     - S: span -22.65 / +21.92 mV on the slow process at 27 C, 1.8 V (limits -20, +20); over 30 samples
+       -22.18 / +21.31 mV.
+   * - R16
+     - One-finger class-AB replicas: Iq 160-257 uA over 30 samples, DC gain at fast_hot under 74 dB on some.
+     - high
+     - Eight-finger replicas at 36 uA, floating-device replicas doubled.
+     - S: DC gain over 30 samples at fast_hot 81.65 to 83.30 dB (limit 74); ugb_cm at most 13.0% over 30
+       samples at slow_cold and fast_hot. M: M_R16.
+   * - R17
+     - UGB spread from the bias reference, sigma 14% at slow_cold.
+     - high
+     - Beta multiplier of ratio 8 at 4 uA, every bias mirror at L = 2 (doc/notes/bias-reference-mismatch.md).
+     - S: UGB over 30 samples at slow_cold 7.34 to 8.86 MHz, sigma 4.9% (budget 5); phase margin over 30 samples
+       at fast_hot at least 75.3 deg.
+   * - R18
+     - Trim span and DNL under mismatch: span under 20 mV at slow_cold, DNL at 31/32 up to 0.31 LSB.
+     - high
+     - Units of four L = 20 devices, 112 um2 (doc/notes/trimdac-dnl-and-sim-time.md).
+     - S: span over 30 samples -22.18 / +21.31 mV at the slow process. M: M_R18.
+   * - P1
+     - A phase margin read only at mid-supply misses a lower margin elsewhere in the input range.
+     - medium
+     - The loop bench reports the lowest phase margin over every cmsweep input level.
+     - S: lowest 78.2 / 77.8 / 75.9 deg at 1.7 / 1.6 / 1.8 V input, against 88.7 / 87.4 / 88.1 deg at
+       mid-supply.
+   * - C1
+     - P pair in triode at 0.1 V input at fast_hot with its body at its source.
+     - high
+     - P pair and switch bodies at VDD (doc/notes/p-pair-headroom.md).
+     - 0.18 V above saturation at 0.1 V input at fast_hot (operating point, schematic). S: ugb_cm met.
+   * - C2
+     - Bottom mirror of the summing stage at the edge of saturation.
+     - medium
+     - VCN's triode device MNC3 at W = 1, so the mirror keeps about 0.1 V.
+     - About 0.09 / 0.08 / 0.11 V above saturation (operating point, schematic). S: DC gain met.
+   * - C3
+     - PMOS cascode squeezed at low common mode at fast_hot (-7 mV of margin).
+     - medium
+     - VCP's triode device MPC3 at W = 2.5.
+     - +25 mV of margin (operating point, schematic). S: dc_gain and ugb_cm met at fast_hot.
+   * - C4
+     - The class-AB replica stack left the output current at slow_cold at 52 uA against 50 uA.
+     - medium
+     - Floating PMOS bodies at their sources failed (no operating point on 18 of 30 samples); replica current
+       raised to 36 uA instead (doc/notes/class-ab-slow-cold-current.md).
+     - S: output stage 120.8 / 62.5 / 203.0 uA, extracted (limits 50 to 250).
+   * - C5
+     - The design guide's trim step formula missed the factor 2 of a unit moved from one side to the other.
+     - low
+     - Step written as 2 I_u / (gm_N + gm_P) in doc/design.md.
+     - S: trim step 0.724 / 0.708 / 0.744 mV, the span rows met at every process.
+   * - C6
+     - VBT carries 64 unit gates and settles slowly after power-up; a trim started early reads a wrong step.
+     - medium
+     - The trim starts at least 25 us after the supply reaches its level (doc/trim_engine.md).
+     - VBT within 0.1% 12 us (typical) to 14 us (slowest corner) after the supply ramp (transient of the bias
+       cell, schematic; the deck was a working file and is not kept).
+   * - C7
+     - The CPU time of the sign-off on a 2-core machine.
+     - medium
+     - Trim bench on merged extracted netlists, span rows on codes 0, 32 and 63 only.
+     - S: spec check 321 s on 8 cores; rrbuf.toml 59 core-minutes, about 35 minutes on 2 cores.
+   * - C8
+     - Bias mirror fingers of other widths than their master shift differently at the corners.
+     - low
+     - MN2 and MRPS fingers at MN1's 5 um.
+     - S: UGB and output current within their rows at every corner.
+   * - F1
+     - After trim at mid-supply, the follower error over the input range stays large where the other pair
+       works: the trim corrects only the pair that carries the current at mid-supply.
+     - medium
+     - None in this design: one trim word for both pairs. The function row is met on the nominal die.
+     - M: M_F1.

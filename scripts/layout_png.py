@@ -1,6 +1,4 @@
-# layout_png.py -- a small PNG of a built layout
-# Usage: $PYTHON_EXE scripts/layout_png.py CELL.gds OUT.png [WIDTH]
-# Draws every level of the top cell with the kit's layer colours, on white; exits 1 on any error.
+# Layout picture
 import os
 import sys
 

@@ -1,5 +1,4 @@
-# mag2gds.tcl -- GDS of a built layout, for its picture
-# Run by Magic from build/layout/CELL with CELL set in the environment.
+# GDS of a built layout
 if {![info exists env(CELL)]} {
     puts stderr "mag2gds.tcl: CELL is not set"
     exit 1

@@ -1,9 +1,4 @@
-# merge_parallel.tcl -- parallel transistors of an extracted netlist as one instance each
-# Usage: tclsh scripts/merge_parallel.tcl IN.spice OUT.spice
-# Transistors of one model with the same gate, body, width and length between the same two nets become one
-# instance with m=N mult=N: the kit scales the threshold spread by 1/sqrt(mult), so the instance draws the spread
-# of its N fingers together, and each finger keeps its own width for the kit's corner shifts. Junction areas and
-# perimeters are averaged per node, so their totals stay. Every other line is copied as it is.
+# Parallel fingers merged
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 namespace eval merge {}
@@ -107,6 +102,8 @@ proc merge::netlist {text} {
 }
 
 # One merged instance: areas and perimeters averaged per node over the N fingers.
+# Write mult as well as m: the kit scales the threshold spread by 1/sqrt(mult), so the merged instance keeps the
+# mismatch of its N fingers, and w stays the finger's own width for the kit's corner shifts.
 proc merge::emit {key fingers} {
     variable count
     incr count

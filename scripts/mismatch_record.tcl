@@ -1,7 +1,4 @@
 # mismatch_record.tcl -- statistics of per-sample figures from a signoff values.csv
-# Usage: tclsh scripts/mismatch_record.tcl VALUES.csv ROW[:LO:HI:BINS] ...
-# For each row: the samples' count, mean, standard deviation, least and greatest with where they were, and with
-# LO:HI:BINS a histogram. Exits 1 when the file cannot be read or a row has fewer than two samples.
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 if {[llength $argv] < 2} {

@@ -1,6 +1,4 @@
-# wiring.tcl -- extracted wiring of named nets against their budget
-# Usage: tclsh scripts/wiring.tcl NETLIST NET=BUDGET_FF ...
-# Prints one line a net and exits 1 when the netlist cannot be read or a named net carries no capacitor.
+# Extracted wiring against budget
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 if {[llength $argv] < 2} {

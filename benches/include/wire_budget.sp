@@ -1,5 +1,4 @@
-* wire_budget -- the layout plan's wiring budgets as capacitors, for a pre-layout run
-* wire_budget = 1 adds them (`--at wire_budget=1`); the default 0 leaves every one at zero.
+* wire_budget -- wiring budgets as capacitors
 .param wire_budget=0
 * output branch: 12 fF inside the summing stage and 12 fF inside the output stage
 Cbud_gp xdut.gp 0 {wire_budget*24f}

@@ -1,15 +1,4 @@
-# meas.tcl tests
-#
-# Known answers are closed forms of synthetic signals (two-pole loops, first-order settling, ramps),
-# with tolerances well inside a factor of 2, a swapped edge or a flipped sign; wherever a worst is
-# picked it is tested first and last; missing, empty and garbled inputs must raise an error.
-#
-# Test inputs:
-#   tests/cases/meas/gen/      written by this script at every run (not committed)
-#   tests/cases/meas/ngspice/  committed: wrdata_probe.sp and the small tables ngspice-45 wrote with it
-# Prints one line per failure and a count; exits 1 on any failure (or on an unexpected error).
-# With -ngspice it also reruns wrdata_probe.sp (needs ngspice on PATH; fails without it) and checks
-# that the fresh tables read as the committed ones.
+# Measurement library tests
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]

@@ -1,7 +1,5 @@
 #!/bin/bash
-# mutants.sh -- checks that tests/rtl/tb_rrbuf_trim.sv fails on plausible slips in rtl/rrbuf_trim.sv.
-# Each mutant is one sed edit of a copy under build/mutants/; the bench must exit non-zero on every one.
-# A mutant whose edit does not apply (the source changed) is itself a failure. Run from the project root.
+# rrbuf_trim planted slips
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 SRC=$ROOT/rtl/rrbuf_trim.sv

@@ -1,20 +1,4 @@
-// tb_rrbuf_trim -- self-checking Icarus bench of rrbuf_trim (iverilog -g2012).
-//
-// A behavioural comparator stands in for the analog side: with the engine's code and the half-LSB unit on in test
-// mode, x = offset + (code - 32 - 1/2) (offset in LSB), and cmp = test & (x > 0). The decision is shown only in a
-// window of one clock centred WAIT clocks after pre falls (the engine's sampling edge); outside it cmp shows the
-// complement, so a sample taken one clock early or late gives a wrong code. The right code rounds:
-// round(32 - offset) = floor(32.5 - offset).
-//
-// Cases: reset (asynchronous assert with the clock stopped, no unknown output during or after it), normal mode
-// code = trim_in ^ 32 for all 64 words, known-answer searches at x.3 and x.7 LSB of both signs and every code
-// 0..63 from both sides, the cycle count and pre pulses of each search, re-entry after test falls and rises
-// again, test dropped mid-search (abort, done cleared, a later search is correct), offsets beyond the span and
-// cmp stuck at 0 and at 1 (range_err), test already high as reset releases (a search starts), trim_in moving
-// during a search (no effect). Every output is checked for X/Z on each falling clock edge from the first reset.
-// Prints a failure count and exits with status 1 on any failure ($fatal), 0 when all pass.
-//
-// Parameters PRE_CLK and WAIT pass to the engine (iverilog -P tb_rrbuf_trim.WAIT=5 ...).
+// rrbuf_trim testbench
 
 `timescale 1ns / 1ps
 
@@ -219,7 +203,7 @@ module tb_rrbuf_trim;
     end
     trim_in = 6'd0;
 
-    // Known answers at x.3 and x.7 LSB, both signs (review R1).
+    // Known answers at x.3 and x.7 LSB, both signs
     offs = '{3.3, 3.7, -3.3, -3.7, 7.7, -7.7, 0.3, -0.3, 0.7, -0.7, 15.3, -15.7, 29.7, -29.3};
     foreach (offs[k]) begin
       search(offs[k], 0, rounded(offs[k]), 1'b0, $sformatf("known answer %0.1f", offs[k]));
@@ -233,7 +217,7 @@ module tb_rrbuf_trim;
       n_search += 2;
     end
 
-    // Beyond the span and stuck comparators (review R7).
+    // Beyond the span and stuck comparators
     search(40.0, 0, 6'd0, 1'b1, "offset +40 LSB beyond the span");
     search(-40.0, 0, 6'd63, 1'b1, "offset -40 LSB beyond the span");
     search(0.0, 1, 6'd63, 1'b1, "cmp stuck at 0");

@@ -45,10 +45,10 @@ The other outputs of the bias cell:
 | VBP, VBN | every current source and sink | the multiplier's diodes |
 | VCP | PMOS cascode gates | a replica of the cascode at its density on a triode device, so that the top sources sit one saturation voltage plus margin below VDD |
 | VCN | NMOS cascode gates | the same for the bottom mirror |
-| VAP | floating PMOS of the class-AB control | eight fingers of the output PMOS in series with a replica of the floating PMOS, at 32 uA |
-| VAN | floating NMOS of the class-AB control | eight fingers of the output NMOS in series with a replica of the floating NMOS, at 32 uA |
+| VAP | floating PMOS of the class-AB control | eight fingers of the output PMOS in series with a replica of the floating PMOS, at 36 uA |
+| VAN | floating NMOS of the class-AB control | eight fingers of the output NMOS in series with a replica of the floating NMOS, at 36 uA |
 | VSW | gate of the current switch | VDD minus the drop of 4 uA on RSW minus a P-pair replica's source-gate voltage, so that the P tail stays in saturation where the switch takes its current |
-| VBT | trim-unit gates | a diode of forty trim units, 110 nA a unit; it settles to 0.1% within 14 us of the supply reaching its level (12 us at typical), because it carries the gates of all 64 units |
+| VBT | trim-unit gates | a diode of forty trim units, 115 nA a unit; it settles to 0.1% within 14 us of the supply reaching its level (12 us at typical), because it carries the gates of all 64 units |
 
 ## Input stage
 
@@ -79,7 +79,7 @@ folds in at PDA and PDB. The mirror's diode is on side A, so side B is the high-
 In side B a floating pair (MFPB, MFNB) sits between GP and GN. Its gates are held by the bias cell's replica
 stacks, so the translinear loops VSG(MOP) + VSG(MFPB) = VSG(replica stack P) and VGS(MON) + VGS(MFNB) =
 VGS(replica stack N) set the output stage's quiescent current: 25 output fingers against 8 replica fingers at
-32 uA gives 100 uA. Side A carries an identical floating pair so that both branches run at the same currents and
+36 uA gives 112 uA. Side A carries an identical floating pair so that both branches run at the same currents and
 voltages.
 
 The top sources are at L = 2 for output resistance and matching. The bottom mirror stays at L = 1 and is wide
@@ -109,7 +109,7 @@ OUT - INP. D5 is the MSB and code 32 is mid-scale. The on switch works as a casc
 folding-node voltage hardly moves the unit currents, and its own mismatch does not enter the weight. Switch widths
 scale with the weight (one 0.42 um finger a unit), so every weight node sits at the same voltage.
 
-A unit is four nfet_01v8 of W = 1.4 um, L = 20 um in series at 110 nA, 112 um2 of gate: about 0.4% current
+A unit is four nfet_01v8 of W = 1.4 um, L = 20 um in series at 115 nA, 112 um2 of gate: about 0.4% current
 matching, which holds the DNL at the 31/32 carry to about 0.03 LSB (one sigma). A weight of k units is one stack of
 kit devices with m = k and mult = k. The kit divides its threshold spread by the square root of mult, so such a
 stack draws the spread of k independent units, and every weight, the test unit and the bias cell's forty-unit
@@ -131,19 +131,34 @@ the amplifier runs as a comparator and CMP = AND(OUT, TEST). PRE closes TG_fb in
 decision the follower presets OUT to INP. TEST and PRE have weak pull-downs, so a floating TEST pin is normal mode.
 Both gates use LVT devices: standard devices are tens of kOhm mid-rail at 1.7 V and -40 C, a pole inside the loop.
 
+## Noise
+
+benches/noise.sp runs .noise of the follower at mid-supply with the full load, on the default solver, and refers
+the output noise to the input. No row judges it. The figures below are from the schematic at typical
+(`signoff sim signoff/rrbuf.toml noise --schematic --corner typical`).
+
+| cells | 1 kHz | 10 kHz | 1 MHz | 10 Hz to 1 MHz |
+|---|---|---|---|---|
+| first cut (commit 1b43e4d) | 798 nV/sqrt(Hz) | 304 nV/sqrt(Hz) | 67.3 nV/sqrt(Hz) | 112 uV |
+| this design (cells of commit 9cc579f) | 398 nV/sqrt(Hz) | 153 nV/sqrt(Hz) | 36.1 nV/sqrt(Hz) | 57.4 uV |
+
+The resizing for mismatch and margin (commit 3f0253e, which gave 400, 154 and 36.7 nV/sqrt(Hz) and 58 uV)
+halved the input-referred noise at each of these frequencies.
+
 ## Budgets
 
-Design values at typical, from the schematic's operating point.
+Design values at typical. The whole buffer drew 317.7 uA at typical in `make signoff` at commit b1105cd
+(op bench, core blocks extracted).
 
 | block | current | what sets it |
 |---|---|---|
-| bias | about 84 uA | reference 2 x 4 uA, cascode gates 2 x 2 uA, class-AB stacks 2 x 32 uA, VSW 4 uA, VBT 4.4 uA |
+| bias | about 93 uA | reference 2 x 4 uA, cascode gates 2 x 2 uA, class-AB stacks 2 x 36 uA, VSW 4 uA, VBT 4.6 uA |
 | input stage | 32 uA | P tail |
 | summing stage | 80 uA | two top sources of 40 uA |
-| output stage | about 114 uA | class-AB loops, 100 uA by design |
-| trim DAC | 7 uA | 64 units of 110 nA, inside the summing stage's currents |
+| output stage | about 121 uA | class-AB loops, 112 uA by design |
+| trim DAC | 7.4 uA | 64 units of 115 nA, inside the summing stage's currents |
 
-The class-AB replica stacks cost 64 uA, against 8 uA in the first cut, because their matching sets the spread of
+The class-AB replica stacks cost 72 uA, against 8 uA in the first cut, because their matching sets the spread of
 the output current: one replica finger against 25 output fingers gave 20% of spread at typical, eight fingers give
 about 7%.
 
@@ -153,7 +168,7 @@ The spread over fixed-seed samples comes from the devices that set currents, not
 
 | figure | what sets its spread | sizing |
 |---|---|---|
-| output stage current | the replica fingers, the floating pair and the output devices in each translinear loop | eight replica fingers at 32 uA |
+| output stage current | the replica fingers, the floating pair and the output devices in each translinear loop | eight replica fingers at 36 uA |
 | unity-gain bandwidth | the reference current and the P tail's mirror | ratio-8 multiplier, L = 2 mirrors, 32 um2 masters |
 | DNL at the 31/32 carry | the units of the two sides of the carry | 112 um2 units |
 | trim step | the VBT master against the P tail | both mirrors of the same master at L = 2 |
@@ -166,7 +181,7 @@ wire-load estimates; the estimates of the routes between blocks stay in cells/rr
 
 | block | matching | wiring budget inside the block |
 |---|---|---|
-| input stage | P pair common-centroid by fingers in an n-well of its own at PS, the switch device's fingers on both sides, dummies at the ends; N pair common-centroid with dummies; switch mirror interdigitated | INN, INP 30 fF; NDA, NDB, PDA, PDB 20 fF |
+| input stage | P pair common-centroid by fingers in an n-well of its own at VDD, the switch device's fingers on both sides, dummies at the ends; N pair common-centroid with dummies; switch mirror interdigitated | INN, INP 30 fF; NDA, NDB, PDA, PDB 20 fF |
 | summing stage | top sources and bottom mirror interdigitated with dummies; side B's cascodes, floating pair and the GP/GN ports together at the edge facing the output stage | GP, GN 12 fF; folding nodes 20 fF |
 | output stage | MOP and MON as multi-finger rows with their gates strapped next to GP and GN; MIM bottom plates on OUT | GP, GN 12 fF; CCP, CCN 10 fF besides the MIM |
 

@@ -55,7 +55,13 @@ The post scripts, the trim bench and the record scripts use scripts/meas.tcl. Ev
 never a default, on a missing file, an empty or garbled table (a field that is not a finite decimal number, a
 ragged row, a duplicate or missing column), lists of unequal length, or a signal where the measure is undefined.
 Units are those of the inputs unless a procedure says otherwise. tests/meas/run.tcl tests each procedure and post
-script with known answers (`make meas-test`).
+script with known answers (`make meas-test`). The known answers are closed forms of synthetic signals (two-pole
+loops, first-order settling, ramps), with tolerances well inside a factor of 2, a swapped edge or a flipped sign.
+Wherever a procedure picks a worst, the worst is tested both first and last, and missing, empty and garbled inputs
+must raise an error. The script writes its generated inputs to tests/cases/meas/gen/ at every run (not
+committed). tests/cases/meas/ngspice/ holds wrdata_probe.sp and the small tables that ngspice 45 wrote with it;
+`tclsh tests/meas/run.tcl -ngspice` reruns the deck (ngspice must be on PATH) and checks that the fresh tables
+read as the committed ones.
 
 The tables are what ngspice 45's `wrdata` writes with `wr_singlescale`, `wr_vecnames` and `appendwrite`
 (checked with tests/cases/meas/ngspice/wrdata_probe.sp): a header line of vector names, then rows; the plot's

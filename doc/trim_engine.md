@@ -21,6 +21,10 @@ round(32 - offset/LSB).
 
 WAIT is to be set from the slowest decision measured on the transistors (`make WAIT=n`).
 
+Raise test at least 25 us after the supply reaches its level. The trim units' gate VBT carries the gates of all 64
+units and settles to 0.1% within 12 us at typical and 14 us at the slowest corner; a search started earlier sees
+a trim step that is still moving.
+
 ## d_cosim model
 `make` builds build/rrbuf_trim_cosim.so (Verilator via `ngspice -- vlnggen`, see doc/notes/vlnggen-build.md).
 Wrapper rtl/rrbuf_trim_cosim.sv: i[10:0] = {arm, trim_in[5:0], cmp, test, rst_n, clk},
@@ -37,6 +41,34 @@ inputs by adc_bridge at vdd/2 with 1 ns delay and 5 fF load each; engine delay 1
 | benches/cosim_search.sp | offsets +3.3, -7.7, +5.7, -2.3 LSB give codes 29, 40, 26, 34 (residual +0.3, +0.3, -0.3, -0.3 LSB), fuse = code ^ 32, range_err 0; search 224.2 us from TEST crossing vdd/2 to DONE crossing vdd/2 at 1 MHz (PRE_CLK = 5, WAIT = 30): SEARCH PASS |
 | benches/cosim_rerun.sp | search (code 29), then alterparam + reset, normal mode with fuse word 61: code 29, fuse 32: RERUN PASS |
 | tests/rtl (Icarus) | 152 searches a parameter set at (5, 30), (1, 1), (3, 7): 1955 checks, 0 failures each; 12 of 12 planted slips caught |
+
+## Testbench (tests/rtl)
+
+tests/rtl/tb_rrbuf_trim.sv is a self-checking Icarus testbench (iverilog -g2012). A behavioural comparator
+stands in for the analog side. With the engine's code and the half-LSB unit on in test mode,
+x = offset + (code - 32 - 1/2) with the offset in LSB, and cmp = test & (x > 0). The decision is shown only in a
+window of one clock centred WAIT clocks after pre falls, which is the engine's sampling edge. Outside that window
+cmp shows the complement, so a sample taken one clock early or late gives a wrong code. The right code rounds,
+round(32 - offset) = floor(32.5 - offset).
+
+The cases are:
+
+- reset asserted asynchronously with the clock stopped, with no unknown output during or after it;
+- normal mode, code = trim_in ^ 32 for all 64 words;
+- known-answer searches at x.3 and x.7 LSB of both signs, and every code 0 to 63 from both sides;
+- the cycle count and the pre pulses of each search;
+- re-entry after test falls and rises again, and test dropped mid-search (abort, done cleared, a later search
+  correct);
+- offsets beyond the span and cmp stuck at 0 and at 1 (range_err);
+- test already high as reset releases (a search starts), and trim_in moving during a search (no effect).
+
+Every output is checked for X and Z on each falling clock edge from the first reset. The testbench prints a
+failure count and ends with $fatal on any failure. PRE_CLK and WAIT pass to the engine
+(`iverilog -P tb_rrbuf_trim.WAIT=5 ...`); `make rtl-test` runs three pairs.
+
+tests/rtl/mutants.sh (`make rtl-mutants`) plants twelve plausible slips in copies of rtl/rrbuf_trim.sv under
+build/mutants/, one sed edit each, and the testbench must fail on every one. An edit that no longer applies,
+because the source changed, counts as a failure.
 
 ## Trim bench (benches/trim.tcl)
 

@@ -1,0 +1,33 @@
+# Drift after trim against the 5 uV/C stretch row
+
+**What failed.** The stretch row for the offset drift after trim (at most 5 uV/C from 27 C to -40 C and 105 C)
+is missed: over the 30 fixed-seed samples at typical the drift after trim was 0.68 to 13.7 uV/C, with 10 samples
+over 5 uV/C (`make signoff` at commit b1105cd, core blocks extracted). The row gates nothing, and nothing was
+changed for it in this design.
+
+**Cause.** The trim corrects the offset with a current, and the current does not track the offset over
+temperature. The trim step referred to the input is
+
+    LSB = 2 I_u / (gm_N + gm_P)
+
+The unit current I_u is a mirror of the beta multiplier's reference, so it is proportional to U_T / R. The pairs
+run near weak inversion at tail currents from the same reference, so gm = I / (n U_T) is proportional to 1 / R.
+The ratio is therefore proportional to n U_T, that is to absolute temperature, and the resistor's own
+temperature coefficient cancels. The offset it corrects comes mostly from threshold mismatch and hardly moves
+with temperature. A die that needs a correction V_c at 27 C (300 K) therefore drifts by about
+
+    drift = V_c / 300 K = 3.3 uV/C for each millivolt corrected
+
+which is 33 uV/C for 10 mV. The samples agree: wherever the correction was 2 mV or more, the drift after trim
+was 2.2 to 3.5 uV/C for each millivolt of offset before trim (the worst sample needed 5.3 mV, code 39, and
+drifted 13.7 uV/C). Samples with smaller corrections scatter between 0.7 and 4.9 uV/C, where the drift of the
+residual and of the pairs' own offset counts.
+
+The trim step measured at each corner's own temperature follows the same law (LSB_OWN).
+
+**Budget.** At about 3 uV/C a millivolt, a drift of 5 uV/C allows a correction of about 1.5 mV, before the drift
+of the residual is added. A design that meets the row over the full 20 mV span needs a trim step whose temperature
+coefficient is below 250 ppm/C, about 13 times less than the 3300 ppm/C of a step proportional to absolute
+temperature. One way is a unit current taken from a temperature-independent voltage over a resistor of the same
+type as the bias resistor, so that the step becomes n times that voltage instead of n U_T. That change is not
+made in this design.
