@@ -198,7 +198,7 @@ mismatch: $(SO) extracted
 	    --out build/mismatch/lsb 2>&1 | tee build/mismatch/lsb.txt
 	{ echo "== 200 searches at typical"; \
 	  tclsh scripts/mismatch_record.tcl build/mismatch/trim200/spec/values.csv residual_signed:-500:500:20 \
-	      offset_trimmed offset_untrimmed:-15:15:15 decision; \
+	      offset_trimmed offset_untrimmed:0:7:7 decision follow_trimmed drift_stretch; \
 	  echo "== 200 DAC sweeps at typical"; \
 	  tclsh scripts/mismatch_record.tcl build/mismatch/dac200/spec/values.csv dnl_15_16 dnl_31_32:-0.15:0.15:12 \
 	      dnl_47_48; \

@@ -29,7 +29,7 @@ T
 X
    ``make crossings`` at commit b1105cd (doc/crossings.md).
 M
-   ``make mismatch`` at commit b1105cd (doc/mismatch.md).
+   ``make mismatch`` at commit ab9e60d (the cells of b1105cd; doc/mismatch.md).
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
@@ -51,14 +51,15 @@ Cases
      - high
      - In test mode the extra unit lowers OUT - INP by half an LSB.
      - S: offset after trim at most 0.381 mV over 30 samples (limit 0.5), signed residual -382 to +296 uV, mean
-       -50 uV. M: M_R1. RTL: known answers at x.3 and x.7 LSB of both signs. The logic bench around the model
-       is not built yet.
+       -50 uV. M: 200 searches at typical, at most 0.381 mV, signed -381 to +333 uV, mean -20 uV, sigma 205 uV.
+       RTL: known answers at x.3 and x.7 LSB of both signs. The logic bench around the model is not built yet.
    * - R2
      - The residual budget did not close: (1/2 + DNL) LSB plus the decision band reached 0.58 mV.
      - high
      - Budget (1/2 + DNL + delta) LSB + eps with DNL at most 0.1 LSB at the carries.
      - S: trim step 0.724 / 0.708 / 0.744 mV (27 C, 1.8 V, each corner's process), offset after trim at most
-       0.381 mV. M: M_R2.
+       0.381 mV. M: DNL over 200 sweeps at typical -0.088 to +0.061 LSB at 31/32, -0.062 to +0.057 at the other
+       two carries, within 0.1 LSB.
    * - R3
      - A 1:1 transfer of the tail is not constant gm in moderate inversion: ugb_cm past 25% at fast_hot.
      - high
@@ -75,7 +76,9 @@ Cases
      - high
      - PRE phase: the follower presets OUT before each decision; WAIT from the slowest measured decision.
      - S: search 224.5 us a sample at 1 MHz, slowest decision 18.4 us after PRE falls over 30 samples (WAIT
-       30 us), 20 to 26 s of ngspice a sample. X: 1.6 us (ss) and 20.2 us (ff) at 27 C. M: M_R5.
+       30 us), 20 to 26 s of ngspice a sample. X: 1.6 us (ss) and 20.2 us (ff) at 27 C. M: slowest decision over 30
+       samples 18.4 / 24.2 / 13.7 us; over 200 at typical one of 30.7 us, past the sampling edge, with a residual
+       of -371 uV (doc/mismatch.md: a late decision only comes at a tiny overdrive).
    * - R6
      - The engine started only on reset release with TEST high, and a TEST drop left a stale code with DONE high.
      - high
@@ -141,7 +144,8 @@ Cases
      - high
      - Eight-finger replicas at 36 uA, floating-device replicas doubled.
      - S: DC gain over 30 samples at fast_hot 81.65 to 83.30 dB (limit 74); ugb_cm at most 13.0% over 30
-       samples at slow_cold and fast_hot. M: M_R16.
+       samples at slow_cold and fast_hot. M: supply current over 30 samples 291-338 / 181-218 / 447-503 uA,
+       sigma 4.6 / 5.7 / 3.6% of the mean.
    * - R17
      - UGB spread from the bias reference, sigma 14% at slow_cold.
      - high
@@ -152,7 +156,8 @@ Cases
      - Trim span and DNL under mismatch: span under 20 mV at slow_cold, DNL at 31/32 up to 0.31 LSB.
      - high
      - Units of four L = 20 devices, 112 um2 (doc/notes/trimdac-dnl-and-sim-time.md).
-     - S: span over 30 samples -22.18 / +21.31 mV at the slow process. M: M_R18.
+     - S: span over 30 samples -22.18 / +21.31 mV at the slow process. M: DNL at 31/32 over 200 sweeps at
+       typical sigma 0.025 LSB (budget 0.05), span -22.28 / +21.48 mV at worst.
    * - P1
      - A phase margin read only at mid-supply misses a lower margin elsewhere in the input range.
      - medium
@@ -206,4 +211,6 @@ Cases
        works: the trim corrects only the pair that carries the current at mid-supply.
      - medium
      - None in this design: one trim word for both pairs. The function row is met on the nominal die.
-     - M: M_F1.
+     - M: follower error after trim, input 0.1 V to VDD - 0.1 V, over 30 samples 0.17-4.63 / 0.14-4.62 /
+       0.39-4.66 mV; over 200 at typical up to 6.58 mV, 4 samples over 5 mV. The datasheet is to state the
+       offset after trim at mid-supply only.

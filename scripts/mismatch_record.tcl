@@ -5,6 +5,13 @@ if {[llength $argv] < 2} {
     puts stderr "usage: tclsh scripts/mismatch_record.tcl VALUES.csv ROW\[:LO:HI:BINS\] ..."
     exit 1
 }
+proc print_stats {label v at unit} {
+    set s [meas::stats $v]
+    puts [format "%s: %d samples, mean %.4g %s, sigma %.4g, least %.4g (%s), greatest %.4g (%s)" $label \
+              [dict get $s n] [dict get $s mean] $unit [dict get $s sigma] \
+              [dict get $s min] [lindex $at [dict get $s imin]] [dict get $s max] [lindex $at [dict get $s imax]]]
+}
+
 if {[catch {
     set values [meas::read_values [lindex $argv 0]]
     foreach arg [lrange $argv 1 end] {
@@ -26,10 +33,27 @@ if {[catch {
                 set unit $u
             }
         }
-        set s [meas::stats $v]
-        puts [format "%s: %d samples, mean %.4g %s, sigma %.4g, least %.4g (%s), greatest %.4g (%s)" $row \
-                  [dict get $s n] [dict get $s mean] $unit [dict get $s sigma] \
-                  [dict get $s min] [lindex $at [dict get $s imin]] [dict get $s max] [lindex $at [dict get $s imax]]]
+        print_stats $row $v $at $unit
+
+        # One line a corner where the samples come from more than one.
+        set corners {}
+        foreach w $at {
+            set c [lindex $w 0]
+            if {$c ni $corners} { lappend corners $c }
+        }
+        if {[llength $corners] > 1} {
+            foreach c $corners {
+                set cv {}
+                set cat {}
+                foreach x $v w $at {
+                    if {[lindex $w 0] eq $c} {
+                        lappend cv $x
+                        lappend cat $w
+                    }
+                }
+                print_stats "  $row at $c" $cv $cat $unit
+            }
+        }
 
         # Print the histogram, one bin a line.
         if {[llength $parts] == 4} {

@@ -958,6 +958,13 @@ group read_values {
     ok "record: mean and samples" {[string match "a: 2 samples, mean 0.625 mV*" $out]}
     ok "record: least and greatest with where" {[string match "*least -0.25 (typical sample 2), greatest 1.5 (typical sample 1)*" $out]}
     ok "record: a row without samples fails" {[catch {exec tclsh $script $f b 2>@1}] == 1}
+    ok "record: one corner, no lines a corner" {![string match "*  a at *" $out]}
+    set f2 [write_file $gen/values/corners.csv "row,where,value,unit,netlist\na,typical sample 1,1,uA,s\na,fast_hot sample 1,10,uA,s\na,typical sample 2,3,uA,s\na,fast_hot sample 2,30,uA,s\n"]
+    set rc [catch {exec tclsh $script $f2 a 2>@1} out]
+    ok "record: two corners run" {$rc == 0}
+    ok "record: all samples together" {[string match "a: 4 samples, mean 11 uA*" $out]}
+    ok "record: typical alone" {[string match "*  a at typical: 2 samples, mean 2 uA*least 1 (typical sample 1), greatest 3 (typical sample 2)*" $out]}
+    ok "record: fast_hot alone" {[string match "*  a at fast_hot: 2 samples, mean 20 uA*least 10 (fast_hot sample 1), greatest 30 (fast_hot sample 2)*" $out]}
 }
 
 # ================================================================ merged extraction

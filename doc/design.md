@@ -160,7 +160,9 @@ Design values at typical. The whole buffer drew 317.7 uA at typical in `make sig
 
 The class-AB replica stacks cost 72 uA, against 8 uA in the first cut, because their matching sets the spread of
 the output current: one replica finger against 25 output fingers gave 20% of spread at typical, eight fingers give
-about 7%.
+about 7% (doc/notes/class-ab-replica-matching.md). Over 30 samples the whole supply current spreads by 4.6 / 5.7 /
+3.6% of its mean at typical / slow_cold / fast_hot (`make mismatch` at commit ab9e60d, core blocks extracted;
+doc/mismatch.md).
 
 ## Mismatch
 

@@ -102,4 +102,6 @@ name, never by position.
 
 Two command-line scripts use the library: scripts/wiring.tcl prints the extracted wiring of named nets against
 their budget, and scripts/mismatch_record.tcl prints the statistics and histograms of per-sample figures from a
-`values.csv` of signoff.
+`values.csv` of signoff, over all samples and, where they come from more than one corner, one line a corner:
+
+    tclsh scripts/mismatch_record.tcl VALUES.csv ROW[:LO:HI:BINS] ...
