@@ -134,14 +134,8 @@ proc meas::_hold_from {ts es tols who} {
 
 # ---------------------------------------------------------------- tables
 
-# read_table FILE -> list of blocks, each a dict: column name -> list of numbers (doubles).
-# A line whose first field is not a number is a header; a header after rows starts a new block.
-# Blank lines are skipped. Errors: missing or unreadable file, no header, rows before the first header,
-# a header without rows, a numeric or duplicate column name, a non-numeric or non-finite field, a row
-# whose field count differs from its header's.
-proc meas::read_table {file} {
-    variable NUM_RE
-    set who "meas::read_table $file"
+# _slurp FILE WHO -> the file's text. Errors: no such file, a file that cannot be opened.
+proc meas::_slurp {file who} {
     if {![file isfile $file]} {
         error "$who: no such file"
     }
@@ -150,6 +144,18 @@ proc meas::read_table {file} {
     }
     set text [read $fh]
     close $fh
+    return $text
+}
+
+# read_table FILE -> list of blocks, each a dict: column name -> list of numbers (doubles).
+# A line whose first field is not a number is a header; a header after rows starts a new block.
+# Blank lines are skipped. Errors: missing or unreadable file, no header, rows before the first header,
+# a header without rows, a numeric or duplicate column name, a non-numeric or non-finite field, a row
+# whose field count differs from its header's.
+proc meas::read_table {file} {
+    variable NUM_RE
+    set who "meas::read_table $file"
+    set text [_slurp $file $who]
     set blocks {}
     set names {}
     set lineno 0
@@ -525,12 +531,7 @@ proc meas::trimspan {codes vos} {
 # with fewer than four fields or a value that does not parse, a negative value.
 proc meas::net_caps {file} {
     set who "meas::net_caps $file"
-    if {![file isfile $file]} {
-        error "$who: no such file"
-    }
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
+    set text [_slurp $file $who]
     set scale {a 1e-3 f 1.0 p 1e3 n 1e6 u 1e9 m 1e12}
     set caps [dict create]
     set n 0
@@ -582,12 +583,7 @@ proc meas::net_caps {file} {
 # five fields, a value that is not a decimal number, no line after the header.
 proc meas::read_values {file} {
     set who "meas::read_values $file"
-    if {![file isfile $file]} {
-        error "$who: no such file"
-    }
-    set fh [open $file r]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
+    set lines [split [string trim [_slurp $file $who]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$who: header is \"[lindex $lines 0]\", not row,where,value,unit,netlist"
     }
