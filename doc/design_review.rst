@@ -30,6 +30,9 @@ X
    ``make crossings`` at commit b1105cd (doc/crossings.md).
 M
    ``make mismatch`` at commit ab9e60d (the cells of b1105cd; doc/mismatch.md).
+CI
+   ``.ci/run`` in a fresh clone of commit 0b6ab71 with an empty HOME on 8 cores: every step passed, rrbuf
+   SIGNOFF OPEN (the model, logic and flow rows not built), rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
@@ -200,7 +203,9 @@ Cases
      - The CPU time of the sign-off on a 2-core machine.
      - medium
      - Trim bench on merged extracted netlists, span rows on codes 0, 32 and 63 only.
-     - S: spec check 321 s on 8 cores; rrbuf.toml 59 core-minutes, about 35 minutes on 2 cores.
+     - S: spec check 321 s on 8 cores; rrbuf.toml 59 core-minutes, about 35 minutes on 2 cores. CI: 9 min
+       38 s on 8 cores and 61 CPU-minutes for the whole of .ci/run, so about 31 minutes on 2 cores if every core
+       is kept busy; not run on a 2-core machine.
    * - C8
      - Bias mirror fingers of other widths than their master shift differently at the corners.
      - low
