@@ -25,7 +25,7 @@ BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MF
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE crossings mismatch layout-png wiring extracted
+        test clean FORCE crossings mismatch layout-png wiring extracted plots
 
 all: $(SO) layout typical
 
@@ -181,6 +181,21 @@ signoff: $(SO) layout extracted
 
 readme:
 	tclsh scripts/results_table.tcl
+
+# The datasheet's curves (doc/curve_*.png): the loop, step, follow, trimcode and noise benches at the three corners
+# (benches/plots.toml), and the mismatch samples of the last `make signoff` (build/signoff/rrbuf/spec/values.csv).
+# gnuplot comes from Debian's gnuplot-nox, installed here when it is missing.
+PLOT_JOBS ?= $(shell nproc)
+plots: $(SO)
+	@for c in $(LAYOUT_CELLS); do test -f build/extracted/$$c.merged.spice \
+	    || { echo "FAIL: no build/extracted/$$c.merged.spice: run make extracted first"; exit 1; }; done
+	@command -v gnuplot > /dev/null || { echo "installing gnuplot-nox"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox > build/apt-gnuplot.log 2>&1 \
+	    || { cat build/apt-gnuplot.log; exit 1; }; }
+	@test -f build/signoff/rrbuf/spec/values.csv || { echo "FAIL: no build/signoff/rrbuf/spec/values.csv: run make signoff first"; exit 1; }
+	signoff sim benches/plots.toml loop step follow trimcode noise --corner typical,slow_cold,fast_hot --samples 0 \
+	    -j $(PLOT_JOBS) --out build/plots/curves 2>&1 | tee build/plots.txt
+	tclsh scripts/plots.tcl build/plots/curves build/signoff/rrbuf/spec/values.csv doc
 
 # The mismatch record, outside CI: 200 trim searches and 200 DAC sweeps at typical, the quiescent current, the
 # follower error after trim and the slowest decision over 30 samples at each corner, and the trim step at each

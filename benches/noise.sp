@@ -11,8 +11,16 @@ alter @rsrc[noisy] = 0
 * Run .noise on the default solver: KLU gives wrong noise figures here.
 noise v(out) vin dec 20 10 1meg 1
 
-* Read the densities at 1 kHz, 10 kHz and 1 MHz, exact points of the 20-a-decade grid from 10 Hz.
 setplot noise1
+
+* Write the input-referred spectrum for the datasheet's plot.
+set wr_singlescale
+set wr_vecnames
+shell rm -f noise.dat
+let en_v = inoise_spectrum
+wrdata noise.dat en_v
+
+* Read the densities at 1 kHz, 10 kHz and 1 MHz, exact points of the 20-a-decade grid from 10 Hz.
 let f1k = frequency[40]
 let f10k = frequency[60]
 let f1m = frequency[100]
