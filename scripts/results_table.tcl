@@ -43,18 +43,43 @@ if {[catch {
     if {[llength $plain] + [llength $drawn] == 0} {
         error "[file join $run spec loop typical cells.spice]: no rrbuf cell"
     }
-    # Add the Netlist column: every transistor row simulates the whole buffer, drawn blocks from their extraction.
+    # Read each row's bench from the limits file, by the row's words.
+    set limits [file join $root signoff rrbuf.limits.toml]
+    set bench_of [dict create]
+    foreach part [lrange [split [string map [list {[[spec]]} \x01] [slurp $limits]] \x01] 1 end] {
+        if {![regexp -line {^figure = "([a-z_]+)\.} $part -> bench] || ![regexp -line {^about = "(.*)"$} $part -> about]} {
+            error "$limits: a row without figure or about"
+        }
+        dict set bench_of [string map {| \\|} $about] $bench
+    }
+
+    # Add the Netlist column: every transistor row simulates the whole buffer, drawn blocks from their extraction;
+    # the model's row compares the model with that netlist; the logic rows run the RTL, the flow rows its layout.
     set netlist [expr {[llength $drawn] ? "[join $drawn {, }] extracted" : "schematic"}]
     set rows {}
     foreach line $lines {
         if {[string match "| Row |*" $line]} {
             lappend rows "$line Netlist |"
+            continue
         } elseif {[string match "|---*" $line]} {
             lappend rows "$line---|"
-        } elseif {[string match "*| not measured |" $line]} {
+            continue
+        }
+        set about [string trim [lindex [split [string map {\\| \x02} $line] |] 1]]
+        set about [string map {\x02 \\|} $about]
+        if {![dict exists $bench_of $about]} {
+            error "[file join $run spec table.md]: row not in $limits: $about"
+        }
+        switch -- [dict get $bench_of $about] {
+            model { set where "model in Icarus against the transistors ($netlist)" }
+            logic { set where "RTL in Icarus" }
+            flow { set where "routed by OpenROAD, sky130hd" }
+            default { set where $netlist }
+        }
+        if {[string match "*| not measured |" $line]} {
             lappend rows "$line |"
         } elseif {[regexp {\| (met|missed|measured)[^|]* \|$} $line]} {
-            lappend rows "$line $netlist |"
+            lappend rows "$line $where |"
         } else {
             error "[file join $run spec table.md]: row with an unknown status: $line"
         }
@@ -64,8 +89,8 @@ if {[catch {
         "(signoff $version), run on $when at commit $commit$dirty; its verdict was **SIGNOFF $verdict**." \
         "In that run [expr {[llength $drawn] ? [join $drawn {, }] : {no block}}] came from their extracted layouts" \
         "(capacitance only) and [join $plain {, }] from their schematics, as the Netlist column says." \
-        "signoff's Status reads \"on the schematic\" whenever a bench holds a block that is not drawn. No row" \
-        "here is from the model." \
+        "signoff's Status reads \"on the schematic\" whenever a bench holds a block that is not drawn. The" \
+        "model's row is the one figure taken from the model; the logic and flow rows judge the trim engine." \
         "" \
         {*}$rows]
     set readme [file join $root README.md]
