@@ -32,8 +32,12 @@ deck may set after the includes (a later `.param` wins): `vin`, `rload`, `vdd_t0
 | trimspan | trimspan.sp, post/trimspan.tcl | the follower at mid-supply input with codes 0, 15, 16, 31, 32, 47, 48 and 63 as static pins | `low_mv` = vos(0) - vos(32), `high_mv` = vos(63) - vos(32), `lsb_mv` = (vos(63) - vos(0)) / 63, `dnl_15_16`, `dnl_31_32`, `dnl_47_48` = step / lsb - 1 at the carries |
 | testmux | testmux.sp | rrbuf_testmux alone, INN loaded with 0.5 pF (the pairs' gates), TEST and PRE through 1 kOhm or TEST floating | `ron_fb_max_ohm` TG_fb's largest on-resistance over FB, `tgfb_pole_mhz` its pole with 0.5 pF, `test_float_v` a floating TEST pin, `cmp_normal_v`, `idd_normal_na` in normal mode, `ron_cmp_max_ohm` TG_cmp's on-resistance, `fb_leak_na` the open TG_fb's leakage in compare mode, `cmp_test_hi_v`, `cmp_test_lo_v`, `ron_fb_pre_ohm` |
 | poles | poles.sp | pole estimates at mid-supply, node by node from the operating point (a node's conductance over its capacitance, from the values ngspice reports for its devices, plus the wire load); run with `--schematic`, since it reads devices by name. ngspice's pole-zero analysis gave no usable list for the whole netlist (doc/notes/pole-list.md) | `ugb_mhz`; `p_out_mhz`, `p_ndb_mhz`, `p_pdb_mhz`, `p_mirror_mhz`, `p_inn_mhz`; `r_out` ... `r_inn`, each pole over the UGB |
-| noise | noise.sp | .noise of the follower at mid-supply on the default solver, the source resistor made noiseless, 10 Hz to 1 MHz | `en_1k_nv`, `en_10k_nv`, `en_1m_nv` input-referred density in nV/sqrt(Hz), `en_total_uv` integrated from 10 Hz to 1 MHz |
+| noise | noise.sp | .noise of the follower at mid-supply on the default solver, the source resistor made noiseless, 10 Hz to 1 MHz | `en_1k_nv`, `en_10k_nv`, `en_1m_nv` input-referred density in nV/sqrt(Hz), `en_total_uv` integrated from 10 Hz to 1 MHz; the spectrum goes to noise.dat for the datasheet |
 | trim | trim.tcl | the trim search with the Verilated engine, then the trimmed offset (see doc/trim_engine.md) | `vos_trimmed_mv`, `vos_untrimmed_mv`, `vos_signed_uv`, `err_trimmed_mv`, `drift_uv_per_c`, `code`, `search_us`, `decide_us`, `wait_us`, `range_err`, `run_s` |
+
+benches/plots.toml adds one bench for the datasheet's curves, outside CI: trimcode (trimcode.sp) steps the code
+from 0 to 63 at mid-supply input and writes OUT - INP at each code to trimcode.dat. `make plots` runs it with the
+loop, step, follow and noise benches at the three corners and draws doc/curve_*.png with scripts/plots.tcl.
 
 The block benches of the drawn cells (input_gm, sum_zt, out_iq) build the core from its blocks in the deck and
 are described in doc/layout.md.
