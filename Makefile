@@ -24,7 +24,7 @@ BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MF
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
+.PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants logic cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE crossings mismatch layout-png wiring extracted
 
 all: $(SO) layout typical
@@ -105,6 +105,13 @@ rtl-test: | build
 # The bench must catch each planted slip in the engine (tests/rtl/mutants.sh).
 rtl-mutants: | build
 	tests/rtl/mutants.sh
+
+# The logic bench around the model and the reset test, outside signoff; it needs model/rrbuf_model.sv.
+logic: | build
+	mkdir -p build/logic/run
+	SIGNOFF_DIR=$(CURDIR)/build/logic/run tclsh benches/logic.tcl | tee build/logic/run/figures.txt
+	@grep -qx 'failures = 0' build/logic/run/figures.txt && grep -qx 'reset_unknowns = 0' build/logic/run/figures.txt \
+	    || { echo "FAIL: logic bench or reset test (build/logic/run/)"; exit 1; }
 
 # The benches carry $ROOT in their model line (signoff sim substitutes the project root); for a plain ngspice run
 # a copy under build/run/ has $ROOT replaced by this folder.

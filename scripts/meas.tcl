@@ -863,6 +863,33 @@ proc meas::argmax {l} {
     return $k
 }
 
+# ---------------------------------------------------------------- logic bench (benches/logic.tcl)
+
+# sim_count TEXT NAME -> the count N from the one line "NAME = N" of a testbench log TEXT. N must be a
+# decimal integer, at least 0, and equal to the number of lines that begin with "FAIL ", because the
+# testbenches print one such line for each item they count. Errors: no line or more than one, a value that
+# is not an integer, a count that does not match the FAIL lines.
+proc meas::sim_count {text name} {
+    set who "meas::sim_count $name"
+    set hits [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)$" $text]
+    if {[llength $hits] == 0} {
+        error "$who: no line \"$name = ...\" (the testbench did not finish)"
+    }
+    if {[llength $hits] > 2} {
+        error "$who: given [expr {[llength $hits] / 2}] times"
+    }
+    set v [string trim [lindex $hits 1]]
+    if {![regexp {^[0-9]+$} $v]} {
+        error "$who: not a count: \"$v\""
+    }
+    set n [scan $v %d]
+    set fails [llength [regexp -all -inline -line {^FAIL } $text]]
+    if {$fails != $n} {
+        error "$who: $name = $n, but the log has $fails FAIL lines"
+    }
+    return $n
+}
+
 # ---------------------------------------------------------------- output and environment
 
 proc meas::_emit_check {name value} {

@@ -881,6 +881,23 @@ group drift {
 
 # ================================================================ extracted wiring
 
+group sim_count {
+    set log "sequence 1: power-up\nFAIL seq 1: done is x\nFAIL seq 2: code\[0\] is z\nreset_unknowns = 2\n"
+    ok "two FAIL lines, count 2" {[meas::sim_count $log reset_unknowns] == 2}
+    ok "clean log, count 0" {[meas::sim_count "searches 20\nfailures = 0\n" failures] == 0}
+    ok "count 12 read as decimal, not 1 or 2" {[meas::sim_count "[string repeat "FAIL x\n" 12]failures = 12\n" failures] == 12}
+    ok "FAIL inside a line is not counted" {[meas::sim_count "note: no FAIL here\nfailures = 0\n" failures] == 0}
+    raises "missing line" {meas::sim_count "FATAL: watchdog\n" failures} "*no line*failures*"
+    raises "other name only" {meas::sim_count "reset_unknowns = 0\n" failures} "*no line*"
+    raises "prefix is not the name" {meas::sim_count "xfailures = 0\n" failures} "*no line*"
+    raises "given twice" {meas::sim_count "failures = 0\nfailures = 0\n" failures} "*2 times*"
+    raises "garbled count" {meas::sim_count "failures = 1x\nFAIL a\n" failures} "*not a count*"
+    raises "negative count" {meas::sim_count "failures = -1\n" failures} "*not a count*"
+    raises "empty count" {meas::sim_count "failures = \n" failures} "*not a count*"
+    raises "fewer FAIL lines than counted" {meas::sim_count "FAIL a\nfailures = 2\n" failures} "*1 FAIL lines*"
+    raises "more FAIL lines than counted" {meas::sim_count "FAIL a\nFAIL b\nfailures = 0\n" failures} "*2 FAIL lines*"
+}
+
 group net_caps {
     # tests/cases/wiring/extracted.spice: GP 3f to VSUBS, 1.5f to GN, 2.5e-15 to VSUBS; GN 0.002p to VSUBS;
     # GPX, a name that begins with GP, 7.25f apart

@@ -34,6 +34,7 @@ deck may set after the includes (a later `.param` wins): `vin`, `rload`, `vdd_t0
 | poles | poles.sp | pole estimates at mid-supply, node by node from the operating point (a node's conductance over its capacitance, from the values ngspice reports for its devices, plus the wire load); run with `--schematic`, since it reads devices by name. ngspice's pole-zero analysis gave no usable list for the whole netlist (doc/notes/pole-list.md) | `ugb_mhz`; `p_out_mhz`, `p_ndb_mhz`, `p_pdb_mhz`, `p_mirror_mhz`, `p_inn_mhz`; `r_out` ... `r_inn`, each pole over the UGB |
 | noise | noise.sp | .noise of the follower at mid-supply on the default solver, the source resistor made noiseless, 10 Hz to 1 MHz | `en_1k_nv`, `en_10k_nv`, `en_1m_nv` input-referred density in nV/sqrt(Hz), `en_total_uv` integrated from 10 Hz to 1 MHz |
 | trim | trim.tcl | the trim search with the Verilated engine, then the trimmed offset (see doc/trim_engine.md) | `vos_trimmed_mv`, `vos_untrimmed_mv`, `vos_signed_uv`, `err_trimmed_mv`, `drift_uv_per_c`, `code`, `search_us`, `decide_us`, `wait_us`, `range_err`, `run_s` |
+| logic | logic.tcl | the trim engine against the real-number model, and its reset test, in Icarus (see doc/trim_engine.md); no analog corner | `failures`, `reset_unknowns` |
 
 The block benches of the drawn cells (input_gm, sum_zt, out_iq) build the core from its blocks in the deck and
 are described in doc/layout.md.

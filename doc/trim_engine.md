@@ -70,6 +70,62 @@ tests/rtl/mutants.sh (`make rtl-mutants`) plants twelve plausible slips in copie
 build/mutants/, one sed edit each, and the testbench must fail on every one. An edit that no longer applies,
 because the source changed, counts as a failure.
 
+## Logic bench and reset test (tests/logic)
+
+The logic bench (tests/logic/tb_rrbuf_logic.sv) runs the engine against the real-number model
+(model/rrbuf_model.sv) in Icarus, so that every decision comes from the model's comparator and not from a
+behavioural stand-in. FB is tied to OUT, the input sits at VDD/2 (1.8 V supply), and TEST drives the engine and
+the model alike. The engine's code and pre reach the model, and the model's CMP reaches the engine, 2 ns late.
+The tester clock is 1 MHz, and each half period is moved by up to 20 ns with a fixed seed, so input changes never
+line up with a clock edge.
+
+The bench first reads the model's LSB from two follower runs with D driven to 16 and then 48, bypassing the
+engine. Every offset below is given in that LSB, so the bench follows the model's parameters without a number
+typed in. The expected code of an offset inside the span is round(32 - offset/LSB).
+
+| case | what is checked |
+|---|---|
+| known answers at +-0.3, 0.7, 5.3, 5.7, 17.7 and 30.3 LSB | code, fuse = code ^ 32, range_err low, the search's clock count, the result held until test falls |
+| round trip after each known answer | the fuse word fed back as trim_in with test low gives the found code, and the model's follower error is within 0.65 LSB |
+| offsets of +40 and -40 LSB | code 0 and 63, range_err high |
+| the engine's cmp forced to 0 and to 1 | code 63 and 0, range_err high |
+| test dropped in bit 4's preset and in its wait | code = trim_in ^ 32 at once, pre, done and range_err low, no search while test is low, a correct search after |
+| re-entry | a second search with no reset gives the same code |
+
+Every case returns to normal mode at its end, where code must be trim_in ^ 32 as test falls and done, pre and
+range_err must be low three clocks later. The bench prints one FAIL line naming the case for each failed check and
+ends with `failures = N`.
+
+The reset test (tests/logic/tb_rrbuf_reset.sv) checks every bit of every output for X and Z from the moment reset
+is asserted to the end of each sequence, every 50 ns and at each output change. It runs the engine alone through
+these sequences:
+
+| sequence | inputs |
+|---|---|
+| power-up with test low | clk unknown during reset, then running before release; cmp unknown |
+| test high through reset | trim_in and cmp unknown; a search starts at release |
+| test low, clock stopped low at release | cmp unknown |
+| test high, clock stopped high at release | trim_in unknown |
+| reset in mid-search | test held high, clock running |
+| reset pulse of 100 ns between clock edges | test low |
+| release on a rising clock edge | test low |
+
+An input is left unknown only where the engine must not read it. The fuse word is not used while test is high, and
+cmp is used only at a search's decisions, so both may be X until then. TEST is never X, because a
+floating TEST pin is held low. The test counts each output bit that is unknown at some check in a sequence once,
+prints a FAIL line for it and ends with `reset_unknowns = N`.
+
+benches/logic.tcl compiles and runs both in $SIGNOFF_DIR and prints `failures` and `reset_unknowns`, which the
+rows logic_bench and logic_reset hold to 0. It exits non-zero when a compile or a run fails, when a figure line is
+missing or when the number of FAIL lines differs from the count. The bench has no analog corner and runs once.
+You can run it in either of two ways:
+
+    signoff sim signoff/rrbuf.toml logic --corner typical
+    make logic
+
+The planted fault tests/faults/range_err_from_trial.patch flags range_err from the trial code in sar instead of
+the decided code. The logic bench catches it at the offsets of -30.3 and +40 LSB and with cmp stuck at 1.
+
 ## Trim bench (benches/trim.tcl)
 
 The trim bench is a command bench of signoff/rrbuf.toml: one ngspice run for each corner and mismatch sample, on
