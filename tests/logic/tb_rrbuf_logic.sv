@@ -1,4 +1,4 @@
-// rrbuf trim engine against the model
+// rrbuf trim engine logic bench
 
 `timescale 1ns / 1ps
 
@@ -8,7 +8,7 @@ module tb_rrbuf_logic;
   parameter int WAIT    = 30;
 
   localparam real TCLK       = 1000.0;  // 1 MHz tester clock, ns
-  localparam real JITTER     = 20.0;    // peak displacement of each clock edge, ns
+  localparam real JITTER     = 20.0;    // largest change of a half period, ns
   localparam real PIN_DELAY  = 2.0;     // engine to model and back, ns
   localparam int  BIT_CLK    = PRE_CLK + WAIT + 2;
   localparam int  SEARCH_CLK = 3 + 6 * BIT_CLK;
