@@ -36,6 +36,11 @@ CI
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
+LG
+   ``signoff sim signoff/rrbuf.toml logic --corner typical`` at commit ce180cc, with model/rrbuf_model.sv before
+   its first commit (its typical defaults, LSB read as 0.700 mV): the logic bench around the model, 20 searches
+   and 247 checks, failures 0, worst trimmed follower error 0.301 LSB; the reset test, 7 sequences,
+   reset_unknowns 0. The same run in a copy with tests/faults/range_err_from_trial.patch applied: failures 3.
 
 Cases
 -----
@@ -55,7 +60,7 @@ Cases
      - In test mode the extra unit lowers OUT - INP by half an LSB.
      - S: offset after trim at most 0.381 mV over 30 samples (limit 0.5), signed residual -382 to +296 uV, mean
        -50 uV. M: 200 searches at typical, at most 0.381 mV, signed -381 to +333 uV, mean -20 uV, sigma 205 uV.
-       RTL: known answers at x.3 and x.7 LSB of both signs. The logic bench around the model is not built yet.
+       RTL: known answers at x.3 and x.7 LSB of both signs. LG: the same against the model, 0 failures.
    * - R2
      - The residual budget did not close: (1/2 + DNL) LSB plus the decision band reached 0.58 mV.
      - high
@@ -86,13 +91,15 @@ Cases
      - The engine started only on reset release with TEST high, and a TEST drop left a stale code with DONE high.
      - high
      - Start on a synchronised rising edge of TEST; TEST low aborts to idle and clears DONE.
-     - RTL: TEST high at reset release, TEST dropped in a preset and in a wait, re-entry, 0 failures. The Icarus
-       reset test and the logic bench are not built yet.
+     - RTL: TEST high at reset release, TEST dropped in a preset and in a wait, re-entry, 0 failures. LG: TEST
+       dropped in a preset and in a wait and re-entry against the model, 0 failures; no unknown output after reset
+       in 7 sequences.
    * - R7
      - An offset beyond the span or a stuck CMP gave a normal-looking code 0 or 63.
      - high
      - range_err when the search ends at 0 or 63.
      - RTL: offsets of +-40 LSB and CMP stuck at 0 and 1 end with range_err. S: range_err 0 on all 30 samples.
+       LG: the same against the model, 0 failures; the planted range_err fault gives 3.
    * - R8
      - The UGB spread over corners with tail currents set by 1/(mu R^2).
      - high
