@@ -1,7 +1,7 @@
 # Logic bench: a negative delay hung the bench
 
-**What failed.** The first run of tests/logic/tb_rrbuf_logic.sv stopped at its watchdog (19.5 ms) in the first case
-that drops test (in a preset), with no figure printed.
+**What failed.** The first run of tests/logic/tb_rrbuf_logic.sv stopped at its watchdog (19.5 ms) in the first
+case that drops test (in a preset), with no figure printed.
 
 **Cause.** The case moved test's fall by a fixed-seed delay drawn from -200 to +200 ns around a quiet point.
 Icarus 13 takes a negative real delay as an unsigned time of about 1.8e19 ps, so the process never woke (a
