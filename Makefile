@@ -25,7 +25,7 @@ BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MF
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE crossings mismatch layout-png wiring extracted
+        test clean FORCE crossings mismatch layout-png wiring extracted flow flow-png
 
 all: $(SO) layout typical
 
@@ -136,6 +136,18 @@ cosim-rerun: $(SO) build/run/cosim_rerun.sp build/run/include/trim_engine.sp
 
 meas-test:
 	tclsh tests/meas/run.tcl
+	tclsh tests/meas/flow.tcl
+
+# The trim engine through the kit's stock OpenROAD flow (flow/flow.tcl), outside the sign-off. Every result, report
+# and log goes to build/flow/; FLOW_CORES (default 2) sets the flow's threads.
+FLOW_WORK := build/flow
+flow:
+	tclsh flow/flow.tcl $(FLOW_WORK)
+
+# The routed engine's picture for the documents (doc/rrbuf_trim.png), from a fresh run of the flow.
+flow-png: flow
+	$(PYTHON_EXE) scripts/layout_png.py --no-text $(FLOW_WORK)/results/sky130hd/rrbuf_trim/base/6_final.gds \
+	    doc/rrbuf_trim.png 560
 
 # Every configuration in signoff/ (the included limits files are not configurations); the verdict is the last
 # line of each run, and only SIGNOFF PASS is signed off. signoff exits non-zero on FAIL and ERROR.

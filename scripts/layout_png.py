@@ -7,8 +7,11 @@ import klayout.lay as lay
 
 
 def main(argv):
+    # A routed block's pin and supply labels cover its cells, so --no-text leaves them out.
+    text = "--no-text" not in argv
+    argv = [a for a in argv if a != "--no-text"]
     if len(argv) not in (3, 4):
-        sys.exit("usage: layout_png.py CELL.gds OUT.png [WIDTH]")
+        sys.exit("usage: layout_png.py [--no-text] CELL.gds OUT.png [WIDTH]")
     gds, png = argv[1], argv[2]
     width = int(argv[3]) if len(argv) == 4 else 640
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
@@ -21,7 +24,7 @@ def main(argv):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if text else "false")
     index = view.load_layout(gds, True)
     view.load_layer_props(lyp)
     layout = view.cellview(index).layout()

@@ -42,12 +42,12 @@ truncating. The found code is the fuse word's complement in bit 5: fuse = code ^
 
 Built: the six analog blocks as hand-written SPICE subcircuits (cells/), the trim engine in SystemVerilog (rtl/),
 the benches (benches/), the input, summing and output stages drawn in Magic from the kit's device generators
-(layout/) and simulated from their extractions in the sign-off, one planted fault in a circuit and one in a layout.
-The bias, the trim DAC and the test switches stay schematics.
+(layout/) and simulated from their extractions in the sign-off, the trim engine routed by the kit's stock
+OpenROAD flow (flow/, doc/flow.md), one planted fault in a circuit and one in a layout. The bias, the trim DAC and
+the test switches stay schematics.
 
 Not built yet: the real-number model and the records made from it, the logic bench around the model, the Icarus
-reset test, the trim engine through the OpenROAD flow, the model's circuit fault and the logic fault, the
-datasheet and the production trim procedure. signoff/pending lists each of them, and `make test` prints that list
+reset test, the model's circuit fault and the logic fault, the datasheet and the production trim procedure. signoff/pending lists each of them, and `make test` prints that list
 at its end.
 
 ## Results
@@ -115,8 +115,9 @@ in signoff/pending; it is not a sign-off.
 ## Set-up and commands
 
 Tools, used where they are installed: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys
-(read_slang built in), tclsh 8.6, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and `signoff`.
-`.ci/run` installs what is missing from the distribution's packages.
+(read_slang built in), tclsh 8.6, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`sta`) with the OpenROAD flow
+scripts in $FLOW_HOME, the sky130A kit under $PDK_ROOT, and `signoff`. `.ci/run` installs what is missing from the
+distribution's packages.
 
     make              # builds the trim engine's d_cosim library, then runs the main benches at typical and
                       # prints the buffer's figures
@@ -131,6 +132,8 @@ Tools, used where they are installed: ngspice 45 (with d_cosim and vlnggen), Ver
                       # the hand-over sweep and the trim search on a slow and a fast die (doc/crossings.md)
     make mismatch     # outside CI: 200 trim searches, 200 DAC sweeps, 30 samples at each corner
                       # (doc/mismatch.md)
+    make flow         # the trim engine through the stock OpenROAD flow into build/flow/ (doc/flow.md);
+                      # `make flow-png` draws doc/rrbuf_trim.png from it
 
 While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH --corner typical`.
 `--schematic` simulates the drawn blocks from their schematics instead.
@@ -142,8 +145,9 @@ While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH 
 | cells/ | one hand-written SPICE subcircuit a block (rrbuf_bias, _input, _sum, _output, _trimdac, _testmux) and the top rrbuf.spice; the reason for each size is beside the device |
 | rtl/ | rrbuf_trim.sv (the SAR trim engine) and rrbuf_trim_cosim.sv (its one-vector wrapper for d_cosim) |
 | layout/ | one Magic Tcl script a drawn block (rrbuf_input, rrbuf_sum, rrbuf_output) |
-| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl (the trim command bench), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
-| scripts/ | meas.tcl (the measurement library), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
+| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl and flow.tcl (the trim and flow command benches), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
+| flow/ | flow.tcl (the trim engine through the stock OpenROAD flow), its config.mk and constraint.sdc, sta.tcl (OpenSTA at one corner) |
+| scripts/ | meas.tcl (the measurement library), flow_meas.tcl (the flow's figures from its reports), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
 | signoff/ | rrbuf.toml and the three drawn blocks' configurations, rrbuf.limits.toml (the locked limits), pending (open items) |
 | tests/ | meas/ (tests of the measurement library and scripts), rtl/ (the engine's Icarus bench and planted slips), faults/ (planted faults), cases/ (test inputs) |
-| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, crossings.md, mismatch.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |
+| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, flow.md (the trim engine through the OpenROAD flow), crossings.md, mismatch.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |
