@@ -14,7 +14,8 @@ bench benches/flow.tcl times the result at a slow and a fast corner with OpenSTA
     make flow-png                                          # the flow, then doc/rrbuf_trim.png from its GDS
 
 `tclsh flow/flow.tcl DIR` writes every result, report and log under DIR and never under $FLOW_HOME, which it
-refuses as a work folder. It prints one line per stage (synth, floorplan, place, cts, route, finish) and exits
+refuses as a work folder. It empties DIR first, so it also refuses a folder that holds other files and no flow.log
+of an earlier run. It prints one line per stage (synth, floorplan, place, cts, route, finish) and exits
 non-zero if a stage fails or a final file is missing. The flow uses 2 threads, and FLOW_CORES=1 makes it use one.
 A run takes about 90 s.
 
@@ -25,22 +26,24 @@ A run takes about 90 s.
 | front end | Yosys with read_slang (SYNTH_HDL_FRONTEND = slang), mapped for area (ABC_AREA = 1) |
 | floorplan | 30% core utilisation, a die of 72 um by 72 um, place density 0.55 |
 | corners | CORNERS = slow fast |
-| slow corner | sky130_fd_sc_hd__ss_100C_1v60 (SLOW_LIB_FILES) |
+| slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (SLOW_LIB_FILES) |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (FAST_LIB_FILES) |
 | hold repair | HOLD_SLACK_MARGIN = 0.2 ns, at both corners |
 | threads | NUM_CORES = 2 |
 
-The Liberty files come from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib. The slow corner is below the buffer's
-lowest supply (1.7 V) at a die hotter than 105 C, and the fast corner is above its highest supply (1.9 V) at
--40 C, so both bound the buffer's range. The repair steps see both corners at once, and each stock stage runs
-unchanged.
+The Liberty files come from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib. The buffer runs at 1.7 V to 1.9 V and
+-40 C to 105 C. Both views lie outside that supply range, at 1.60 V and at 1.95 V. The slow view is the cold one
+because at 1.6 V these cells are slower at -40 C than at 100 C. On the routed engine ss_n40C_1v60 leaves 0.5 ns
+less setup slack than ss_100C_1v60, and ff_n40C_1v95 leaves less hold slack than ff_100C_1v95. The repair steps
+see both corners at once, and each stock stage runs unchanged. The flow's own timing can differ from the bench's
+by a few tens of picoseconds, so hold is repaired to 0.2 ns rather than to zero.
 
 ## Clock and constraints
 
 The clock is 100 ns (10 MHz), the architecture's target for the logic. The tester runs the engine at 100 kHz to
 1 MHz, so this period is ten times shorter than the fastest clock in use. Register-to-register paths need about
-4.2 ns at the slow corner, so the period is far from binding, and it is kept at the target so that the timed
-budgets stay those of the plan.
+4.5 ns at the slow corner, so the period is far from binding. It is kept at the architecture's target so that the
+input and output budgets below are those of a 10 MHz part.
 
 | pins | constraint |
 |---|---|
@@ -74,17 +77,18 @@ benches/flow.tcl runs flow/flow.tcl in the bench's own folder and then reads the
 The bench exits non-zero, printing no figure, if the flow fails, a report is missing or a line of a report cannot
 be read. The readers are in scripts/flow_meas.tcl, and tests/meas/flow.tcl tests them (`make meas-test`).
 
-Run `signoff sim signoff/rrbuf.toml flow --corner typical` on the flow files of commit 5d2c8e1 (2 threads):
+Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` at commit a98e63f, with 2 threads:
 
 | figure | limit | result | worst path |
 |---|---|---|---|
-| route_violations | at most 0 | 0 | 59, 31 and 13 violations in the first three iterations, 0 in the last; 0 antenna nets |
-| setup_slack_slow_ns | at least 0 | 57.74 ns | test to code[0], within the 20 ns input and output budgets |
-| hold_slack_slow_ns | at least 0 | 0.423 ns | removal check of test_q against the synchronised reset |
-| setup_slack_fast_ns | at least 0 | 59.16 ns | test to code[5] |
-| hold_slack_fast_ns | at least 0 | 0.203 ns | removal check of test_q against the synchronised reset |
-| flow_s | | 86 s | |
+| route_violations | at most 0 | 0 | 40, 33 and 8 violations in the first three iterations, 0 in the last, and no antenna net |
+| setup_slack_slow_ns | at least 0 | 57.30 ns | test to code[0], within the 20 ns input and output budgets |
+| hold_slack_slow_ns | at least 0 | 0.695 ns | rst_m to rst_s, the reset synchroniser's second flop |
+| setup_slack_fast_ns | at least 0 | 59.18 ns | test to code[5] |
+| hold_slack_fast_ns | at least 0 | 0.209 ns | rst_m to rst_s |
+| flow_s | | 89 s | |
 
-The routed block holds 28 flip-flops among 272 logic cells (1881 um^2 of cells, 40% of the core with taps and
-port buffers). Hold repair put one delay cell on the synchronised reset at the fast corner. The worst
-register-to-register setup slack is 95.9 ns at the slow corner.
+The routed block holds 28 flip-flops among 199 cells, not counting taps and fillers (1866 um^2 with the taps, 39%
+of the core). Hold repair put one delay cell (dlygate4sd3) on the synchronised reset, which drives the other
+registers' asynchronous resets, so their removal checks leave 1.20 ns at the slow corner and 0.50 ns at the fast
+one. The worst register-to-register setup slack is 95.6 ns at the slow corner.
