@@ -35,8 +35,9 @@ The Liberty files come from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib. The 
 -40 C to 105 C. Both views lie outside that supply range, at 1.60 V and at 1.95 V. The slow view is the cold one
 because at 1.6 V these cells are slower at -40 C than at 100 C. On the routed engine ss_n40C_1v60 leaves 0.5 ns
 less setup slack than ss_100C_1v60, and ff_n40C_1v95 leaves less hold slack than ff_100C_1v95. The repair steps
-see both corners at once, and each stock stage runs unchanged. The flow's own timing can differ from the bench's
-by a few tens of picoseconds, so hold is repaired to 0.2 ns rather than to zero.
+see both corners at once, and each stock stage runs unchanged. Hold is repaired to 0.2 ns rather than to zero to
+leave room between the flow's timing, with both corners loaded, and the bench's, one corner at a time. On the run
+below the two agree to 0.01 ns.
 
 ## Clock and constraints
 
