@@ -36,14 +36,20 @@ if {[file isdirectory $work] && [llength [glob -nocomplain -directory $work *]] 
 file delete -force $work
 file mkdir $work
 
-# Run each stage
+# Clear the calling make's flags
 # ORFS runs as a make of its own: a -j inherited from a calling make would run its steps side by side.
 foreach var {MAKEFLAGS MFLAGS MAKELEVEL} {
     unset -nocomplain env($var)
 }
+
+# Run each stage
 # The stages run one make call each from the work folder, so every output (and the stray files that some steps
 # leave in their working directory) lands in the work folder, never under FLOW_HOME.
 set cores [expr {[info exists env(FLOW_CORES)] ? $env(FLOW_CORES) : 2}]
+if {![regexp {^[1-9][0-9]*$} $cores]} {
+    puts stderr "flow: error: FLOW_CORES is \"$cores\", not a number of threads"
+    exit 1
+}
 set log [file join $work flow.log]
 set args [list -f $makefile DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work NUM_CORES=$cores]
 puts "flow: rrbuf_trim on sky130hd in $work, $cores cores, log in $log"
@@ -73,11 +79,19 @@ if {[catch {exec sh -c {cd "$0" && exec make -s "$@"} $work {*}$args \
     puts stderr "flow: error: could not read the corners' Liberty files ($printed)"
     exit 1
 }
-set fh [open [file join $work corners.txt] w]
+set corners {}
 foreach line [split $printed \n] {
     if {[regexp {^(SLOW|FAST)_LIB_FILES: (.+)$} $line -> corner files]} {
-        puts $fh "[string tolower $corner] [string trim $files]"
+        dict set corners [string tolower $corner] [string trim $files]
     }
+}
+if {[dict size $corners] != 2} {
+    puts stderr "flow: error: the flow names no Liberty files for both corners ($printed)"
+    exit 1
+}
+set fh [open [file join $work corners.txt] w]
+dict for {corner files} $corners {
+    puts $fh "$corner $files"
 }
 close $fh
 puts "flow: results in $results"
