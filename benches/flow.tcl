@@ -32,6 +32,9 @@ meas::run_post {
                    [file_text [file join $reports 5_route_drc.rpt]]]
     puts stderr "flow bench: [dict get $route drc] routing DRC violations, [dict get $route antenna] antenna nets"
 
+    # Count the KLayout DRC markers of the final GDS
+    set gds_drc [flow::gds_drc_count [file_text [file join $reports 6_drc.lyrdb]]]
+
     # Time each corner on its own
     set corners {}
     foreach line [split [string trim [file_text [file join $dir corners.txt]]] \n] {
@@ -54,6 +57,6 @@ meas::run_post {
         set slacks [flow::slacks [file_text $log] $corner]
         lappend figures setup_slack_${corner}_ns [dict get $slacks setup] hold_slack_${corner}_ns [dict get $slacks hold]
     }
-    lappend figures flow_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
+    lappend figures gds_drc_errors $gds_drc flow_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
     meas::emit_all $figures
 }

@@ -53,7 +53,7 @@ if {![regexp {^[1-9][0-9]*$} $cores]} {
 set log [file join $work flow.log]
 set args [list -f $makefile DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work NUM_CORES=$cores]
 puts "flow: rrbuf_trim on sky130hd in $work, $cores cores, log in $log"
-foreach stage {synth floorplan place cts route finish} {
+foreach stage {synth floorplan place cts route finish drc} {
     set start [clock seconds]
     if {[catch {exec -ignorestderr sh -c {cd "$0" && exec make "$@"} $work {*}$args $stage \
                     >>& $log} message]} {
@@ -70,6 +70,10 @@ foreach name {6_final.odb 6_final.v 6_final.spef 6_final.sdc 6_final.gds} {
         puts stderr "flow: error: the flow wrote no $name"
         exit 1
     }
+}
+if {![file isfile [file join $work reports sky130hd rrbuf_trim base 6_drc.lyrdb]]} {
+    puts stderr "flow: error: the flow's KLayout DRC wrote no 6_drc.lyrdb"
+    exit 1
 }
 
 # Record the corners' Liberty files

@@ -4,7 +4,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 namespace eval flow {
-    namespace export drc_count antenna_count drc_report_count route_violations slacks
+    namespace export drc_count antenna_count drc_report_count route_violations gds_drc_count slacks
 }
 
 # drc_count LOG -> the violations that detailed routing left after its last iteration (the last
@@ -51,6 +51,21 @@ proc flow::route_violations {log report} {
     set drc [expr {max([drc_count $log], [drc_report_count $report])}]
     set antenna [antenna_count $log]
     return [dict create drc $drc antenna $antenna total [expr {$drc + $antenna}]]
+}
+
+# gds_drc_count LYRDB -> the markers in KLayout's DRC report database of the final GDS (its <item> entries).
+# Errors: no complete database, or no <items> section.
+proc flow::gds_drc_count {text} {
+    if {![regexp {<report-database>} $text] || ![regexp {</report-database>\s*$} $text]} {
+        error "flow::gds_drc_count: not a complete KLayout report database"
+    }
+    if {[regexp {<items/>} $text]} {
+        return 0
+    }
+    if {![regexp {<items>(.*)</items>} $text -> items]} {
+        error "flow::gds_drc_count: the report database has no items section"
+    }
+    return [regexp -all {<item>} $items]
 }
 
 # slacks LOG CORNER -> dict setup and hold (ns): the worst slack of every endpoint at the one corner that

@@ -140,6 +140,29 @@ group route_bad {
     raises "route_violations passes errors on" {flow::route_violations "" ""} "*no detailed-routing iteration*"
 }
 
+# ================================================================ GDS DRC
+
+# A KLayout report database with one category and the given item markers.
+proc lyrdb {items} {
+    set s "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n  <category>\n"
+    append s "   <name>m1.1</name>\n  </category>\n </categories>\n <items>\n"
+    foreach category $items {
+        append s "  <item>\n   <category>'$category'</category>\n   <cell>rrbuf_trim</cell>\n"
+        append s "   <values>\n    <value>edge-pair: (0,0;1,0)/(0,1;1,1)</value>\n   </values>\n  </item>\n"
+    }
+    append s " </items>\n</report-database>\n"
+    return $s
+}
+
+group gds_drc {
+    near "clean" [flow::gds_drc_count [lyrdb {}]] 0 0
+    near "three markers" [flow::gds_drc_count [lyrdb {m1.1 m1.2 via.1a}]] 3 0
+    near "empty items element" [flow::gds_drc_count "<report-database>\n <items/>\n</report-database>\n"] 0 0
+    raises "truncated database" {flow::gds_drc_count [string range [lyrdb {m1.1}] 0 end-30]} "*not a complete*"
+    raises "no items section" {flow::gds_drc_count "<report-database>\n</report-database>\n"} "*no items section*"
+    raises "empty file" {flow::gds_drc_count ""} "*not a complete*"
+}
+
 # ================================================================ slacks
 
 group slack_cases {

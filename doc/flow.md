@@ -15,8 +15,8 @@ bench benches/flow.tcl times the result at a slow and a fast corner with OpenSTA
 
 `tclsh flow/flow.tcl DIR` writes every result, report and log under DIR and never under $FLOW_HOME, which it
 refuses as a work folder. It empties DIR first, so it also refuses a folder that holds other files and no flow.log
-of an earlier run. It prints one line per stage (synth, floorplan, place, cts, route, finish) and exits
-non-zero if a stage fails or a final file is missing. The flow uses 2 threads, and FLOW_CORES=1 makes it use one.
+of an earlier run. It prints one line per stage (synth, floorplan, place, cts, route, finish, and the
+platform's KLayout DRC of the final GDS) and exits non-zero if a stage fails or a final file is missing. The flow uses 2 threads, and FLOW_CORES=1 makes it use one.
 A run takes about 90 s.
 
 ## What the flow does
@@ -73,12 +73,16 @@ benches/flow.tcl runs flow/flow.tcl in the bench's own folder and then reads the
   from OpenSTA on the final netlist with its extracted parasitics (6_final.v and 6_final.spef), the design's SDC
   with its derate and a propagated clock, one corner at a time with only that corner's Liberty file loaded
   (flow/sta.tcl). Recovery and removal checks count as setup and hold.
+- `gds_drc_errors` is the number of markers that the platform's KLayout DRC deck (sky130hd.lydrc) finds in
+  6_final.gds. The detailed router skips some via enclosure rules of the technology LEF (DRT-0349), and this
+  check of the GDS covers them. It has no limit of its own.
 - `flow_s` is the bench's run time. It has no limit.
 
 The bench exits non-zero, printing no figure, if the flow fails, a report is missing or a line of a report cannot
 be read. The readers are in scripts/flow_meas.tcl, and tests/meas/flow.tcl tests them (`make meas-test`).
 
-Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` at commit a98e63f, with 2 threads:
+Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` with 2 threads. The slacks and route_violations
+are from commit a98e63f and were the same at every later run, and gds_drc_errors is from the commit that added it:
 
 | figure | limit | result | worst path |
 |---|---|---|---|
@@ -87,7 +91,8 @@ Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` at commit a98e
 | hold_slack_slow_ns | at least 0 | 0.695 ns | rst_m to rst_s, the reset synchroniser's second flop |
 | setup_slack_fast_ns | at least 0 | 59.18 ns | test to code[5] |
 | hold_slack_fast_ns | at least 0 | 0.209 ns | rst_m to rst_s |
-| flow_s | | 89 s | |
+| gds_drc_errors | | 0 | 0 markers over the deck's 145 rules |
+| flow_s | | 96 s | |
 
 The routed block holds 28 flip-flops among 199 cells, not counting taps and fillers (1866 um^2 with the taps, 39%
 of the core). Hold repair put one delay cell (dlygate4sd3) on the synchronised reset, which drives the other
