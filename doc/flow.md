@@ -17,7 +17,7 @@ bench benches/flow.tcl times the result at a slow and a fast corner with OpenSTA
 refuses as a work folder. It empties DIR first, so it also refuses a folder that holds other files and no flow.log
 of an earlier run. It prints one line per stage (synth, floorplan, place, cts, route, finish, and the
 platform's KLayout DRC of the final GDS) and exits non-zero if a stage fails or a final file is missing. The flow uses 2 threads, and FLOW_CORES=1 makes it use one.
-A run takes about 90 s.
+A run takes about 95 s.
 
 ## What the flow does
 
@@ -82,7 +82,7 @@ The bench exits non-zero, printing no figure, if the flow fails, a report is mis
 be read. The readers are in scripts/flow_meas.tcl, and tests/meas/flow.tcl tests them (`make meas-test`).
 
 Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` with 2 threads. The slacks and route_violations
-are from commit a98e63f and were the same at every later run, and gds_drc_errors is from the commit that added it:
+are from commit a98e63f and were the same at every later run, and gds_drc_errors is from commit e4fd787.
 
 | figure | limit | result | worst path |
 |---|---|---|---|
