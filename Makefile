@@ -83,6 +83,7 @@ $(SO): $(WRAP) $(RTL) $(PARAMS) | build
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module rrbuf_trim $(RTL)
 	$(VERILATOR) --lint-only -Wall --top-module rrbuf_trim_cosim $(WRAP) $(RTL)
+	$(VERILATOR) --lint-only -Wall --timing --top-module rrbuf_model model/rrbuf_model.sv
 
 synth: | build
 	$(YOSYS) -q -l build/synth.log -p "read_slang $(RTL); synth -top rrbuf_trim; check -assert; stat" > /dev/null

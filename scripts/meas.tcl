@@ -6,7 +6,8 @@ package provide meas 1.0
 namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
         max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
-        emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post
+        emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post \
+        tone tone_table unity_cross transimpedance
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable DBL_MAX 1.7976931348623157e308
@@ -775,6 +776,178 @@ proc meas::drift {vos temps vos0 t0} {
     return $worst
 }
 
+
+# ---------------------------------------------------------------- model bench (benches/model.tcl)
+
+# tone T Y F FROM -> dict amplitude phase_deg: the component of Y at frequency F (Hz, T in s), as
+# amplitude * sin(2 pi F t + phase), over the largest whole number of periods from FROM to the end of the
+# record (trapezoidal sums, the window's ends interpolated). Errors: F not positive, FROM outside the record,
+# less than one period after FROM, fewer than 8 samples a period.
+proc meas::tone {t y f from} {
+    set who "meas::tone"
+    _xy t y 2 $who
+    set f [_num $f "$who: F"]
+    set from [_num $from "$who: FROM"]
+    if {$f <= 0} {
+        error "$who: F ($f) is not positive"
+    }
+    set period [expr {1.0 / $f}]
+    set periods [expr {int(floor(([lindex $t end] - $from) / $period * (1.0 + 1e-9)))}]
+    if {$from < [lindex $t 0] || $from > [lindex $t end]} {
+        error "$who: FROM ($from) is outside the record [lindex $t 0] .. [lindex $t end]"
+    }
+    if {$periods < 1} {
+        error "$who: less than one period of $f Hz after $from"
+    }
+    set to [expr {min($from + $periods * $period, [lindex $t end])}]
+    set ts [list $from]
+    set ys [list [_interp $t $y $from $who]]
+    foreach tv $t yv $y {
+        if {$tv > $from && $tv < $to} {
+            lappend ts $tv
+            lappend ys $yv
+        }
+    }
+    lappend ts $to
+    lappend ys [_interp $t $y $to $who]
+    if {[llength $ts] - 1 < 8 * $periods} {
+        error "$who: fewer than 8 samples a period of $f Hz"
+    }
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    set re 0.0
+    set im 0.0
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set ta [lindex $ts $i-1]
+        set tb [lindex $ts $i]
+        set ya [lindex $ys $i-1]
+        set yb [lindex $ys $i]
+        set dt [expr {$tb - $ta}]
+        set re [expr {$re + 0.5 * $dt * ($ya * sin($w * $ta) + $yb * sin($w * $tb))}]
+        set im [expr {$im + 0.5 * $dt * ($ya * cos($w * $ta) + $yb * cos($w * $tb))}]
+    }
+    set span [expr {$to - $from}]
+    set a [expr {2.0 / $span * $re}]
+    set b [expr {2.0 / $span * $im}]
+    return [dict create amplitude [expr {hypot($a, $b)}] phase_deg [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]]
+}
+
+# tone_table FILE IN OUT SKIP -> {f mag phase_deg ...}, one triple a block of FILE (columns frequency time
+# IN OUT, frequency constant inside a block): the gain -OUT/IN at that frequency, as a loop bench reads T =
+# -v(out)/v(fb), from the tones of both columns after the first SKIP periods; the phase in (-180, 180].
+# Errors: a frequency that changes inside a block or does not rise from block to block, an IN tone below 1e-6
+# of IN's largest magnitude, and those of read_table, column and tone.
+proc meas::tone_table {file in out skip} {
+    set who "meas::tone_table $file"
+    set res {}
+    foreach blk [read_table $file] {
+        set fs [column $blk frequency]
+        set f [lindex $fs 0]
+        foreach v $fs {
+            if {$v != $f} {
+                error "$who: frequency is not constant inside a block ($f, $v)"
+            }
+        }
+        if {[llength $res] > 0 && $f <= [lindex $res end-2]} {
+            error "$who: frequency $f does not rise from the block before"
+        }
+        set t [column $blk time]
+        set from [expr {[lindex $t 0] + $skip / $f}]
+        set a [tone $t [column $blk $in] $f $from]
+        set b [tone $t [column $blk $out] $f $from]
+        set peak [tcl::mathfunc::max {*}[lmap v [column $blk $in] {expr {abs($v)}}]]
+        if {[dict get $a amplitude] <= 1e-6 * $peak} {
+            error "$who: no tone in $in at $f Hz"
+        }
+        set ph [expr {[dict get $b phase_deg] - [dict get $a phase_deg] + 180.0}]
+        set ph [expr {$ph - 360.0 * ceil(($ph - 180.0) / 360.0)}]
+        lappend res $f [expr {[dict get $b amplitude] / [dict get $a amplitude]}] $ph
+    }
+    if {[llength $res] == 0} {
+        error "$who: no tone"
+    }
+    return $res
+}
+
+# unity_cross F MAG -> the frequency where MAG (a gain ratio, not dB) first falls through 1, interpolated
+# linearly in log F and log MAG. Errors: F not positive or not rising, MAG not positive, MAG at the lowest
+# frequency not above 1, no fall through 1.
+proc meas::unity_cross {f mag} {
+    set who "meas::unity_cross"
+    _xy f mag 2 $who
+    for {set i 0} {$i < [llength $f]} {incr i} {
+        if {[lindex $f $i] <= 0 || [lindex $mag $i] <= 0} {
+            error "$who: frequency or gain at index $i is not positive"
+        }
+        if {$i > 0 && [lindex $f $i] <= [lindex $f $i-1]} {
+            error "$who: frequency does not rise at index $i"
+        }
+    }
+    if {[lindex $mag 0] <= 1} {
+        error "$who: gain at the lowest frequency is [lindex $mag 0]: no unity crossing"
+    }
+    for {set i 1} {$i < [llength $f]} {incr i} {
+        set mb [lindex $mag $i]
+        if {$mb > 1} continue
+        set la [expr {log([lindex $f $i-1])}]
+        set lb [expr {log([lindex $f $i])}]
+        set ga [expr {log([lindex $mag $i-1])}]
+        set gb [expr {log($mb)}]
+        return [expr {exp($la + (0.0 - $ga) * ($lb - $la) / ($gb - $ga))}]
+    }
+    error "$who: gain does not fall through 1 (last [lindex $mag end] at [lindex $f end] Hz)"
+}
+
+# transimpedance F MAG PHASE_DEG FMID FPOLE -> dict r0 ceff p1 p2: a one-integrator fit of a transimpedance
+# MAG (Ohm) with phase PHASE_DEG (continuous, near 0 at the lowest frequency) against F (Hz). r0 is MAG at the
+# lowest frequency; the capacitance ceff makes the pole p1 = 1 / (2 pi r0 ceff) give MAG at FMID; p2 is the
+# second pole that, with p1, gives the phase at FPOLE. Values between samples are interpolated in log F (MAG
+# in log). Errors: F not rising, |phase| > 45 deg at the lowest frequency, FMID or FPOLE outside the record
+# or FMID not above the lowest frequency, MAG at FMID not below r0, less than 0.01 deg of lag beyond p1's at
+# FPOLE (or 90 deg or more).
+proc meas::transimpedance {f mag ph fmid fpole} {
+    set who "meas::transimpedance"
+    _xy f mag 2 $who
+    set ph [_nums $ph "$who: PHASE_DEG"]
+    if {[llength $ph] != [llength $f]} {
+        error "$who: F has [llength $f] values, PHASE_DEG has [llength $ph]"
+    }
+    set fmid [_num $fmid "$who: FMID"]
+    set fpole [_num $fpole "$who: FPOLE"]
+    set lf {}
+    set lm {}
+    for {set i 0} {$i < [llength $f]} {incr i} {
+        if {[lindex $f $i] <= 0 || [lindex $mag $i] <= 0} {
+            error "$who: frequency or magnitude at index $i is not positive"
+        }
+        if {$i > 0 && [lindex $f $i] <= [lindex $f $i-1]} {
+            error "$who: frequency does not rise at index $i"
+        }
+        lappend lf [expr {log([lindex $f $i])}]
+        lappend lm [expr {log([lindex $mag $i])}]
+    }
+    if {abs([lindex $ph 0]) > 45} {
+        error "$who: phase at the lowest frequency is [lindex $ph 0] deg"
+    }
+    foreach {name v} [list FMID $fmid FPOLE $fpole] {
+        if {$v <= [lindex $f 0] || $v > [lindex $f end]} {
+            error "$who: $name ($v) is outside the record ([lindex $f 0], [lindex $f end]]"
+        }
+    }
+    set pi [expr {acos(-1.0)}]
+    set r0 [lindex $mag 0]
+    set zmid [expr {exp([_interp $lf $lm [expr {log($fmid)}] $who])}]
+    if {$zmid >= $r0} {
+        error "$who: magnitude at FMID ($zmid) is not below r0 ($r0)"
+    }
+    set ceff [expr {sqrt(($r0 / $zmid) ** 2 - 1.0) / (2.0 * $pi * $fmid * $r0)}]
+    set p1 [expr {1.0 / (2.0 * $pi * $r0 * $ceff)}]
+    set lag [expr {-[_interp $lf $ph [expr {log($fpole)}] $who] - atan($fpole / $p1) * 180.0 / $pi}]
+    if {$lag < 0.01 || $lag >= 90} {
+        error "$who: phase lag beyond the first pole at FPOLE is $lag deg: no second pole to read"
+    }
+    set p2 [expr {$fpole / tan($lag * $pi / 180.0)}]
+    return [dict create r0 $r0 ceff $ceff p1 $p1 p2 $p2]
+}
 
 # ---------------------------------------------------------------- helpers for the post scripts
 

@@ -1032,6 +1032,117 @@ group merge_parallel {
     ok "the script writes the merged netlist" {$rc == 0 && [file isfile $gen/merge/out.spice] && [string match "*5 transistors -> 3 instances*" $msg]}
 }
 
+# ================================================================ model bench
+
+# A sine sampled every DT seconds for N samples: OFFSET + AMP sin(2 pi F t + PHASE_DEG)
+proc sine {f amp phase_deg offset dt n} {
+    set t {}
+    set y {}
+    set w [expr {2.0 * $::PI * $f}]
+    for {set i 0} {$i < $n} {incr i} {
+        set tv [expr {$i * $dt}]
+        lappend t $tv
+        lappend y [expr {$offset + $amp * sin($w * $tv + $phase_deg * $::PI / 180.0)}]
+    }
+    return [list $t $y]
+}
+
+group tone {
+    lassign [sine 1e6 2.0 30.0 0.3 1e-9 5000] t y
+    set r [meas::tone $t $y 1e6 0]
+    near "amplitude" [dict get $r amplitude] 2.0 1e-6
+    near "phase" [dict get $r phase_deg] 30.0 1e-4
+    set r [meas::tone $t $y 1e6 1.37e-6]
+    near "amplitude, window off the samples" [dict get $r amplitude] 2.0 1e-4
+    near "phase, window off the samples" [dict get $r phase_deg] 30.0 1e-2
+    lassign [sine 2e6 0.5 -120.0 0.0 1e-9 3000] t y
+    set r [meas::tone $t $y 2e6 0]
+    near "half amplitude" [dict get $r amplitude] 0.5 1e-6
+    near "lagging phase" [dict get $r phase_deg] -120.0 1e-4
+    set neg [lmap v $y {expr {-$v}}]
+    near "inverted: phase 180 away" [dict get [meas::tone $t $neg 2e6 0] phase_deg] 60.0 1e-4
+    near "the other frequency is rejected" [dict get [meas::tone $t $y 1e6 0] amplitude] 0.0 1e-6
+    raises "F zero" {meas::tone $t $y 0 0} "*not positive*"
+    raises "FROM outside" {meas::tone $t $y 2e6 5e-6} "*outside*"
+    raises "less than a period" {meas::tone $t $y 2e6 2.9e-6} "*less than one period*"
+    raises "coarse samples" {meas::tone {0 1e-7 2e-7 3e-7 4e-7 5e-7} {0 1 0 -1 0 1} 2.5e6 0} "*fewer than 8*"
+    raises "garbled sample" {meas::tone {0 1 2} {0 x 1} 0.5 0} "*not a number*"
+    raises "unequal lengths" {meas::tone {0 1 2} {0 1} 0.5 0} "*values*"
+}
+
+group tone_table {
+    set text ""
+    foreach {f g theta} {1e6 3.0 -30.0 2e6 0.5 -100.0} {
+        lassign [sine $f 1e-3 0.0 0.9 1e-9 [expr {int(6 / $f / 1e-9)}]] t fb
+        lassign [sine $f [expr {-$g * 1e-3}] $theta 0.95 1e-9 [llength $t]] t out
+        append text [wr_block {frequency time fb out} [list [lrepeat [llength $t] $f] $t $fb $out]]
+    }
+    set r [meas::tone_table [write_file $gen/tones/ok.dat $text] fb out 2]
+    ok "two tones" {[llength $r] == 6}
+    near "first frequency" [lindex $r 0] 1e6 1e-3
+    near "gain 3" [lindex $r 1] 3.0 1e-5
+    near "phase -30" [lindex $r 2] -30.0 1e-3
+    near "gain 0.5" [lindex $r 4] 0.5 1e-5
+    near "phase -100" [lindex $r 5] -100.0 1e-3
+    set swapped [meas::tone_table $gen/tones/ok.dat out fb 2]
+    near "columns swapped: inverse gain" [lindex $swapped 1] [expr {1 / 3.0}] 1e-5
+    lassign [sine 1e6 1e-3 0.0 0.0 1e-9 3000] t fb
+    set bad [wr_block {frequency time fb out} [list [concat [lrepeat 1500 1e6] [lrepeat 1500 2e6]] $t $fb $fb]]
+    raises "frequency changes in a block" {meas::tone_table [write_file $gen/tones/mixed.dat $bad] fb out 0} "*not constant*"
+    set one [wr_block {frequency time fb out} [list [lrepeat 3000 1e6] $t $fb $fb]]
+    raises "frequency falls" {meas::tone_table [write_file $gen/tones/fall.dat [string map {1.0000000000e+06 2.0000000000e+06} $one]$one] fb out 0} "*does not rise*"
+    raises "no tone in FB" {meas::tone_table [write_file $gen/tones/flat.dat [wr_block {frequency time fb out} [list [lrepeat 3000 1e6] $t [lrepeat 3000 0.9] $fb]]] fb out 0} "*no tone*"
+    raises "missing column" {meas::tone_table $gen/tones/ok.dat fb vout 2} "*missing*"
+    raises "missing file" {meas::tone_table $gen/tones/none.dat fb out 2} "*no such file*"
+}
+
+group unity_cross {
+    near "power law through 1 at 10 MHz" [meas::unity_cross {1e6 3e6 2e7 5e7} {10 3.33333333333 0.5 0.2}] 1e7 1
+    near "steeper fall" [meas::unity_cross {1e6 2e6} {2 0.25}] [expr {1e6 * 2 ** (1 / 3.0)}] 1e-3
+    near "first fall of two" [meas::unity_cross {1e6 2e6 4e6 8e6} {2 0.5 2 0.5}] [expr {sqrt(2) * 1e6}] 1e-3
+    near "first fall of two, other order" [meas::unity_cross {1e6 2e6 4e6 8e6} {4 2 0.5 0.25}] [expr {2e6 * sqrt(2)}] 1e-3
+    raises "no gain above 1" {meas::unity_cross {1e6 2e6} {1 0.5}} "*no unity crossing*"
+    raises "no fall" {meas::unity_cross {1e6 2e6} {4 2}} "*does not fall*"
+    raises "gain not positive" {meas::unity_cross {1e6 2e6} {4 0}} "*not positive*"
+    raises "frequency not rising" {meas::unity_cross {2e6 1e6} {4 0.5}} "*decreases*"
+    raises "garbled" {meas::unity_cross {1e6 2e6} {4 x}} "*not a number*"
+}
+
+group transimpedance {
+    set r0 1e8
+    set c 4.5e-12
+    set p1 [expr {1 / (2 * $PI * $r0 * $c)}]
+    set p2 3e8
+    set f [logf 10 1e9 20]
+    set mag {}
+    set ph {}
+    foreach v $f {
+        lappend mag [expr {$r0 / sqrt((1 + ($v / $p1) ** 2) * (1 + ($v / $p2) ** 2))}]
+        lappend ph [expr {-(atan($v / $p1) + atan($v / $p2)) * 180 / $PI}]
+    }
+    set r [meas::transimpedance $f $mag $ph 1e5 1e7]
+    near "r0" [dict get $r r0] $r0 [expr {$r0 * 1e-3}]
+    near "ceff" [dict get $r ceff] $c [expr {$c * 1e-3}]
+    near "p1" [dict get $r p1] $p1 [expr {$p1 * 2e-3}]
+    near "p2" [dict get $r p2] $p2 [expr {$p2 * 1e-2}]
+    set r [meas::transimpedance $f $mag $ph 3e4 2e7]
+    near "ceff, other frequencies" [dict get $r ceff] $c [expr {$c * 2e-3}]
+    near "p2, other frequencies" [dict get $r p2] $p2 [expr {$p2 * 1e-2}]
+    set one {}
+    set ph1 {}
+    foreach v $f {
+        lappend one [expr {$r0 / sqrt(1 + ($v / $p1) ** 2)}]
+        lappend ph1 [expr {-atan($v / $p1) * 180 / $PI}]
+    }
+    raises "no second pole" {meas::transimpedance $f $one $ph1 1e5 1e7} "*no second pole*"
+    raises "inverted phase" {meas::transimpedance $f $mag [lmap v $ph {expr {$v + 180}}] 1e5 1e7} "*lowest frequency*"
+    raises "FMID outside" {meas::transimpedance $f $mag $ph 5 1e7} "*outside*"
+    raises "FPOLE outside" {meas::transimpedance $f $mag $ph 1e5 2e9} "*outside*"
+    raises "no fall at FMID" {meas::transimpedance $f [lrepeat [llength $f] 1e8] $ph 1e5 1e7} "*not below*"
+    raises "unequal lengths" {meas::transimpedance $f [lrange $mag 1 end] $ph 1e5 1e7} "*values*"
+    raises "garbled" {meas::transimpedance $f [lreplace $mag 3 3 bad] $ph 1e5 1e7} "*not a number*"
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and
