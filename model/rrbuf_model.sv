@@ -16,31 +16,40 @@ module rrbuf_model #(
     output logic       cmp
 );
 
-  // Defaults: the typical corner from benches/model.tcl (build/signoff/rrbuf.sim.model, typical, commit f6ef938)
+  // Defaults: the typical corner's parameters from benches/model.tcl (signoff sim, commit ecd924f)
   localparam int GM_POINTS_MAX = 64;
-  real gm_cm_first = 0.1;          // V, first point of the gm table
-  real gm_cm_step = 0.05;          // V, spacing of the gm table
-  int  gm_points = 1;
-  real gm_s[GM_POINTS_MAX];        // S, input stage's short-circuit transconductance
-  real zt_ohm = 1.0e8;             // Ohm, summing and output stages' DC transimpedance
-  real ceff_f = 5.0e-12;           // F, the Miller capacitors' effective capacitance
-  real p2_hz = 2.0e8;              // Hz, output (second) pole
-  real slew_rise = 8.0e6;          // V/s
-  real slew_fall = 8.0e6;          // V/s
-  real swing_top_v = 0.05;         // V below vdd
-  real swing_bottom_v = 0.005;     // V above ground
-  real lsb_v = 0.7e-3;             // V, input-referred trim step
-  real test_step_v = -0.35e-3;     // V, the half-LSB unit that is on in test mode
-  real step_ns = 2.0;              // ns, integration step
+  localparam int GM_POINTS_TYPICAL = 33;
+  real gm_cm_first = 0.1;              // V, first point of the gm table
+  real gm_cm_step = 0.05;              // V, spacing of the gm table
+  int  gm_points = GM_POINTS_TYPICAL;
+  real gm_s[GM_POINTS_MAX];            // S, the input stage's short-circuit transconductance
+  real gm_typical[GM_POINTS_TYPICAL];
+  real zt_ohm = 81.7285e6;             // Ohm, summing and output stages' DC transimpedance
+  real ceff_f = 4.534e-12;             // F, the Miller capacitors' effective capacitance
+  real p2_hz = 302.92e6;               // Hz, output (second) pole
+  real slew_rise = 5.8149e6;           // V/s
+  real slew_fall = 7.0563e6;           // V/s
+  real swing_top_v = 36.68e-3;         // V below vdd
+  real swing_bottom_v = 0.885e-3;      // V above ground
+  real lsb_v = 0.698864e-3;            // V, input-referred trim step
+  real test_step_v = -0.349437e-3;     // V, the half-LSB unit that is on in test mode
+  real step_ns = 2.0;                  // ns, integration step
 
   // Load the parameter file
   initial begin : load
     int fd, n, index, count;
     string line, name, digits;
     real value;
-    gm_s[0] = 3.0e-4;
+    gm_typical = '{
+        306.258e-6, 306.402e-6, 306.554e-6, 306.707e-6, 306.853e-6, 306.987e-6, 307.101e-6, 307.193e-6,
+        307.256e-6, 307.287e-6, 307.281e-6, 307.236e-6, 307.147e-6, 307.011e-6, 306.830e-6, 306.617e-6,
+        306.444e-6, 306.569e-6, 307.743e-6, 311.490e-6, 319.106e-6, 328.674e-6, 334.150e-6, 331.801e-6,
+        326.385e-6, 323.648e-6, 323.796e-6, 325.216e-6, 327.018e-6, 328.901e-6, 330.782e-6, 332.642e-6,
+        334.477e-6};
+    foreach (gm_typical[k]) gm_s[k] = gm_typical[k];
     if (PARAMS != "") begin
       count = 0;
+      gm_points = 0;
       fd = $fopen(PARAMS, "r");
       if (fd == 0) $fatal(1, "rrbuf_model: cannot open %s", PARAMS);
       while (!$feof(fd)) begin
@@ -75,6 +84,7 @@ module rrbuf_model #(
         end
       end
       $fclose(fd);
+      if (gm_points == 0) $fatal(1, "rrbuf_model: %s has no gm table", PARAMS);
       $display("rrbuf_model: %0d parameters from %s", count, PARAMS);
     end
   end
