@@ -25,7 +25,8 @@ BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MF
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE crossings mismatch layout-png wiring extracted
+        test clean FORCE crossings mismatch layout-png wiring extracted model-corners model-yield model-linearity \
+        model-lsb-temp
 
 all: $(SO) layout typical
 
@@ -228,3 +229,30 @@ test: lint synth rtl-test rtl-mutants cosim-order cosim-search cosim-rerun meas-
 
 clean:
 	rm -rf build
+
+# Records from the model, outside CI (doc/model.md). The model bench writes each corner's parameters into
+# build/model/corners/spec/model/CORNER/model.params; each record reads them from there.
+MODEL_JOBS    ?= 2
+MODEL_CORNERS := typical:1.8 slow_cold:1.7 fast_hot:1.9
+MODEL_PARAMS  := build/model/corners/spec/model
+model-corners:
+	mkdir -p build/model
+	signoff sim signoff/rrbuf.toml model --corner typical,slow_cold,fast_hot --samples 0 -j $(MODEL_JOBS) \
+	    --out build/model/corners 2>&1 | tee build/model/corners.txt
+
+# 10,000 trim searches of the engine against the model at typical, offsets over +-40 LSB from a fixed seed
+model-yield: model-corners
+	tclsh scripts/model_yield.tcl $(MODEL_PARAMS)/typical/model.params build/model/yield 10000 1 $(MODEL_JOBS) \
+	    1.8 $(PRE_CLK) $(WAIT)
+
+# Follower error over 0 to VDD at each corner
+model-linearity: model-corners
+	tclsh scripts/model_linearity.tcl build/model/linearity \
+	    $(foreach c,$(MODEL_CORNERS),$(word 1,$(subst :, ,$(c)))=$(MODEL_PARAMS)/$(word 1,$(subst :, ,$(c)))/model.params:$(word 2,$(subst :, ,$(c))))
+
+# Trim step against temperature: the model bench at typical process and supply, seven temperatures
+model-lsb-temp:
+	mkdir -p build/model
+	signoff sim signoff/rrbuf.toml model --corner typical --at temp=-40,-15,10,27,50,75,105 --samples 0 \
+	    -j $(MODEL_JOBS) --out build/model/lsb_temp 2>&1 | tee build/model/lsb_temp.log
+	tclsh scripts/model_lsb_temp.tcl build/model/lsb_temp.log build/model/lsb_temp.txt

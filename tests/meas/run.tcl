@@ -1143,6 +1143,35 @@ group transimpedance {
     raises "garbled" {meas::transimpedance $f [lreplace $mag 3 3 bad] $ph 1e5 1e7} "*not a number*"
 }
 
+group model_lsb_temp_script {
+    set script [file join $root scripts model_lsb_temp.tcl]
+    # LSB = 0.7 mV + SLOPE (t - 27), given out of order
+    proc lsb_log {slope} {
+        set log ""
+        foreach t {105 -40 27} {
+            set lsb [expr {0.7 + $slope * ($t - 27)}]
+            append log "model typical temp=$t.0: ugb_err_pct=2.0, model_lsb_mv=$lsb, lsb_mv=[expr {$lsb + 1e-5}], gm_mid_us=300.0, run_s=20\n"
+        }
+        return "${log}row model_ugb, met on the schematic\n"
+    }
+    set log [lsb_log 0.002]
+    set f [write_file $gen/lsbtemp/ok.log $log]
+    set rc [catch {exec tclsh $script $f $gen/lsbtemp/ok.txt 2>@1} out]
+    ok "runs" {$rc == 0}
+    ok "slope 2 uV/C" {[regexp {slope of the model's LSB: 2\.000 uV/C} $out]}
+    ok "rows sorted by temperature" {[regexp {\-40\.0.*\n.*27\.0.*\n.*105\.0} $out]}
+    set f [write_file $gen/lsbtemp/fall.log [lsb_log -0.002]]
+    set rc [catch {exec tclsh $script $f $gen/lsbtemp/fall.txt 2>@1} out]
+    ok "falling step: slope -2 uV/C" {$rc == 0 && [regexp {slope of the model's LSB: -2\.000 uV/C} $out]}
+    set bad [write_file $gen/lsbtemp/bad.log [string map {model_lsb_mv=0.7, model_lsb_mv=x,} $log]]
+    ok "a garbled figure fails" {[catch {exec tclsh $script $bad $gen/lsbtemp/bad.txt 2>@1}] == 1}
+    set one [write_file $gen/lsbtemp/one.log [lindex [split $log \n] 0]]
+    ok "one temperature fails" {[catch {exec tclsh $script $one $gen/lsbtemp/one.txt 2>@1}] == 1}
+    set missing [write_file $gen/lsbtemp/missing.log [string map {"lsb_mv=" "lsb="} $log]]
+    ok "a missing figure fails" {[catch {exec tclsh $script $missing $gen/lsbtemp/missing.txt 2>@1}] == 1}
+    ok "a missing log fails" {[catch {exec tclsh $script $gen/lsbtemp/none.log $gen/lsbtemp/none.txt 2>@1}] == 1}
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and

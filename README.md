@@ -42,11 +42,11 @@ truncating. The found code is the fuse word's complement in bit 5: fuse = code ^
 
 Built: the six analog blocks as hand-written SPICE subcircuits (cells/), the trim engine in SystemVerilog (rtl/),
 the benches (benches/), the input, summing and output stages drawn in Magic from the kit's device generators
-(layout/) and simulated from their extractions in the sign-off, one planted fault in a circuit and one in a layout.
+(layout/) and simulated from their extractions in the sign-off, one planted fault in a circuit and one in a layout,
+and the real-number model (model/) with its command bench and its records (doc/model.md).
 The bias, the trim DAC and the test switches stay schematics.
 
-Not built yet: the real-number model and the records made from it, the logic bench around the model, the Icarus
-reset test, the trim engine through the OpenROAD flow, the model's circuit fault and the logic fault, the
+Not built yet: the logic bench around the model, the Icarus reset test, the trim engine through the OpenROAD flow, the model's circuit fault and the logic fault, the
 datasheet and the production trim procedure. signoff/pending lists each of them, and `make test` prints that list
 at its end.
 
@@ -131,6 +131,8 @@ Tools, used where they are installed: ngspice 45 (with d_cosim and vlnggen), Ver
                       # the hand-over sweep and the trim search on a slow and a fast die (doc/crossings.md)
     make mismatch     # outside CI: 200 trim searches, 200 DAC sweeps, 30 samples at each corner
                       # (doc/mismatch.md)
+    make model-yield  # outside CI, from the model: 10,000 trim searches; `make model-linearity`,
+                      # `make model-lsb-temp` (doc/model.md)
 
 While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH --corner typical`.
 `--schematic` simulates the drawn blocks from their schematics instead.
@@ -141,9 +143,10 @@ While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (rrbuf_bias, _input, _sum, _output, _trimdac, _testmux) and the top rrbuf.spice; the reason for each size is beside the device |
 | rtl/ | rrbuf_trim.sv (the SAR trim engine) and rrbuf_trim_cosim.sv (its one-vector wrapper for d_cosim) |
+| model/ | rrbuf_model.sv (the real-number model) and the testbenches of its records (yield_tb.sv, linearity_tb.sv) |
 | layout/ | one Magic Tcl script a drawn block (rrbuf_input, rrbuf_sum, rrbuf_output) |
-| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl (the trim command bench), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
-| scripts/ | meas.tcl (the measurement library), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
+| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl (the trim command bench), model.tcl and model_tb.sv (the model's command bench), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
+| scripts/ | meas.tcl (the measurement library), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, model_yield.tcl, model_linearity.tcl, model_lsb_temp.tcl (the model's records), results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
 | signoff/ | rrbuf.toml and the three drawn blocks' configurations, rrbuf.limits.toml (the locked limits), pending (open items) |
 | tests/ | meas/ (tests of the measurement library and scripts), rtl/ (the engine's Icarus bench and planted slips), faults/ (planted faults), cases/ (test inputs) |
-| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, crossings.md, mismatch.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |
+| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, crossings.md, mismatch.md, model.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |

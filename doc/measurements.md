@@ -34,6 +34,7 @@ deck may set after the includes (a later `.param` wins): `vin`, `rload`, `vdd_t0
 | poles | poles.sp | pole estimates at mid-supply, node by node from the operating point (a node's conductance over its capacitance, from the values ngspice reports for its devices, plus the wire load); run with `--schematic`, since it reads devices by name. ngspice's pole-zero analysis gave no usable list for the whole netlist (doc/notes/pole-list.md) | `ugb_mhz`; `p_out_mhz`, `p_ndb_mhz`, `p_pdb_mhz`, `p_mirror_mhz`, `p_inn_mhz`; `r_out` ... `r_inn`, each pole over the UGB |
 | noise | noise.sp | .noise of the follower at mid-supply on the default solver, the source resistor made noiseless, 10 Hz to 1 MHz | `en_1k_nv`, `en_10k_nv`, `en_1m_nv` input-referred density in nV/sqrt(Hz), `en_total_uv` integrated from 10 Hz to 1 MHz |
 | trim | trim.tcl | the trim search with the Verilated engine, then the trimmed offset (see doc/trim_engine.md) | `vos_trimmed_mv`, `vos_untrimmed_mv`, `vos_signed_uv`, `err_trimmed_mv`, `drift_uv_per_c`, `code`, `search_us`, `decide_us`, `wait_us`, `range_err`, `run_s` |
+| model | model.tcl, model_tb.sv | block runs for the real-number model's parameters, the transistor loop at mid-supply, then the model in Icarus with its loop broken at FB (see doc/model.md) | `ugb_err_pct` = 100 abs(model UGB - transistor UGB) / transistor UGB; `model_ugb_mhz`, `model_dc_gain_db`, `model_lsb_mv`, `model_test_step_mv`, `model_slew_rise_v_per_us`, `model_slew_fall_v_per_us`, `model_out_high_v`, `model_out_low_v` measured on the model; `ugb_mhz`, `dc_gain_db` of the transistor loop; `slew_rise_v_per_us`, `slew_fall_v_per_us`, `gm_mid_us`, `zt_mohm`, `ceff_pf`, `p2_mhz`, `lsb_mv` from the block runs; `run_s` |
 
 The block benches of the drawn cells (input_gm, sum_zt, out_iq) build the core from its blocks in the deck and
 are described in doc/layout.md.
@@ -99,6 +100,10 @@ name, never by position.
 | `signoff_file NAME` | $env(SIGNOFF_DIR)/NAME (error if SIGNOFF_DIR is unset) |
 | `signoff_vdd` | $env(SIGNOFF_VDD) as a number (error if unset or not positive) |
 | `run_post SCRIPT` | runs SCRIPT at global level; on any error prints it and exits 1 |
+| `tone T Y F FROM` | dict amplitude phase_deg of the component of Y at F, over whole periods from FROM |
+| `tone_table FILE IN OUT SKIP` | {f gain phase_deg ...}: -OUT/IN at each block's tone, as a loop bench reads T |
+| `unity_cross F MAG` | the frequency where a gain ratio first falls through 1 (log-log) |
+| `transimpedance F MAG PHASE_DEG FMID FPOLE` | dict r0 ceff p1 p2: a one-integrator fit with a second pole read from the phase at FPOLE |
 
 Two command-line scripts use the library: scripts/wiring.tcl prints the extracted wiring of named nets against
 their budget, and scripts/mismatch_record.tcl prints the statistics and histograms of per-sample figures from a

@@ -1,0 +1,141 @@
+# rrbuf real-number model
+
+model/rrbuf_model.sv is a real-number SystemVerilog model of the buffer for Icarus (`iverilog -g2012`). It stands
+in for the transistors wherever a run is too long for ngspice: the trim engine's bench, the yield of the trim
+search over many dies, and the follower's error over the whole input range. Its parameters come from block runs
+of the transistors at the same corner, which `benches/model.tcl` makes and writes to a file, and the sign-off holds
+its unity-gain bandwidth within 10% of the transistors' at every corner (row `model_ugb`).
+
+## Equations
+
+The model is a two-pole loop with a slew-limited input stage. In each step it evaluates:
+
+    INN  = FB                                   TEST = 0
+         = OUT                                  TEST = 1, PRE = 1 (follower preset)
+         = INP                                  TEST = 1, PRE = 0 (loop open, comparator)
+    vd   = INP - INN + vos + (code - 32) lsb_v + TEST test_step_v
+    i1   = I_lim tanh(gm(INP) vd / I_lim),      I_lim = ceff_f slew_rise (vd > 0), ceff_f slew_fall (vd < 0)
+    ceff_f dx/dt = i1 - (x - VDD/2) / zt_ohm,   x held within swing_bottom_v .. VDD - swing_top_v
+    dOUT/dt = 2 pi p2_hz (x - OUT)
+    CMP  = TEST and (OUT > VDD/2)
+
+so the DC loop gain is gm zt_ohm, the dominant pole is 1 / (2 pi zt_ohm ceff_f), and the unity-gain bandwidth is
+close to gm / (2 pi ceff_f). In a follower (FB tied to OUT) the output settles at
+OUT = INP + vos + (code - 32) lsb_v, so a higher code raises OUT - INP. In test mode the half-LSB unit adds
+test_step_v (about -lsb_v / 2), so a search ends at code 32 - round(vos / lsb_v) for offsets inside the span.
+gm is interpolated linearly in a table over the input common mode, which carries the hand-over of the N and P
+pairs. Both states are advanced with exact exponential steps of step_ns, the inputs held over each step, so a
+step longer than the output pole's time constant stays stable.
+
+## Ports
+
+| port | type | meaning |
+|---|---|---|
+| PARAMS | string parameter | file of "name value" lines; "" keeps the defaults (the typical corner) |
+| vdd | input real | supply, V |
+| inp | input real | INP, V |
+| fb | input real | FB, V (tie it to out for a follower) |
+| vos | input real | this die's input-referred offset before trim, V |
+| test | input logic | TEST |
+| pre | input logic | PRE, read only while test is 1 |
+| d[5:0] | input logic | trim code D5..D0, 32 is mid-scale |
+| out | output real | OUT, V |
+| cmp | output logic | CMP |
+
+Icarus 13 does not bind a parameter of the instantiating module to PARAMS (`Unable to bind variable`), so you
+must pass a string literal, for example `rrbuf_model #(.PARAMS("model.params")) buffer (...)`. The model prints
+`rrbuf_model: N parameters from FILE` when it has read the file, and stops with `$fatal` on a file it cannot open,
+an unparsed line or an unknown name.
+
+## Parameters
+
+| name | unit | block run in benches/model.tcl |
+|---|---|---|
+| gm_0, gm_1, ... | S | the input stage's short-circuit transconductance (folding nodes held at AC ground, as benches/input_gm.sp reads it), one AC run a level from gm_cm_first in steps of gm_cm_step up to VDD - 0.1 V |
+| gm_cm_first, gm_cm_step | V | 0.1 and 0.05 |
+| zt_ohm | Ohm | the summing and output stages' transimpedance at 10 Hz, from a unit of differential current split over the folding nodes NDA, NDB, PDA, PDB to OUT with INN at AC ground |
+| ceff_f | F | the capacitance that gives that transimpedance's magnitude at 100 kHz with one pole |
+| p2_hz | Hz | the second pole that gives the transimpedance's phase at gm / (2 pi ceff_f) |
+| slew_rise, slew_fall | V/s | the 10% to 90% slew of a 0.2 V to 1.6 V follower step and back, whole buffer |
+| swing_top_v, swing_bottom_v | V | the follower's output with the input at VDD and at 0, whole buffer, full load |
+| lsb_v | V | minus the trim DAC's differential current step from code 0 to 63, over 63, over gm at mid-supply |
+| test_step_v | V | minus the change of that current when TEST rises at code 32, over gm at mid-supply |
+| step_ns | ns | integration step, 2 |
+
+None of these is the loop's unity-gain bandwidth: the bench finds that on the model's own response.
+
+## The model bench
+
+You run it at one corner with
+
+    signoff sim signoff/rrbuf.toml model --corner typical --samples 0
+
+It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn blocks from their extracted
+layouts), one ngspice run at a time, writes model.params in its run folder, and runs the transistor loop at
+mid-supply exactly as the loop bench does (benches/cmsweep.sp at VDD/2). Then it compiles the model with
+benches/model_tb.sv and runs it in Icarus. The testbench measures the model's DC gain from the follower's error at
+VDD/2 - 0.2 V and VDD/2 + 0.2 V, its trim step from codes 0 and 63, its test-mode step, its swing, a 0.2 V to
+1.6 V step and back, and finally breaks the loop at FB at the follower's DC point and applies 1 mV tones from
+1 MHz to 50 MHz, 20 a decade, each a whole number of model steps a period. The UGB is where -OUT/FB, read over
+whole periods, first falls through 1. The bench exits non-zero when any simulation fails, a value cannot be read
+or the model did not read every parameter.
+
+Figures of `make model-corners` (the bench at each corner, 2 cores) at commit COMMIT. Figures named model_ are
+measured on the model; the others are from the transistors.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+TABLE
+
+The model's UGB sits 1.5% to 3% below the transistors'. The transimpedance rises about 1% above its one-pole
+line near 10 MHz, which the fit at 100 kHz leaves out.
+
+## Records from the model
+
+These targets run outside CI on 2 cores (`MODEL_JOBS`). Every figure in this section is from the model, with
+parameters from the block runs of `make model-corners` at commit COMMIT.
+
+### Trim yield
+
+    make model-yield
+
+runs rtl/rrbuf_trim.sv (PRE_CLK 5, WAIT 30, 1 MHz clock) against the model at the typical corner for 10,000
+offsets drawn uniformly over 40 LSB either way with seed 1, which covers the span of -31.5 to +32.5 LSB and
+beyond. Each search starts with the fuse word unblown; after done, the fuse word is applied with TEST low and the
+trimmed offset is read as OUT - INP of the follower. The searches run at a 10 ns step, and the first 200 are rerun
+at the bench's 2 ns step, where every code must agree. The script (scripts/model_yield.tcl) exits non-zero on any
+failure below and writes build/model/yield/yield.txt.
+
+YIELD
+
+### Follower linearity
+
+    make model-linearity
+
+steps the follower's input from 0 to VDD in 5 mV steps, code 32 and no offset, at each corner's parameters
+(scripts/model_linearity.tcl, build/model/linearity/linearity.txt).
+
+LINEARITY
+
+The model has no offset that moves with the common mode, so its error inside the input range is the finite loop
+gain alone. The transistors' follower error (the follow bench, up to 0.51 mV) is mostly such an offset, which
+only the transistor benches show.
+
+### Trim step against temperature
+
+    make model-lsb-temp
+
+runs the model bench at the typical process and supply at seven temperatures (`--at temp=...`), so the DAC and
+the input stage are simulated at each temperature and feed the model, and tabulates the model's trim step
+(scripts/model_lsb_temp.tcl, build/model/lsb_temp.txt).
+
+LSBTEMP
+
+## What the model leaves out
+
+The comparator trips exactly at VDD/2 and the preset leaves OUT at INP plus the residual offset, so a decision in
+the model is immediate; the transistors' CMP gate trips elsewhere and their slowest decision is tens of
+microseconds (doc/mismatch.md). The model has no offset against common mode or temperature (vos is an input), no
+noise, no DAC nonlinearity (the trim step is uniform) and no supply dependence beyond the swing and the VDD/2
+references. The transimpedance is measured with the input stage's signal split evenly over the two pairs, as at
+mid-supply, so the model's UGB near the rails follows the gm table only.
