@@ -31,7 +31,7 @@ step longer than the output pole's time constant stays stable.
 
 | port | type | meaning |
 |---|---|---|
-| PARAMS | string parameter | file of "name value" lines; "" keeps the defaults (the typical corner) |
+| PARAMS | string parameter | file of "name value" lines, or "" for the defaults (the typical corner) |
 | vdd | input real | supply, V |
 | inp | input real | INP, V |
 | fb | input real | FB, V (tie it to out for a follower) |
@@ -80,12 +80,27 @@ VDD/2 - 0.2 V and VDD/2 + 0.2 V, its trim step from codes 0 and 63, its test-mod
 whole periods, first falls through 1. The bench exits non-zero when any simulation fails, a value cannot be read
 or the model did not read every parameter.
 
-Figures of `make model-corners` (the bench at each corner, 2 cores) at commit COMMIT. Figures named model_ are
+Figures of `make model-corners` (the bench at each corner, 2 cores) at commit 29327b0. Figures named model_ are
 measured on the model; the others are from the transistors.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-TABLE
+| UGB error, % (`ugb_err_pct`, row model_ugb, at most 10) | 1.9604 | 1.5687 | 3.117 |
+| model UGB, MHz (`model_ugb_mhz`) | 10.763 | 8.0796 | 14.373 |
+| transistor UGB, MHz (`ugb_mhz`) | 10.978 | 8.2083 | 14.835 |
+| model DC gain, dB (`model_dc_gain_db`) | 88.159 | 91.825 | 82.49 |
+| transistor DC gain, dB (`dc_gain_db`) | 87.879 | 91.754 | 82.374 |
+| model trim step, mV (`model_lsb_mv`) | 0.69884 | 0.5976 | 0.82297 |
+| model test-mode step, mV (`model_test_step_mv`) | -0.34942 | -0.29875 | -0.41154 |
+| model slew, rising, V/us (`model_slew_rise_v_per_us`) | 5.8041 | 3.7944 | 8.9169 |
+| model slew, falling, V/us (`model_slew_fall_v_per_us`) | 7.0158 | 4.3556 | 11.426 |
+| model output with INP at VDD, V (`model_out_high_v`) | 1.7633 | 1.663 | 1.862 |
+| model output with INP at 0, V (`model_out_low_v`) | 0.000885 | 0.000625 | 0.003016 |
+| gm at mid-supply, uS (`gm_mid_us`) | 306.44 | 258.05 | 362.17 |
+| zt_ohm, MOhm (`zt_mohm`) | 81.728 | 150.86 | 36.753 |
+| ceff_f, pF (`ceff_pf`) | 4.534 | 5.0842 | 4.0148 |
+| p2_hz, MHz (`p2_mhz`) | 302.92 | 270.51 | 322.56 |
+| bench time, s (`run_s`) | 16.056 | 18.974 | 20.989 |
 
 The model's UGB sits 1.5% to 3% below the transistors'. The transimpedance rises about 1% above its one-pole
 line near 10 MHz, which the fit at 100 kHz leaves out.
@@ -93,7 +108,7 @@ line near 10 MHz, which the fit at 100 kHz leaves out.
 ## Records from the model
 
 These targets run outside CI on 2 cores (`MODEL_JOBS`). Every figure in this section is from the model, with
-parameters from the block runs of `make model-corners` at commit COMMIT.
+parameters from the block runs of `make model-corners` at commit 29327b0.
 
 ### Trim yield
 
@@ -106,7 +121,29 @@ trimmed offset is read as OUT - INP of the follower. The searches run at a 10 ns
 at the bench's 2 ns step, where every code must agree. The script (scripts/model_yield.tcl) exits non-zero on any
 failure below and writes build/model/yield/yield.txt.
 
-YIELD
+| figure | value |
+|---|---|
+| searches | 10,000, offsets uniform over 40 LSB either way (lsb 0.6989 mV) |
+| searches without done | 0 |
+| inside the span (rounded code 1 to 62) | 7753 |
+| code other than 32 - round(offset / lsb) | 0 |
+| residual after trim, inside the span | mean -0.0003 LSB, sigma 0.2901 LSB, worst 0.5000 LSB |
+| residual beyond 0.501 LSB | 0 |
+| beyond the span | 2247, every one with range_err |
+| code 0, code 63 | 1074, 1173 |
+| range_err other than at code 0 or 63 | 0 |
+| codes that differ at a 2 ns step (first 200 offsets) | 0 |
+| time | 373 s for the 10,000 searches on 2 cores, then 200 searches at 2 ns |
+
+Residual after trim inside the span, 0.1 LSB bins:
+
+| bin (LSB) | -0.5 .. -0.4 | -0.4 .. -0.3 | -0.3 .. -0.2 | -0.2 .. -0.1 | -0.1 .. 0 | 0 .. 0.1 | 0.1 .. 0.2 | 0.2 .. 0.3 | 0.3 .. 0.4 | 0.4 .. 0.5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| searches | 792 | 791 | 770 | 755 | 757 | 755 | 772 | 785 | 812 | 764 |
+
+No residual lies beyond half a step. A flat histogram with a sigma of 0.290 LSB (1/sqrt(12) is 0.289) is what
+rounding gives, since the model's trim step is uniform and its comparator has no decision band. The
+transistors' own spread is in doc/mismatch.md.
 
 ### Follower linearity
 
@@ -115,7 +152,11 @@ YIELD
 steps the follower's input from 0 to VDD in 5 mV steps, code 32 and no offset, at each corner's parameters
 (scripts/model_linearity.tcl, build/model/linearity/linearity.txt).
 
-LINEARITY
+| corner | VDD (V) | worst error, 0.1 V to VDD - 0.1 V (uV) | at INP (V) | OUT at INP = 0 (V) | OUT at INP = VDD (V) | INP range within 1 mV (V) |
+|---|---|---|---|---|---|---|
+| typical | 1.80 | 32.0 | 0.100 | 0.000885 | 1.7633 | 0 to 1.760 |
+| slow_cold | 1.70 | 19.8 | 0.100 | 0.000625 | 1.6630 | 0 to 1.660 |
+| fast_hot | 1.90 | 62.5 | 0.100 | 0.003016 | 1.8620 | 0.005 to 1.860 |
 
 The model has no offset that moves with the common mode, so its error inside the input range is the finite loop
 gain alone. The transistors' follower error (the follow bench, up to 0.51 mV) is mostly such an offset, which
@@ -129,7 +170,20 @@ runs the model bench at the typical process and supply at seven temperatures (`-
 the input stage are simulated at each temperature and feed the model, and tabulates the model's trim step
 (scripts/model_lsb_temp.tcl, build/model/lsb_temp.txt).
 
-LSBTEMP
+| temperature (C) | model trim step (mV) | step from the block runs (mV) | gm at mid-supply (uS) | UGB error (%) |
+|---|---|---|---|---|
+| -40 | 0.62240 | 0.62242 | 279.19 | 1.106 |
+| -15 | 0.64927 | 0.64929 | 290.85 | 1.471 |
+| 10 | 0.67789 | 0.67791 | 300.87 | 1.788 |
+| 27 | 0.69884 | 0.69886 | 306.44 | 1.960 |
+| 50 | 0.72909 | 0.72912 | 312.40 | 2.135 |
+| 75 | 0.76416 | 0.76420 | 317.00 | 2.257 |
+| 105 | 0.80869 | 0.80874 | 320.36 | 2.305 |
+
+A straight line through the model's steps rises 1.285 uV/C, 1817 ppm/C of their mean (0.707 mV). The step grows
+with temperature because the DAC's unit current grows faster than the pairs' gm. At -40 C, 31 steps reach
++19.3 mV at typical process, below the 20 mV that the span rows hold at 27 C, where production trims. The UGB
+error stays within 2.4% at every temperature.
 
 ## What the model leaves out
 
