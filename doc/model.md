@@ -25,7 +25,8 @@ OUT = INP + vos + (code - 32) lsb_v, so a higher code raises OUT - INP. In test 
 test_step_v (about -lsb_v / 2), so a search ends at code 32 - round(vos / lsb_v) for offsets inside the span.
 gm is interpolated linearly in a table over the input common mode, which carries the hand-over of the N and P
 pairs. Both states are advanced with exact exponential steps of step_ns, the inputs held over each step, so a
-step longer than the output pole's time constant stays stable.
+step longer than the output pole's time constant stays stable. At the default 2 ns step, 222 us of simulated time
+(a six-decision trim search) takes about 0.3 s of Icarus time.
 
 ## Ports
 
