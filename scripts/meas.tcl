@@ -7,7 +7,7 @@ namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
         max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
         emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post \
-        tone tone_table unity_cross transimpedance
+        tone tone_table unity_cross transimpedance trim_yield
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable DBL_MAX 1.7976931348623157e308
@@ -947,6 +947,69 @@ proc meas::transimpedance {f mag ph fmid fpole} {
     }
     set p2 [expr {$fpole / tan($lag * $pi / 180.0)}]
     return [dict create r0 $r0 ceff $ceff p1 $p1 p2 $p2]
+}
+
+# trim_yield OFFSETS DONE CODES FLAGS RESIDUALS LSB -> dict of the trim searches of one record: searches,
+# unfinished (DONE 0), inside (the searches whose rounded code 32 - round(offset / LSB) is 1 to 62), wrong (of
+# those, a code other than the rounded one), residuals (their RESIDUALS in LSB), worst (the largest magnitude of
+# those), over (those beyond 0.501 LSB, which leaves a die on a rounding boundary its finite loop gain), beyond (the
+# others), unflagged (of those, FLAGS 0), at_0, at_63,
+# flagged (FLAGS 1), flag_wrong (FLAGS other than code 0 or 63). Errors: lists of unequal length or empty, LSB
+# not positive, a code that is not an integer 0 to 63, DONE or FLAGS other than 0 or 1, no search inside.
+proc meas::trim_yield {offsets done codes flags residuals lsb} {
+    set who "meas::trim_yield"
+    set offsets [_nums $offsets "$who: OFFSETS"]
+    set residuals [_nums $residuals "$who: RESIDUALS"]
+    set lsb [_num $lsb "$who: LSB"]
+    set n [llength $offsets]
+    foreach name {done codes flags residuals} {
+        if {[llength [set $name]] != $n} {
+            error "$who: OFFSETS has $n values, [string toupper $name] [llength [set $name]]"
+        }
+    }
+    if {$lsb <= 0} {
+        error "$who: LSB ($lsb) is not positive"
+    }
+    set r [dict create searches $n unfinished 0 inside 0 wrong 0 residuals {} worst 0.0 over 0 beyond 0 \
+               unflagged 0 at_0 0 at_63 0 flagged 0 flag_wrong 0]
+    set i 0
+    foreach v $offsets d $done c $codes e $flags x $residuals {
+        foreach {what bit} [list DONE $d FLAGS $e] {
+            if {$bit != 0 && $bit != 1} {
+                error "$who: $what at index $i is \"$bit\", not 0 or 1"
+            }
+        }
+        set k [expr {round([_num $c "$who: CODES\[$i\]"])}]
+        if {abs($c - $k) > 1e-9 || $k < 0 || $k > 63} {
+            error "$who: code $c at index $i is not an integer 0 to 63"
+        }
+        set edge [expr {$k == 0 || $k == 63}]
+        if {$d == 0} { dict incr r unfinished }
+        if {$k == 0} { dict incr r at_0 }
+        if {$k == 63} { dict incr r at_63 }
+        if {$e == 1} { dict incr r flagged }
+        if {($e == 1) != $edge} { dict incr r flag_wrong }
+        set expected [expr {32 - round($v / $lsb)}]
+        if {$expected >= 1 && $expected <= 62} {
+            dict incr r inside
+            set y [expr {$x / $lsb}]
+            dict lappend r residuals $y
+            if {abs($y) > [dict get $r worst]} { dict set r worst [expr {abs($y)}] }
+            if {abs($y) > 0.501} { dict incr r over }
+            if {$k != $expected} { dict incr r wrong }
+        } else {
+            dict incr r beyond
+            if {$e != 1} { dict incr r unflagged }
+        }
+        incr i
+    }
+    if {$n == 0} {
+        error "$who: no search"
+    }
+    if {[dict get $r inside] == 0} {
+        error "$who: no search inside the span"
+    }
+    return $r
 }
 
 # ---------------------------------------------------------------- helpers for the post scripts

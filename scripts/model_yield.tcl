@@ -104,69 +104,33 @@ meas::run_post {
     puts "model-yield: [expr {[clock seconds] - $t0}] s"
 
     # Rerun the first 200 offsets at the bench's 2 ns step: the codes must agree
+    set first [expr {min(200, $count)}]
     set check [file join $out step2]
     file mkdir $check
     write_params [file join $check model.params] $params 2
     set fh [open [file join $check offsets.txt] w]
-    foreach v [lrange $offsets 0 199] {
+    foreach v [lrange $offsets 0 $first-1] {
         puts $fh [format %.9e $v]
     }
     close $fh
-    puts "model-yield: 200 searches at a 2 ns step"
+    puts "model-yield: $first searches at a 2 ns step"
     set fine [run_jobs $vvp [list $check]]
     set differ 0
-    foreach a [lrange [meas::column $all code] 0 199] b [meas::column $fine code] {
+    foreach a [lrange [meas::column $all code] 0 $first-1] b [meas::column $fine code] {
         if {$a != $b} {
             incr differ
         }
     }
 
     # Sort the searches by the code that rounding gives
-    set inside {}
-    set wrong 0
-    set unfinished 0
-    set at_0 0
-    set at_63 0
-    set flagged 0
-    set flag_wrong 0
-    set beyond 0
-    set beyond_wrong 0
-    foreach v [meas::column $all offset] d [meas::column $all done] c [meas::column $all code] \
-            e [meas::column $all range_err] r [meas::column $all residual] {
-        set c [expr {int($c)}]
-        set expected [expr {32 - round($v / $lsb)}]
-        if {!$d} {
-            incr unfinished
-        }
-        if {$c == 0} {
-            incr at_0
-        }
-        if {$c == 63} {
-            incr at_63
-        }
-        if {$e} {
-            incr flagged
-        }
-        if {$e != ($c == 0 || $c == 63)} {
-            incr flag_wrong
-        }
-        if {$expected >= 1 && $expected <= 62} {
-            lappend inside [expr {$r / $lsb}]
-            if {$c != $expected} {
-                incr wrong
-            }
-        } else {
-            incr beyond
-            if {!$e} {
-                incr beyond_wrong
-            }
-        }
-    }
+    set y [meas::trim_yield [meas::column $all offset] [meas::column $all done] [meas::column $all code] \
+               [meas::column $all range_err] [meas::column $all residual] $lsb]
+    set inside [dict get $y residuals]
     set stats [meas::stats $inside]
-    set worst [expr {max(abs([dict get $stats min]), abs([dict get $stats max]))}]
     set hist [meas::histogram $inside -1.0 1.0 20]
-    # Allow 0.001 LSB over half a step for the finite loop gain of a die on a rounding boundary
-    set over [llength [lmap x $inside {expr {abs($x) > 0.501 ? $x : [continue]}}]]
+    foreach name {unfinished wrong over beyond unflagged at_0 at_63 flagged flag_wrong worst} {
+        set $name [dict get $y $name]
+    }
 
     # Report
     set lines [list \
@@ -178,9 +142,9 @@ meas::run_post {
         "  code other than 32 - round(offset / lsb): $wrong" \
         "  residual (LSB): mean [format %.4f [dict get $stats mean]], sigma [format %.4f [dict get $stats sigma]], worst [format %.4f $worst]" \
         "  residual beyond 0.501 LSB: $over" \
-        "beyond the span: $beyond, without range_err: $beyond_wrong" \
+        "beyond the span: $beyond, without range_err: $unflagged" \
         "code 0: $at_0, code 63: $at_63, range_err: $flagged, range_err other than (code 0 or 63): $flag_wrong" \
-        "codes that differ at a 2 ns step (first 200 offsets): $differ" \
+        "codes that differ at a 2 ns step (first $first offsets): $differ" \
         "residual histogram inside the span, 0.1 LSB bins from -1 to +1 LSB:"]
     set k 0
     foreach n [dict get $hist counts] {
@@ -192,7 +156,7 @@ meas::run_post {
     puts $fh [join $lines \n]
     close $fh
     puts [join $lines \n]
-    if {$unfinished || $wrong || $over || $beyond_wrong || $flag_wrong || $differ} {
+    if {$unfinished || $wrong || $over || $unflagged || $flag_wrong || $differ} {
         error "the yield record has failures (see above)"
     }
 }

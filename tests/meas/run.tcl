@@ -1143,6 +1143,42 @@ group transimpedance {
     raises "garbled" {meas::transimpedance $f [lreplace $mag 3 3 bad] $ph 1e5 1e7} "*not a number*"
 }
 
+group trim_yield {
+    # lsb 1 mV: +0.3 LSB -> code 32, -7.7 LSB -> 40, +31.2 LSB -> 1, beyond at both ends
+    set offsets {0.3e-3 -7.7e-3 31.2e-3 35e-3 -40e-3}
+    set codes {32 40 1 0 63}
+    set flags {0 0 0 1 1}
+    set res {0.3e-3 0.3e-3 0.2e-3 35e-3 -9e-3}
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 1e-3]
+    ok "searches" {[dict get $r searches] == 5}
+    ok "inside" {[dict get $r inside] == 3}
+    ok "beyond" {[dict get $r beyond] == 2}
+    ok "no wrong code" {[dict get $r wrong] == 0}
+    ok "ends" {[dict get $r at_0] == 1 && [dict get $r at_63] == 1 && [dict get $r flagged] == 2}
+    ok "flags agree" {[dict get $r flag_wrong] == 0 && [dict get $r unflagged] == 0}
+    near "worst residual" [dict get $r worst] 0.3 1e-9
+    ok "residuals in LSB" {[dict get $r residuals] == {0.3 0.3 0.2}}
+    set r [meas::trim_yield $offsets {1 0 1 1 1} {33 40 1 0 63} $flags {0.3e-3 -0.6e-3 0.2e-3 35e-3 -9e-3} 1e-3]
+    ok "a code one off" {[dict get $r wrong] == 1}
+    ok "no done" {[dict get $r unfinished] == 1}
+    ok "residual beyond half a step" {[dict get $r over] == 1}
+    near "worst residual, first" [dict get $r worst] 0.6 1e-9
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags {-0.2e-3 0.45e-3 0.2e-3 0 0} 1e-3]
+    near "worst residual, last" [dict get $r worst] 0.45 1e-9
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes {1 0 0 0 1} $res 1e-3]
+    ok "flag without an end code, end code without a flag" {[dict get $r flag_wrong] == 2 && [dict get $r unflagged] == 1}
+    near "half the step: residuals double" [lindex [dict get [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 0.5e-3] residuals] 0] 0.6 1e-9
+    raises "unequal lengths" {meas::trim_yield $offsets {1 1 1 1} $codes $flags $res 1e-3} "*values*"
+    raises "code 64" {meas::trim_yield $offsets {1 1 1 1 1} {32 40 1 0 64} $flags $res 1e-3} "*0 to 63*"
+    raises "code 2.5" {meas::trim_yield $offsets {1 1 1 1 1} {32 40 2.5 0 63} $flags $res 1e-3} "*0 to 63*"
+    raises "flag 2" {meas::trim_yield $offsets {1 1 1 1 1} $codes {0 0 0 2 1} $res 1e-3} "*not 0 or 1*"
+    raises "garbled done" {meas::trim_yield $offsets {1 x 1 1 1} $codes $flags $res 1e-3} "*not 0 or 1*"
+    raises "garbled residual" {meas::trim_yield $offsets {1 1 1 1 1} $codes $flags {0 0 x 0 0} 1e-3} "*not a number*"
+    raises "lsb not positive" {meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 0} "*not positive*"
+    raises "nothing inside" {meas::trim_yield {35e-3} {1} {0} {1} {0} 1e-3} "*inside*"
+    raises "no search" {meas::trim_yield {} {} {} {} {} 1e-3} "*empty*"
+}
+
 group model_lsb_temp_script {
     set script [file join $root scripts model_lsb_temp.tcl]
     # LSB = 0.7 mV + SLOPE (t - 27), given out of order

@@ -104,6 +104,7 @@ name, never by position.
 | `tone_table FILE IN OUT SKIP` | {f gain phase_deg ...}: -OUT/IN at each block's tone, as a loop bench reads T |
 | `unity_cross F MAG` | the frequency where a gain ratio first falls through 1 (log-log) |
 | `transimpedance F MAG PHASE_DEG FMID FPOLE` | dict r0 ceff p1 p2: a one-integrator fit with a second pole read from the phase at FPOLE |
+| `trim_yield OFFSETS DONE CODES FLAGS RESIDUALS LSB` | dict of a trim-search record: wrong codes, residuals in LSB, searches at the ends, range_err agreement |
 
 Two command-line scripts use the library: scripts/wiring.tcl prints the extracted wiring of named nets against
 their budget, and scripts/mismatch_record.tcl prints the statistics and histograms of per-sample figures from a
