@@ -81,7 +81,7 @@ VDD/2 - 0.2 V and VDD/2 + 0.2 V, its trim step from codes 0 and 63, its test-mod
 whole periods, first falls through 1. The bench exits non-zero when any simulation fails, a value cannot be read
 or the model did not read every parameter.
 
-Figures of `make model-corners` (the bench at each corner, 2 cores) at commit 29327b0. Figures named model_ are
+Figures of `make model-corners` (the bench at each corner, 2 cores) at commit 8132a83. Figures named model_ are
 measured on the model; the others are from the transistors.
 
 | figure | typical | slow_cold | fast_hot |
@@ -101,15 +101,15 @@ measured on the model; the others are from the transistors.
 | zt_ohm, MOhm (`zt_mohm`) | 81.728 | 150.86 | 36.753 |
 | ceff_f, pF (`ceff_pf`) | 4.534 | 5.0842 | 4.0148 |
 | p2_hz, MHz (`p2_mhz`) | 302.92 | 270.51 | 322.56 |
-| bench time, s (`run_s`) | 16.056 | 18.974 | 20.989 |
+| bench time, s (`run_s`) | 17.304 | 20.549 | 23.551 |
 
-The model's UGB sits 1.5% to 3% below the transistors'. The transimpedance rises about 1% above its one-pole
+The model's UGB sits 1.5% to 3% below the transistors'. The transistors' transimpedance rises about 1% above its one-pole
 line near 10 MHz, which the fit at 100 kHz leaves out.
 
 ## Records from the model
 
 These targets run outside CI on 2 cores (`MODEL_JOBS`). Every figure in this section is from the model, with
-parameters from the block runs of `make model-corners` at commit 29327b0.
+parameters from the block runs of `make model-corners` at commit 8132a83.
 
 ### Trim yield
 
@@ -117,7 +117,7 @@ parameters from the block runs of `make model-corners` at commit 29327b0.
 
 runs rtl/rrbuf_trim.sv (PRE_CLK 5, WAIT 30, 1 MHz clock) against the model at the typical corner for 10,000
 offsets drawn uniformly over 40 LSB either way with seed 1, which covers the span of -31.5 to +32.5 LSB and
-beyond. Each search starts with the fuse word unblown; after done, the fuse word is applied with TEST low and the
+beyond. Each search starts with the fuse word unblown. After done, the fuse word is applied with TEST low and the
 trimmed offset is read as OUT - INP of the follower. The searches run at a 10 ns step, and the first 200 are rerun
 at the bench's 2 ns step, where every code must agree. The script (scripts/model_yield.tcl) exits non-zero on any
 failure below and writes build/model/yield/yield.txt.
@@ -134,7 +134,7 @@ failure below and writes build/model/yield/yield.txt.
 | code 0, code 63 | 1074, 1173 |
 | range_err other than at code 0 or 63 | 0 |
 | codes that differ at a 2 ns step (first 200 offsets) | 0 |
-| time | 373 s for the 10,000 searches on 2 cores, then 200 searches at 2 ns |
+| time | 376 s for the 10,000 searches on 2 cores, then 200 searches at 2 ns |
 
 Residual after trim inside the span, 0.1 LSB bins:
 
