@@ -189,7 +189,7 @@ error stays within 2.4% at every temperature.
 ## What the model leaves out
 
 The comparator trips exactly at VDD/2 and the preset leaves OUT at INP plus the residual offset, so a decision in
-the model is immediate; the transistors' CMP gate trips elsewhere and their slowest decision is tens of
+the model is immediate. The transistors' CMP gate trips elsewhere, and their slowest decision is tens of
 microseconds (doc/mismatch.md). The model has no offset against common mode or temperature (vos is an input), no
 noise, no DAC nonlinearity (the trim step is uniform) and no supply dependence beyond the swing and the VDD/2
 references. The transimpedance is measured with the input stage's signal split evenly over the two pairs, as at
