@@ -1049,6 +1049,182 @@ group merge_parallel {
     ok "the script writes the merged netlist" {$rc == 0 && [file isfile $gen/merge/out.spice] && [string match "*5 transistors -> 3 instances*" $msg]}
 }
 
+# ================================================================ model bench
+
+# A sine sampled every DT seconds for N samples: OFFSET + AMP sin(2 pi F t + PHASE_DEG)
+proc sine {f amp phase_deg offset dt n} {
+    set t {}
+    set y {}
+    set w [expr {2.0 * $::PI * $f}]
+    for {set i 0} {$i < $n} {incr i} {
+        set tv [expr {$i * $dt}]
+        lappend t $tv
+        lappend y [expr {$offset + $amp * sin($w * $tv + $phase_deg * $::PI / 180.0)}]
+    }
+    return [list $t $y]
+}
+
+group tone {
+    lassign [sine 1e6 2.0 30.0 0.3 1e-9 5000] t y
+    set r [meas::tone $t $y 1e6 0]
+    near "amplitude" [dict get $r amplitude] 2.0 1e-6
+    near "phase" [dict get $r phase_deg] 30.0 1e-4
+    set r [meas::tone $t $y 1e6 1.37e-6]
+    near "amplitude, window off the samples" [dict get $r amplitude] 2.0 1e-4
+    near "phase, window off the samples" [dict get $r phase_deg] 30.0 1e-2
+    lassign [sine 2e6 0.5 -120.0 0.0 1e-9 3000] t y
+    set r [meas::tone $t $y 2e6 0]
+    near "half amplitude" [dict get $r amplitude] 0.5 1e-6
+    near "lagging phase" [dict get $r phase_deg] -120.0 1e-4
+    set neg [lmap v $y {expr {-$v}}]
+    near "inverted: phase 180 away" [dict get [meas::tone $t $neg 2e6 0] phase_deg] 60.0 1e-4
+    near "the other frequency is rejected" [dict get [meas::tone $t $y 1e6 0] amplitude] 0.0 1e-6
+    raises "F zero" {meas::tone $t $y 0 0} "*not positive*"
+    raises "FROM outside" {meas::tone $t $y 2e6 5e-6} "*outside*"
+    raises "less than a period" {meas::tone $t $y 2e6 2.9e-6} "*less than one period*"
+    raises "coarse samples" {meas::tone {0 1e-7 2e-7 3e-7 4e-7 5e-7} {0 1 0 -1 0 1} 2.5e6 0} "*fewer than 8*"
+    raises "garbled sample" {meas::tone {0 1 2} {0 x 1} 0.5 0} "*not a number*"
+    raises "unequal lengths" {meas::tone {0 1 2} {0 1} 0.5 0} "*values*"
+}
+
+group tone_table {
+    set text ""
+    foreach {f g theta} {1e6 3.0 -30.0 2e6 0.5 -100.0} {
+        lassign [sine $f 1e-3 0.0 0.9 1e-9 [expr {int(6 / $f / 1e-9)}]] t fb
+        lassign [sine $f [expr {-$g * 1e-3}] $theta 0.95 1e-9 [llength $t]] t out
+        append text [wr_block {frequency time fb out} [list [lrepeat [llength $t] $f] $t $fb $out]]
+    }
+    set r [meas::tone_table [write_file $gen/tones/ok.dat $text] fb out 2]
+    ok "two tones" {[llength $r] == 6}
+    near "first frequency" [lindex $r 0] 1e6 1e-3
+    near "gain 3" [lindex $r 1] 3.0 1e-5
+    near "phase -30" [lindex $r 2] -30.0 1e-3
+    near "gain 0.5" [lindex $r 4] 0.5 1e-5
+    near "phase -100" [lindex $r 5] -100.0 1e-3
+    set swapped [meas::tone_table $gen/tones/ok.dat out fb 2]
+    near "columns swapped: inverse gain" [lindex $swapped 1] [expr {1 / 3.0}] 1e-5
+    lassign [sine 1e6 1e-3 0.0 0.0 1e-9 3000] t fb
+    set bad [wr_block {frequency time fb out} [list [concat [lrepeat 1500 1e6] [lrepeat 1500 2e6]] $t $fb $fb]]
+    raises "frequency changes in a block" {meas::tone_table [write_file $gen/tones/mixed.dat $bad] fb out 0} "*not constant*"
+    set one [wr_block {frequency time fb out} [list [lrepeat 3000 1e6] $t $fb $fb]]
+    raises "frequency falls" {meas::tone_table [write_file $gen/tones/fall.dat [string map {1.0000000000e+06 2.0000000000e+06} $one]$one] fb out 0} "*does not rise*"
+    raises "no tone in FB" {meas::tone_table [write_file $gen/tones/flat.dat [wr_block {frequency time fb out} [list [lrepeat 3000 1e6] $t [lrepeat 3000 0.9] $fb]]] fb out 0} "*no tone*"
+    raises "missing column" {meas::tone_table $gen/tones/ok.dat fb vout 2} "*missing*"
+    raises "missing file" {meas::tone_table $gen/tones/none.dat fb out 2} "*no such file*"
+}
+
+group unity_cross {
+    near "power law through 1 at 10 MHz" [meas::unity_cross {1e6 3e6 2e7 5e7} {10 3.33333333333 0.5 0.2}] 1e7 1
+    near "steeper fall" [meas::unity_cross {1e6 2e6} {2 0.25}] [expr {1e6 * 2 ** (1 / 3.0)}] 1e-3
+    near "first fall of two" [meas::unity_cross {1e6 2e6 4e6 8e6} {2 0.5 2 0.5}] [expr {sqrt(2) * 1e6}] 1e-3
+    near "first fall of two, other order" [meas::unity_cross {1e6 2e6 4e6 8e6} {4 2 0.5 0.25}] [expr {2e6 * sqrt(2)}] 1e-3
+    raises "no gain above 1" {meas::unity_cross {1e6 2e6} {1 0.5}} "*no unity crossing*"
+    raises "no fall" {meas::unity_cross {1e6 2e6} {4 2}} "*does not fall*"
+    raises "gain not positive" {meas::unity_cross {1e6 2e6} {4 0}} "*not positive*"
+    raises "frequency not rising" {meas::unity_cross {2e6 1e6} {4 0.5}} "*decreases*"
+    raises "garbled" {meas::unity_cross {1e6 2e6} {4 x}} "*not a number*"
+}
+
+group transimpedance {
+    set r0 1e8
+    set c 4.5e-12
+    set p1 [expr {1 / (2 * $PI * $r0 * $c)}]
+    set p2 3e8
+    set f [logf 10 1e9 20]
+    set mag {}
+    set ph {}
+    foreach v $f {
+        lappend mag [expr {$r0 / sqrt((1 + ($v / $p1) ** 2) * (1 + ($v / $p2) ** 2))}]
+        lappend ph [expr {-(atan($v / $p1) + atan($v / $p2)) * 180 / $PI}]
+    }
+    set r [meas::transimpedance $f $mag $ph 1e5 1e7]
+    near "r0" [dict get $r r0] $r0 [expr {$r0 * 1e-3}]
+    near "ceff" [dict get $r ceff] $c [expr {$c * 1e-3}]
+    near "p1" [dict get $r p1] $p1 [expr {$p1 * 2e-3}]
+    near "p2" [dict get $r p2] $p2 [expr {$p2 * 1e-2}]
+    set r [meas::transimpedance $f $mag $ph 3e4 2e7]
+    near "ceff, other frequencies" [dict get $r ceff] $c [expr {$c * 2e-3}]
+    near "p2, other frequencies" [dict get $r p2] $p2 [expr {$p2 * 1e-2}]
+    set one {}
+    set ph1 {}
+    foreach v $f {
+        lappend one [expr {$r0 / sqrt(1 + ($v / $p1) ** 2)}]
+        lappend ph1 [expr {-atan($v / $p1) * 180 / $PI}]
+    }
+    raises "no second pole" {meas::transimpedance $f $one $ph1 1e5 1e7} "*no second pole*"
+    raises "inverted phase" {meas::transimpedance $f $mag [lmap v $ph {expr {$v + 180}}] 1e5 1e7} "*lowest frequency*"
+    raises "FMID outside" {meas::transimpedance $f $mag $ph 5 1e7} "*outside*"
+    raises "FPOLE outside" {meas::transimpedance $f $mag $ph 1e5 2e9} "*outside*"
+    raises "no fall at FMID" {meas::transimpedance $f [lrepeat [llength $f] 1e8] $ph 1e5 1e7} "*not below*"
+    raises "unequal lengths" {meas::transimpedance $f [lrange $mag 1 end] $ph 1e5 1e7} "*values*"
+    raises "garbled" {meas::transimpedance $f [lreplace $mag 3 3 bad] $ph 1e5 1e7} "*not a number*"
+}
+
+group trim_yield {
+    # lsb 1 mV: +0.3 LSB -> code 32, -7.7 LSB -> 40, +31.2 LSB -> 1, beyond at both ends
+    set offsets {0.3e-3 -7.7e-3 31.2e-3 35e-3 -40e-3}
+    set codes {32 40 1 0 63}
+    set flags {0 0 0 1 1}
+    set res {0.3e-3 0.3e-3 0.2e-3 35e-3 -9e-3}
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 1e-3]
+    ok "searches" {[dict get $r searches] == 5}
+    ok "inside" {[dict get $r inside] == 3}
+    ok "beyond" {[dict get $r beyond] == 2}
+    ok "no wrong code" {[dict get $r wrong] == 0}
+    ok "ends" {[dict get $r at_0] == 1 && [dict get $r at_63] == 1 && [dict get $r flagged] == 2}
+    ok "flags agree" {[dict get $r flag_wrong] == 0 && [dict get $r unflagged] == 0}
+    near "worst residual" [dict get $r worst] 0.3 1e-9
+    ok "residuals in LSB" {[dict get $r residuals] == {0.3 0.3 0.2}}
+    set r [meas::trim_yield $offsets {1 0 1 1 1} {33 40 1 0 63} $flags {0.3e-3 -0.6e-3 0.2e-3 35e-3 -9e-3} 1e-3]
+    ok "a code one off" {[dict get $r wrong] == 1}
+    ok "no done" {[dict get $r unfinished] == 1}
+    ok "residual beyond half a step" {[dict get $r over] == 1}
+    near "worst residual, first" [dict get $r worst] 0.6 1e-9
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags {-0.2e-3 0.45e-3 0.2e-3 0 0} 1e-3]
+    near "worst residual, last" [dict get $r worst] 0.45 1e-9
+    set r [meas::trim_yield $offsets {1 1 1 1 1} $codes {1 0 0 0 1} $res 1e-3]
+    ok "flag without an end code, end code without a flag" {[dict get $r flag_wrong] == 2 && [dict get $r unflagged] == 1}
+    near "half the step: residuals double" [lindex [dict get [meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 0.5e-3] residuals] 0] 0.6 1e-9
+    raises "unequal lengths" {meas::trim_yield $offsets {1 1 1 1} $codes $flags $res 1e-3} "*values*"
+    raises "code 64" {meas::trim_yield $offsets {1 1 1 1 1} {32 40 1 0 64} $flags $res 1e-3} "*0 to 63*"
+    raises "code 2.5" {meas::trim_yield $offsets {1 1 1 1 1} {32 40 2.5 0 63} $flags $res 1e-3} "*0 to 63*"
+    raises "flag 2" {meas::trim_yield $offsets {1 1 1 1 1} $codes {0 0 0 2 1} $res 1e-3} "*not 0 or 1*"
+    raises "garbled done" {meas::trim_yield $offsets {1 x 1 1 1} $codes $flags $res 1e-3} "*not 0 or 1*"
+    raises "garbled residual" {meas::trim_yield $offsets {1 1 1 1 1} $codes $flags {0 0 x 0 0} 1e-3} "*not a number*"
+    raises "lsb not positive" {meas::trim_yield $offsets {1 1 1 1 1} $codes $flags $res 0} "*not positive*"
+    raises "nothing inside" {meas::trim_yield {35e-3} {1} {0} {1} {0} 1e-3} "*inside*"
+    raises "no search" {meas::trim_yield {} {} {} {} {} 1e-3} "*empty*"
+}
+
+group model_lsb_temp_script {
+    set script [file join $root scripts model_lsb_temp.tcl]
+    # LSB = 0.7 mV + SLOPE (t - 27), given out of order
+    proc lsb_log {slope} {
+        set log ""
+        foreach t {105 -40 27} {
+            set lsb [expr {0.7 + $slope * ($t - 27)}]
+            append log "model typical temp=$t.0: ugb_err_pct=2.0, model_lsb_mv=$lsb, lsb_mv=[expr {$lsb + 1e-5}], gm_mid_us=300.0, run_s=20\n"
+        }
+        return "${log}row model_ugb, met on the schematic\n"
+    }
+    set log [lsb_log 0.002]
+    set f [write_file $gen/lsbtemp/ok.log $log]
+    set rc [catch {exec tclsh $script $f $gen/lsbtemp/ok.txt 2>@1} out]
+    ok "runs" {$rc == 0}
+    ok "slope 2 uV/C" {[regexp {slope of the model's LSB: 2\.000 uV/C} $out]}
+    ok "rows sorted by temperature" {[regexp {\-40\.0.*\n.*27\.0.*\n.*105\.0} $out]}
+    set f [write_file $gen/lsbtemp/fall.log [lsb_log -0.002]]
+    set rc [catch {exec tclsh $script $f $gen/lsbtemp/fall.txt 2>@1} out]
+    ok "falling step: slope -2 uV/C" {$rc == 0 && [regexp {slope of the model's LSB: -2\.000 uV/C} $out]}
+    set bad [write_file $gen/lsbtemp/bad.log [string map {model_lsb_mv=0.7, model_lsb_mv=x,} $log]]
+    ok "a garbled figure fails" {[catch {exec tclsh $script $bad $gen/lsbtemp/bad.txt 2>@1}] == 1}
+    set one [write_file $gen/lsbtemp/one.log [lindex [split $log \n] 0]]
+    ok "one temperature fails" {[catch {exec tclsh $script $one $gen/lsbtemp/one.txt 2>@1}] == 1}
+    set missing [write_file $gen/lsbtemp/missing.log [string map {"lsb_mv=" "lsb="} $log]]
+    ok "a missing figure fails" {[catch {exec tclsh $script $missing $gen/lsbtemp/missing.txt 2>@1}] == 1}
+    ok "a missing log fails" {[catch {exec tclsh $script $gen/lsbtemp/none.log $gen/lsbtemp/none.txt 2>@1}] == 1}
+}
+
 # ================================================================ ngspice (only with -ngspice)
 
 # tclsh tests/meas/run.tcl -ngspice: reruns wrdata_probe.sp with this machine's ngspice in gen/ngspice and

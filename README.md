@@ -42,12 +42,12 @@ truncating. The found code is the fuse word's complement in bit 5: fuse = code ^
 
 Built: the six analog blocks as hand-written SPICE subcircuits (cells/), the trim engine in SystemVerilog (rtl/),
 the benches (benches/), the input, summing and output stages drawn in Magic from the kit's device generators
-(layout/) and simulated from their extractions in the sign-off, the engine's logic bench around the real-number
-model and its Icarus reset test (tests/logic/), the trim engine routed by the kit's stock OpenROAD flow (flow/,
-doc/flow.md), two planted faults in circuits, one in a layout and one in the logic. The bias, the trim DAC and
-the test switches stay schematics.
+(layout/) and simulated from their extractions in the sign-off, the real-number model (model/) with its command
+bench and its records (doc/model.md), the engine's logic bench around the model and its Icarus reset test
+(tests/logic/), the trim engine routed by the kit's stock OpenROAD flow (flow/, doc/flow.md), two planted faults in
+circuits, one in a layout and one in the logic. The bias, the trim DAC and the test switches stay schematics.
 
-Not built yet: the real-number model and the records made from it, the datasheet. signoff/pending lists each of them, and `make test` prints that list
+Not built yet: the datasheet. signoff/pending lists it, and `make test` prints that list
 at its end.
 
 ## Results
@@ -135,6 +135,8 @@ distribution's packages.
     make logic        # the logic bench around the model and the reset test, outside signoff
     make flow         # the trim engine through the stock OpenROAD flow into build/flow/ (doc/flow.md);
                       # `make flow-png` draws doc/rrbuf_trim.png from it
+    make model-yield  # outside CI, from the model: 10,000 trim searches; `make model-linearity`,
+                      # `make model-lsb-temp` (doc/model.md)
 
 While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH --corner typical`.
 `--schematic` simulates the drawn blocks from their schematics instead.
@@ -145,10 +147,11 @@ While designing, one bench at one corner: `signoff sim signoff/rrbuf.toml BENCH 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (rrbuf_bias, _input, _sum, _output, _trimdac, _testmux) and the top rrbuf.spice; the reason for each size is beside the device |
 | rtl/ | rrbuf_trim.sv (the SAR trim engine) and rrbuf_trim_cosim.sv (its one-vector wrapper for d_cosim) |
+| model/ | rrbuf_model.sv (the real-number model) and the testbenches of its records (yield_tb.sv, linearity_tb.sv) |
 | layout/ | one Magic Tcl script a drawn block (rrbuf_input, rrbuf_sum, rrbuf_output) |
-| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl, logic.tcl and flow.tcl (the trim, logic and flow command benches), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
+| benches/ | plain ngspice decks (op, follow, cmsweep, loop1, step, startup, trimspan, testmux, poles, noise, and the blocks' own input_gm, sum_zt, out_iq), trim.tcl, logic.tcl, flow.tcl and model.tcl (the trim, logic, flow and model command benches; model_tb.sv is the model's testbench), include/, post/ (Tcl post scripts), cosim_*.sp (d_cosim checks), crossings.toml and mismatch.toml (configurations for the runs outside CI) |
 | flow/ | flow.tcl (the trim engine through the stock OpenROAD flow), its config.mk and constraint.sdc, sta.tcl (OpenSTA at one corner) |
-| scripts/ | meas.tcl (the measurement library), flow_meas.tcl (the flow's figures from its reports), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
+| scripts/ | meas.tcl (the measurement library), flow_meas.tcl (the flow's figures from its reports), merge_parallel.tcl (joins extracted fingers), wiring.tcl, mismatch_record.tcl, model_yield.tcl, model_linearity.tcl, model_lsb_temp.tcl (the model's records), plots.tcl (the datasheet's curves), results_table.tcl, mag2gds.tcl and layout_png.py (the layout pictures) |
 | signoff/ | rrbuf.toml and the three drawn blocks' configurations, rrbuf.limits.toml (the locked limits), pending (open items) |
 | tests/ | meas/ (tests of the measurement library and scripts), rtl/ (the engine's Icarus bench and planted slips), logic/ (the logic bench around the model and the reset test), faults/ (planted faults), cases/ (test inputs) |
-| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, flow.md (the trim engine through the OpenROAD flow), crossings.md, mismatch.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |
+| doc/ | design.md (the circuit), layout.md, measurements.md (benches and figures), trim_engine.md, flow.md (the trim engine through the OpenROAD flow), crossings.md, mismatch.md, model.md, design_review.rst (the review table), notes/ (each design failure: what failed, its cause, its fix), the layout pictures |
