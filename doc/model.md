@@ -186,6 +186,24 @@ with temperature because the DAC's unit current grows faster than the pairs' gm.
 +19.3 mV at typical process, below the 20 mV that the span rows hold at 27 C, where production trims. The UGB
 error stays within 2.4% at every temperature.
 
+## A circuit fault seen by the model
+
+The planted fault tests/faults/trim_bias_half_width.patch gives the trim units' bias source half its width. The
+sign-off's row trim_span_low fails with it, and the model bench shows where: the model's trim step falls by a third
+while its loop is unchanged. Both runs below are `signoff sim signoff/rrbuf.toml model --corner typical` at commit
+034f253, the second on a copy of the project with the patch applied.
+
+| figure | without the fault | with the fault |
+|---|---|---|
+| model trim step, mV (`model_lsb_mv`) | 0.69884 | 0.45869 |
+| model test-mode step, mV (`model_test_step_mv`) | -0.34942 | -0.22935 |
+| model UGB, MHz (`model_ugb_mhz`) | 10.763 | 10.764 |
+| model DC gain, dB (`model_dc_gain_db`) | 88.159 | 87.731 |
+| UGB error, % (`ugb_err_pct`) | 1.9604 | 1.9434 |
+
+Note that the row model_ugb can't catch a fault in a block, because the model takes its parameters from the same
+faulty block and both UGBs move together. It catches a model that no longer describes the circuit.
+
 ## What the model leaves out
 
 The comparator trips exactly at VDD/2 and the preset leaves OUT at INP plus the residual offset, so a decision in
