@@ -203,7 +203,7 @@ signoff: $(SO) layout extracted
 readme:
 	tclsh scripts/results_table.tcl
 
-# The datasheet's curves (doc/curve_*.png): the loop, step, follow, trimcode and noise benches at the three corners
+# The datasheet's curves (doc/curve_*.png): the loop, step, follow, op, trimcode and noise benches at the three corners
 # (benches/plots.toml), and the mismatch samples of the last `make signoff` (build/signoff/rrbuf/spec/values.csv).
 # gnuplot comes from Debian's gnuplot-nox, installed here when it is missing.
 PLOT_JOBS ?= $(shell nproc)
@@ -214,7 +214,7 @@ plots: $(SO)
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox > build/apt-gnuplot.log 2>&1 \
 	    || { cat build/apt-gnuplot.log; exit 1; }; }
 	@test -f build/signoff/rrbuf/spec/values.csv || { echo "FAIL: no build/signoff/rrbuf/spec/values.csv: run make signoff first"; exit 1; }
-	signoff sim benches/plots.toml loop step follow trimcode noise --corner typical,slow_cold,fast_hot --samples 0 \
+	signoff sim benches/plots.toml loop step follow op trimcode noise --corner typical,slow_cold,fast_hot --samples 0 \
 	    -j $(PLOT_JOBS) --out build/plots/curves 2>&1 | tee build/plots.txt
 	tclsh scripts/plots.tcl build/plots/curves build/signoff/rrbuf/spec/values.csv doc
 
