@@ -16,6 +16,13 @@ S
    stages from their extracted layouts and the bias, trim DAC and test switches from their schematics, mismatch
    rows on 30 fixed-seed samples (SIGNOFF OPEN, every transistor row met, the model, logic and flow rows not
    built), and of signoff/rrbuf_input.toml, rrbuf_sum.toml and rrbuf_output.toml (SIGNOFF PASS each).
+S2
+   ``make signoff`` at commit 5b855b3, the whole specification built: rrbuf SIGNOFF PASS (26 of 26 rows, the two
+   stretch rows printed as missed), every transistor row with the same figure as in S, model_ugb 1.57 / 1.96 /
+   3.12% (slow_cold / typical / fast_hot), logic bench 0 failures and reset test 0 unknowns against the committed
+   model, the flow with 0 route violations and setup / hold slack 57.30 / 0.695 ns slow and 59.18 / 0.209 ns fast;
+   3 of 3 faults caught in rrbuf (function_typical, trim_span_low, logic_bench) and 1 of 1 in rrbuf_input (LVS);
+   rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
 B
    ``signoff sim signoff/rrbuf.toml cmsweep --schematic --at wire_budget=1`` at the three corners on the cells of
    commit 9cc579f (the same cells as b1105cd): the schematic with the layout plan's wiring budgets as capacitors.
@@ -60,7 +67,7 @@ Cases
      - In test mode the extra unit lowers OUT - INP by half an LSB.
      - S: offset after trim at most 0.381 mV over 30 samples (limit 0.5), signed residual -382 to +296 uV, mean
        -50 uV. M: 200 searches at typical, at most 0.381 mV, signed -381 to +333 uV, mean -20 uV, sigma 205 uV.
-       RTL: known answers at x.3 and x.7 LSB of both signs. LG: the same against the model, 0 failures.
+       RTL: known answers at x.3 and x.7 LSB of both signs. LG and S2: the same against the model, 0 failures.
    * - R2
      - The residual budget did not close: (1/2 + DNL) LSB plus the decision band reached 0.58 mV.
      - high
@@ -91,7 +98,7 @@ Cases
      - The engine started only on reset release with TEST high, and a TEST drop left a stale code with DONE high.
      - high
      - Start on a synchronised rising edge of TEST; TEST low aborts to idle and clears DONE.
-     - RTL: TEST high at reset release, TEST dropped in a preset and in a wait, re-entry, 0 failures. LG: TEST
+     - RTL: TEST high at reset release, TEST dropped in a preset and in a wait, re-entry, 0 failures. LG and S2: TEST
        dropped in a preset and in a wait and re-entry against the model, 0 failures; no unknown output after reset
        in 7 sequences.
    * - R7
@@ -99,7 +106,7 @@ Cases
      - high
      - range_err when the search ends at 0 or 63.
      - RTL: offsets of +-40 LSB and CMP stuck at 0 and 1 end with range_err. S: range_err 0 on all 30 samples.
-       LG: the same against the model, 0 failures; the planted range_err fault gives 3.
+       LG and S2: the same against the model, 0 failures; the planted range_err fault gives 3 (LG) and is caught (S2).
    * - R8
      - The UGB spread over corners with tail currents set by 1/(mu R^2).
      - high

@@ -20,7 +20,7 @@ the schematic or the model.
 | run | what | netlist |
 |---|---|---|
 | S | `make signoff` at commit 5b855b3: `signoff run signoff/rrbuf.toml`, 30 fixed-seed mismatch samples where a row asks for them | input, summing and output stages from their extracted layouts (capacitance only), bias, trim DAC and test switches from their schematics; the model and logic rows as the table says |
-| P | `make plots` at commit 5b855b3: the loop, step, follow, op, noise and trimcode benches at the three corners, nominal die | as S |
+| P | `make plots` at commit 9869c25 (the benches of 5b855b3): the loop, step, follow, op, noise and trimcode benches at the three corners, nominal die | as S |
 | M | `make mismatch` at commit ab9e60d (doc/mismatch.md): 200 trim searches at typical, 30 samples at each corner | as S |
 | R | `make model-yield model-linearity model-lsb-temp` at commit 8132a83 (doc/model.md) | the model, parameters from block runs at each corner |
 
