@@ -40,6 +40,10 @@ M
 CI
    ``.ci/run`` in a fresh clone of commit 0b6ab71 with an empty HOME on 8 cores: every step passed, rrbuf
    SIGNOFF OPEN (the model, logic and flow rows not built), rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
+CI2
+   ``.ci/run`` in a fresh clone of commit 0515b62 with an empty HOME on 8 cores: every step passed in 10 min 5 s
+   (58 CPU-minutes; not run on a 2-core machine), rrbuf SIGNOFF PASS (26 of 26 rows, 3 of 3 faults),
+   rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
