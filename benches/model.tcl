@@ -4,22 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. scripts meas.
 
 set ROOT [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 
-# the file's text with every ".include $ROOT/..." line replaced by that file's text (recursively)
-proc inline {path} {
-    global ROOT
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+\$ROOT/(\S+)\s*$} $line -> rel]} {
-            lappend out "* --- inlined from $rel" [inline [file join $ROOT $rel]] "* --- end of $rel"
-        } else {
-            lappend out [string map [list {$ROOT} $ROOT] $line]
-        }
-    }
-    return [join $out \n]
-}
+source [file join $ROOT scripts decks.tcl]
 
 # Write DECK as NAME.sp in DIR, run ngspice there and return its standard output. Standard error goes to a
 # file of its own because its convergence notes otherwise break the echoed lines.

@@ -8,45 +8,8 @@ set gen [file join $cases gen]
 file delete -force $gen
 file mkdir $gen
 
-set npass 0
-set nfail 0
-set group ""
-
-proc pass {} {
-    incr ::npass
-}
-proc fail {name msg} {
-    incr ::nfail
-    puts "FAIL $::group: $name: $msg"
-}
-# near NAME GOT WANT TOL: |GOT - WANT| <= TOL.
-proc near {name got want tol} {
-    if {[catch {expr {abs($got - $want) <= $tol}} r] || !$r} {
-        fail $name "got $got, want $want +- $tol"
-    } else {
-        pass
-    }
-}
-# raises NAME SCRIPT ?PATTERN?: SCRIPT must raise an error whose message matches PATTERN.
-proc raises {name script {pat *}} {
-    if {[catch {uplevel 1 $script} msg]} {
-        if {[string match -nocase $pat $msg]} {
-            pass
-        } else {
-            fail $name "error message \"$msg\" does not match \"$pat\""
-        }
-    } else {
-        fail $name "no error (returned \"$msg\")"
-    }
-}
-# group NAME BODY: runs BODY; an unexpected error counts as a failure.
-proc group {name body} {
-    set ::group $name
-    puts "flow tests: $name"
-    if {[catch {uplevel 1 $body} msg]} {
-        fail "(unexpected error)" $msg
-    }
-}
+source [file join $here harness.tcl]
+set suite "flow tests"
 
 proc read_text {path} {
     set fh [open $path r]
