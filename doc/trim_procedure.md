@@ -47,7 +47,7 @@ This guide gives the tester's sequence, its timing and what to do when a part fa
 | VDD settled to TEST high | 25 us or more |
 | rst_n low | 2 clock periods or more |
 | rst_n high to TEST high | 2 clock periods or more |
-| search, TEST rising to done rising | 225 clock periods (225 us) |
+| search, TEST rising to done rising | 225 clock periods (224.5 us from TEST to DONE at their mid-swing in the trim bench, `make signoff` at commit 5b855b3) |
 | one decision (preset, wait, sample) | PRE_CLK + WAIT + 2 = 37 clock periods |
 | TEST falling to done low and code = trim_in XOR 32 | code at once, done within 3 clock periods |
 | TEST low to the verify measurement | 10 us |
