@@ -41,9 +41,10 @@ CI
    ``.ci/run`` in a fresh clone of commit 0b6ab71 with an empty HOME on 8 cores: every step passed, rrbuf
    SIGNOFF OPEN (the model, logic and flow rows not built), rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
 CI2
-   ``.ci/run`` in a fresh clone of commit 0515b62 with an empty HOME on 8 cores: every step passed in 10 min 5 s
-   (58 CPU-minutes; not run on a 2-core machine), rrbuf SIGNOFF PASS (26 of 26 rows, 3 of 3 faults),
-   rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS.
+   ``.ci/run`` in a fresh clone of commit 53924a7 with an empty HOME on 8 cores: every step passed in 10 min 20 s
+   (57 CPU-minutes; not run on a 2-core machine), rrbuf SIGNOFF PASS (26 of 26 rows, 3 of 3 faults),
+   rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. An earlier run at 0515b62, before the test harness and
+   deck inliner were shared, passed the same way in 10 min 5 s.
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
