@@ -76,8 +76,9 @@ proc loop_block {cm a0 fp1 fp2} {
     return [wr_block {frequency cm mag_db phase_deg} [list $fs $cs $ms $ps]]
 }
 
-# Runs benches/post/NAME.tcl with SIGNOFF_DIR = DIR and SIGNOFF_VDD = VDD ("" leaves it unset).
-# Returns {exit_code output}.
+# Runs benches/post/NAME.tcl with SIGNOFF_DIR = DIR and SIGNOFF_VDD = VDD ("" leaves it unset), and the
+# arguments in ::post_args. Returns {exit_code output}.
+set post_args {}
 proc post {name dir {vdd 1.8}} {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) $dir
@@ -86,7 +87,7 @@ proc post {name dir {vdd 1.8}} {
         set ::env(SIGNOFF_VDD) $vdd
     }
     set script [file join $::root benches post $name.tcl]
-    set rc [catch {exec [info nameofexecutable] $script 2>@1} out opts]
+    set rc [catch {exec [info nameofexecutable] $script {*}$::post_args 2>@1} out opts]
     unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
     array set ::env $saved
     set code 0
@@ -688,6 +689,28 @@ group post_step {
     write_file $gen/step_two/step.dat "[wr_block {time vin vout} $cols][wr_block {time vin vout} $cols]"
     post_fails "step: two blocks" step $gen/step_two
     post_fails "step: no file" step $gen/step_none
+}
+
+group post_step_far {
+    # two records: fast (5 V/us, tau 100 ns) and slow (2 V/us, tau 150 ns) rise; the plain names carry the
+    # slower settling and the lower slew, whichever order the records come in
+    set lnr [expr {log(0.1 / 1.4e-3)}]
+    set fast [expr {0.009 + 0.26 + 0.1 * $lnr}]
+    set slow [expr {0.009 + 0.65 + 0.15 * $lnr}]
+    file mkdir $gen/far
+    write_file $gen/far/step_np.dat [wr_block {time vin vout} [step_table 5e6 1e-7 2e6 1.5e-7]]
+    write_file $gen/far/step_pn.dat [wr_block {time vin vout} [step_table 2e6 1.5e-7 5e6 1e-7]]
+    foreach order {{step_np.dat step_pn.dat} {step_pn.dat step_np.dat}} {
+        set ::post_args $order
+        post_ok "step_far, order $order" step $gen/far [dict create \
+            step_np_settle_us [list $fast 0.001] step_np_settle_fall_us [list $slow 0.001] \
+            step_pn_settle_us [list $slow 0.001] step_pn_settle_fall_us [list $fast 0.001] \
+            settle_us [list $slow 0.001] settle_fall_us [list $slow 0.001] \
+            slew_rise_v_per_us {2.0 0.004} slew_fall_v_per_us {2.0 0.004}]
+    }
+    set ::post_args {step_np.dat step_missing.dat}
+    post_fails "step_far: one record missing" step $gen/far
+    set ::post_args {}
 }
 
 group post_startup {
