@@ -65,15 +65,24 @@ XMSWR VSW VSW SW1 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.
 * 4 uA from VBN
 XMSWS VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* trim-unit gate VBT
-* 4.6 uA: 40 units of 115 nA, for a trim step of 0.72 mV or more on the slow process at 27 C
-XMBTS VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18.4 L=2 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34
-* 40 trim units in parallel (m=40 mult=40), the DAC's unit stack: forty, not one, so that the 60 pF of unit
-* gates on VBT settle to 0.1% within 14 us of the supply reaching its level
-XMBTD1 VBT VBT BT1 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 m=40 mult=40
-XMBTD2 BT1 VBT BT2 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0 as=0.406 pd=0 ps=3.38 m=40 mult=40
-XMBTD3 BT2 VBT BT3 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0 as=0.406 pd=0 ps=3.38 m=40 mult=40
-XMBTD4 BT3 VBT VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=20 nf=1 ad=0 as=0.406 pd=0 ps=3.38 m=40 mult=40
+* trim-unit reference VBT, about 2.6 uA
+* The unit current is V_0/R with V_0 rising about +1300 ppm/C, so that the trim step I_u/gm stays flat: a PTAT
+* part from VBN (UT/R) and a VGS/R part, summed into the diode VBT.
+* MTA's bias, 0.5 uA from VBP
+XMTB TA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VGS source, MN1's density
+XMTA TA TG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower: holds VGS(MTA) across RT
+XMTF VBT TA TG VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VGS/R part, about 1 uA
+XRT TG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=305
+* PTAT part from VBN, about 1.6 uA
+XMTP VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* diode: five W=4 L=2 segments in parallel; each DAC's source is five in series, 1/25 of this current. W/L = 10
+* keeps VSG near 0.75 V, so that MTF keeps its VDS at 1.7 V and -40 C.
+XMTD VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=5 ad=3.48 as=3.48 pd=19.74 ps=19.74
+* loop compensation on the high-impedance node TA
+XCT TA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads
 Cw_vbp VBP VSS 20f
@@ -88,7 +97,6 @@ Cw_nr NR VSS 5f
 Cw_su SU VSS 5f
 Cw_cp1 CP1 VSS 5f
 Cw_cn1 CN1 VSS 5f
-Cw_bt1 BT1 VSS 5f
-Cw_bt2 BT2 VSS 5f
-Cw_bt3 BT3 VSS 5f
+Cw_ta TA VSS 5f
+Cw_tg TG VSS 10f
 .ends rrbuf_bias

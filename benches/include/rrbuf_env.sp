@@ -7,7 +7,7 @@ Vdd VDDS 0 PWL(0 {vdd_t0} {t_ramp} {vdd})
 Rdd VDDS VDD 0.5
 
 * the buffer
-XDUT VDD 0 INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP rrbuf
+XDUT VDD 0 INP FB OUT TEST PRE DN5 DN4 DN3 DN2 DN1 DN0 DP5 DP4 DP3 DP2 DP1 DP0 CMP rrbuf
 
 * signal source impedance: 1 kOhm, a DAC or reference output; 0.2 pF of input route
 Rsrc VINS INP 1k
