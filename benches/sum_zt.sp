@@ -14,7 +14,8 @@ Xbias VDD 0 VBN VBP VCN VCP VSW VAN VAP VBT rrbuf_bias
 Xin   VDD 0 INP INN VBN VBP VSW NDA NDB PDA PDB rrbuf_input
 Xsum  VDD 0 NDA NDB PDA PDB VBP VBN VCP VCN VAN VAP GP GN rrbuf_sum
 Xout  VDD 0 GP GN OUT NDB PDB rrbuf_output
-Xdac  VDD 0 D0 D1 D2 D3 D4 D5 TEST VBT NDA NDB rrbuf_trimdac
+Xdacn VDD 0 DN0 DN1 DN2 DN3 DN4 DN5 TEST VBT INP VSW VDD VDD NDA NDB rrbuf_trimdac
+Xdacp VDD 0 DP0 DP1 DP2 DP3 DP4 DP5 TEST VBT INP VSW NDA NDB VDD VDD rrbuf_trimdac
 
 * estimated routes between blocks
 Cw_nda NDA 0 15f

@@ -11,7 +11,8 @@ set appendwrite
 shell rm -f trimcode.dat
 let k = 0
 while k < 64
-  alterparam code = $&k
+  alterparam coden = $&k
+  alterparam codep = $&k
   reset
   op
   let code = k

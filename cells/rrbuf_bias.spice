@@ -75,9 +75,9 @@ XMTA TA TG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 * follower: holds VGS(MTA) across RT
 XMTF VBT TA TG VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VGS/R part, about 1 uA
-XRT TG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=305
+XRT TG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=290
 * PTAT part from VBN, about 1.6 uA
-XMTP VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMTP VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16.8 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
 * diode: five W=4 L=2 segments in parallel; each DAC's source is five in series, 1/25 of this current. W/L = 10
 * keeps VSG near 0.75 V, so that MTF keeps its VDS at 1.7 V and -40 C.
 XMTD VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=5 ad=3.48 as=3.48 pd=19.74 ps=19.74

@@ -7,7 +7,8 @@ namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
         max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
         emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post \
-        tone tone_table unity_cross transimpedance trim_yield
+        tone tone_table unity_cross transimpedance trim_yield \
+        pair_span code_step step_drift gate_area
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable DBL_MAX 1.7976931348623157e308
@@ -520,6 +521,174 @@ proc meas::trimspan {codes vos} {
         dict set r dnl_${a}_$b [expr {([dict get $v $b] - [dict get $v $a]) / $lsb - 1.0}]
     }
     return $r
+}
+
+
+# codes_vos WHO CODES VOS NEED -> dict code -> vos, after the checks of trimspan (integer codes in 0..63, no
+# repeat, every code of NEED present).
+proc meas::_codes_vos {who codes vos need} {
+    set codes [_nums $codes "$who: CODES"]
+    set vos [_nums $vos "$who: VOS"]
+    if {[llength $codes] != [llength $vos]} {
+        error "$who: CODES has [llength $codes] values, VOS has [llength $vos]"
+    }
+    set v [dict create]
+    foreach c $codes x $vos {
+        set k [expr {round($c)}]
+        if {abs($c - $k) > 1e-6 || $k < 0 || $k > 63} {
+            error "$who: code $c is not an integer in 0..63"
+        }
+        if {[dict exists $v $k]} {
+            error "$who: code $k appears twice"
+        }
+        dict set v $k $x
+    }
+    foreach k $need {
+        if {![dict exists $v $k]} {
+            error "$who: code $k is missing"
+        }
+    }
+    return $v
+}
+
+# pair_span CODES VOS -> dict (units of VOS): low vos(0) - vos(32), high vos(63) - vos(32), lsb (vos(63) -
+# vos(0)) / 63. One DAC's own span. Errors as trimspan's, for the codes 0 32 63.
+proc meas::pair_span {codes vos} {
+    set who "meas::pair_span"
+    set v [_codes_vos $who $codes $vos {0 32 63}]
+    set lsb [expr {([dict get $v 63] - [dict get $v 0]) / 63.0}]
+    if {$lsb == 0} {
+        error "$who: vos(63) = vos(0): lsb is 0"
+    }
+    return [dict create \
+        low [expr {[dict get $v 0] - [dict get $v 32]}] \
+        high [expr {[dict get $v 63] - [dict get $v 32]}] \
+        lsb $lsb]
+}
+
+# code_step CODES VOS -> (vos(63) - vos(0)) / 63, the mean step. Errors: codes 0 or 63 missing, a step of 0.
+proc meas::code_step {codes vos} {
+    set who "meas::code_step"
+    set v [_codes_vos $who $codes $vos {0 63}]
+    set step [expr {([dict get $v 63] - [dict get $v 0]) / 63.0}]
+    if {$step == 0} {
+        error "$who: vos(63) = vos(0): step is 0"
+    }
+    return $step
+}
+
+# step_drift TEMPS STEPS -> dict: worst (the deviation of largest magnitude from the 27 C step, in ppm/C,
+# signed: (step(T) / step(27) - 1) / (T - 27) * 1e6) and at (its temperature). TEMPS holds 27 exactly once
+# and at least one other temperature; repeats are errors.
+proc meas::step_drift {temps steps} {
+    set who "meas::step_drift"
+    set temps [_nums $temps "$who: TEMPS"]
+    set steps [_nums $steps "$who: STEPS"]
+    if {[llength $temps] != [llength $steps]} {
+        error "$who: TEMPS has [llength $temps] values, STEPS has [llength $steps]"
+    }
+    set s [dict create]
+    foreach t $temps x $steps {
+        if {[dict exists $s $t]} {
+            error "$who: temperature $t appears twice"
+        }
+        dict set s $t $x
+    }
+    if {![dict exists $s 27.0]} {
+        error "$who: no step at 27 C"
+    }
+    if {[dict size $s] < 2} {
+        error "$who: only the 27 C step"
+    }
+    set s27 [dict get $s 27.0]
+    if {$s27 == 0} {
+        error "$who: the 27 C step is 0"
+    }
+    set worst 0.0
+    set at ""
+    dict for {t x} $s {
+        if {$t == 27.0} continue
+        set d [expr {($x / $s27 - 1.0) / ($t - 27.0) * 1e6}]
+        if {$at eq "" || abs($d) > abs($worst)} {
+            set worst $d
+            set at $t
+        }
+    }
+    return [dict create worst $worst at $at]
+}
+
+# gate_area FILE CELL ?PATTERN? -> um2 of MOS gate (W * L * m, W and L in um) in subcircuit CELL of the SPICE
+# file FILE, counting into the file's own subcircuits that CELL instantiates. PATTERN (a glob, case-insensitive)
+# keeps only CELL's own instances whose names match it. Errors: no file, no CELL, a MOS without W or L.
+proc meas::_spice_cells {file who} {
+    set text [_slurp $file $who]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set cur ""
+    foreach line $lines {
+        set f [regexp -all -inline {\S+} [regsub {[;$].*} $line ""]]
+        if {[llength $f] == 0 || [string match {\**} [lindex $f 0]]} continue
+        set head [string tolower [lindex $f 0]]
+        if {$head eq ".subckt"} {
+            set cur [lindex $f 1]
+            dict set cells $cur {}
+        } elseif {$head eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string match -nocase x* $head]} {
+            dict lappend cells $cur $f
+        }
+    }
+    return $cells
+}
+proc meas::_gate_area {cells cell pattern who depth} {
+    if {$depth > 20} {
+        error "$who: subcircuits nest deeper than 20"
+    }
+    set area 0.0
+    foreach f [dict get $cells $cell] {
+        if {![string match -nocase $pattern [lindex $f 0]]} continue
+        set params [dict create]
+        set model ""
+        foreach w [lrange $f 1 end] {
+            if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $w -> k v]} {
+                dict set params [string tolower $k] $v
+            } elseif {![dict size $params]} {
+                set model $w
+            }
+        }
+        set m 1.0
+        if {[dict exists $params m]} {
+            set m [_num [dict get $params m] "$who: m of [lindex $f 0]"]
+        }
+        if {[regexp {^sky130_fd_pr__[np]fet} $model]} {
+            foreach k {w l} {
+                if {![dict exists $params $k]} {
+                    error "$who: [lindex $f 0] has no [string toupper $k]"
+                }
+            }
+            set w [_num [dict get $params w] "$who: W of [lindex $f 0]"]
+            set l [_num [dict get $params l] "$who: L of [lindex $f 0]"]
+            set area [expr {$area + $w * $l * $m}]
+        } elseif {[dict exists $cells $model]} {
+            set area [expr {$area + $m * [_gate_area $cells $model * $who [expr {$depth + 1}]]}]
+        }
+    }
+    return $area
+}
+proc meas::gate_area {file cell {pattern *}} {
+    set who "meas::gate_area $cell"
+    set cells [_spice_cells $file $who]
+    if {![dict exists $cells $cell]} {
+        error "$who: no subcircuit $cell in $file"
+    }
+    return [_gate_area $cells $cell $pattern $who 0]
 }
 
 
