@@ -469,6 +469,83 @@ group trimspan {
     raises "lengths" {meas::trimspan $need {1 2}} "*VOS*"
 }
 
+# ================================================================ pair_span, code_step, step_drift
+
+group pair_span {
+    set r [meas::pair_span {0 32 63} {-21.0 1.0 23.0}]
+    near "low" [dict get $r low] -22.0 1e-12
+    near "high" [dict get $r high] 22.0 1e-12
+    near "lsb" [dict get $r lsb] [expr {44.0 / 63}] 1e-12
+    set r2 [meas::pair_span {63 0 32} {23.0 -21.0 1.0}]
+    ok "any order" {$r2 eq $r}
+    set r3 [meas::pair_span {0 32 63} {21.0 1.0 -23.0}]
+    ok "a falling span keeps its signs" {[dict get $r3 low] > 0 && [dict get $r3 high] < 0}
+    raises "code 32 missing" {meas::pair_span {0 63} {1 2}} "*32*missing*"
+    raises "duplicate" {meas::pair_span {0 32 32 63} {1 2 3 4}} "*twice*"
+    raises "garbled" {meas::pair_span {0 32 63} {1 x 3}} "*not a number*"
+    raises "lsb 0" {meas::pair_span {0 32 63} {1 2 1}} "*lsb*"
+}
+
+group code_step {
+    near "step" [meas::code_step {0 63} {-20.0 43.0}] 1.0 1e-12
+    near "reversed" [meas::code_step {63 0} {43.0 -20.0}] 1.0 1e-12
+    raises "code 63 missing" {meas::code_step {0 32} {1 2}} "*63*missing*"
+    raises "empty" {meas::code_step {} {}} "*empty*"
+    raises "step 0" {meas::code_step {0 63} {1 1}} "*step is 0*"
+}
+
+group step_drift {
+    # +2% at 77 C is +400 ppm/C; -1% at -23 C is +200 ppm/C
+    set r [meas::step_drift {-23 27 77} {0.99 1.0 1.02}]
+    near "worst" [dict get $r worst] 400.0 1e-6
+    near "at" [dict get $r at] 77 0
+    set r [meas::step_drift {77 27 -23} {1.02 1.0 0.99}]
+    near "worst, other order" [dict get $r worst] 400.0 1e-6
+    # a falling step: -3% at 77 C is -600 ppm/C, larger than +1% at -23 C (-200 ppm/C)
+    set r [meas::step_drift {-23 27 77} {1.01 1.0 0.97}]
+    near "negative worst" [dict get $r worst] -600.0 1e-6
+    set r [meas::step_drift {-23 27 77} {1.04 1.0 0.99}]
+    near "worst at the cold end" [dict get $r worst] -800.0 1e-6
+    near "cold end at" [dict get $r at] -23 0
+    raises "no 27 C" {meas::step_drift {-40 105} {1 1}} "*27*"
+    raises "only 27 C" {meas::step_drift {27} {1}} "*only*"
+    raises "repeat" {meas::step_drift {27 27 105} {1 1 1}} "*twice*"
+    raises "garbled" {meas::step_drift {27 105} {1 abc}} "*not a number*"
+    raises "lengths" {meas::step_drift {27 105} {1}} "*STEPS*"
+}
+
+# ================================================================ gate_area
+
+group gate_area {
+    set f [write_file $gen/gate_area/cells.spice [join {
+        "* cells"
+        ".subckt inv A Y VDD VSS"
+        "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.2 nf=1"
+        "XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.2 nf=1"
+        ".ends inv"
+        ".subckt top VDD VSS A Y"
+        "XI1 A B VDD VSS inv"
+        "XI2 B Y VDD VSS inv"
+        "XW1 N A VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=10 m=4 mult=4"
+        "XW2 N A VSS VSS sky130_fd_pr__nfet_01v8"
+        "+ W=1 L=3"
+        "XR1 N VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100"
+        "XC1 N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
+        "* XW9 N A VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=100"
+        ".ends top"
+    } \n]\n]
+    near "inverter" [meas::gate_area $f inv] 0.3 1e-12
+    near "top, with its inverters, m and a continued line" [meas::gate_area $f top] [expr {2 * 0.3 + 80 + 3}] 1e-9
+    near "pattern" [meas::gate_area $f top XW*] 83.0 1e-9
+    near "pattern, case" [meas::gate_area $f top xw1] 80.0 1e-9
+    raises "no such cell" {meas::gate_area $f nosuch} "*no subcircuit*"
+    raises "no file" {meas::gate_area $gen/gate_area/none.spice top} "*no such file*"
+    set g [write_file $gen/gate_area/bad.spice ".subckt bad A\nXM A A 0 0 sky130_fd_pr__nfet_01v8 W=1\n.ends bad\n"]
+    raises "no L" {meas::gate_area $g bad} "*no L*"
+    set g [write_file $gen/gate_area/bad2.spice ".subckt bad A\nXM A A 0 0 sky130_fd_pr__nfet_01v8 W=1 L=zz\n.ends bad\n"]
+    raises "garbled L" {meas::gate_area $g bad} "*not a number*"
+}
+
 # ================================================================ emit
 
 # Runs tclsh on a small script that sources meas.tcl; returns {exit_code output}.
@@ -742,6 +819,29 @@ group post_follow {
     post_fails "follow: no file" follow $gen/fo_none
 }
 
+# The pair and step tables of a trimspan run: DAC_P from -22 to +22 mV, DAC_N from -21 to +21 mV; the step
+# at -40, 27 and 105 C is 1% low, nominal and 2% high at the low end, nominal at mid-supply except +1% at
+# 105 C, and 3% low at -40 C at the high end.
+proc trimspan_side_files {dir} {
+    write_file $dir/trimspan_p.dat [wr_block {code vos_mv} {{0 32 63} {-22.0 0.0 22.0}}]
+    write_file $dir/trimspan_n.dat [wr_block {code vos_mv} {{0 32 63} {-21.0 0.0 21.0}}]
+    set text ""
+    foreach t {-40 27 105} {
+        foreach w {0 1 2} {
+            set s 0.7
+            if {$w == 0 && $t == -40} { set s [expr {0.7 * 0.99}] }
+            if {$w == 0 && $t == 105} { set s [expr {0.7 * 1.02}] }
+            if {$w == 1 && $t == 105} { set s [expr {0.7 * 1.01}] }
+            if {$w == 2 && $t == -40} { set s [expr {0.7 * 0.97}] }
+            foreach k {0 63} {
+                append text [wr_block {temp place code vos_mv} [list [list $t] [list $w] [list $k] \
+                    [list [expr {($k - 32) * $s}]]]]
+            }
+        }
+    }
+    write_file $dir/trimstep.dat $text
+}
+
 group post_trimspan {
     # one block per code, as an op loop with appendwrite writes (with the op plot's first vector)
     set text ""
@@ -749,26 +849,50 @@ group post_trimspan {
         append text [wr_block {in code vos_mv} [list {1.0} [list $c] [list [trim_vos $c]]]]
     }
     write_file $gen/ts_a/trimspan.dat $text
+    trimspan_side_files $gen/ts_a
+    set area [expr {2 * [meas::gate_area [file join $root cells rrbuf_trimdac.spice] rrbuf_trimdac] \
+        + [meas::gate_area [file join $root cells rrbuf_bias.spice] rrbuf_bias XMT*]}]
     set expect [dict create \
         low_mv [list [expr {[trim_vos 0] - [trim_vos 32]}] 1e-4] \
         high_mv [list [expr {[trim_vos 63] - [trim_vos 32]}] 1e-4] \
         lsb_mv [list $trim_lsb 1e-5] \
         dnl_15_16 [list [expr {0.63 / $trim_lsb - 1}] 1e-5] \
         dnl_31_32 [list [expr {0.84 / $trim_lsb - 1}] 1e-5] \
-        dnl_47_48 [list [expr {0.665 / $trim_lsb - 1}] 1e-5]]
+        dnl_47_48 [list [expr {0.665 / $trim_lsb - 1}] 1e-5] \
+        p_low_mv {-22.0 1e-6} \
+        p_high_mv {22.0 1e-6} \
+        n_low_mv {-21.0 1e-6} \
+        n_high_mv {21.0 1e-6} \
+        step_low_mv {0.7 1e-6} \
+        step_mid_mv {0.7 1e-6} \
+        step_high_mv {0.7 1e-6} \
+        drift_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
+        drift_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
+        drift_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
+        gate_um2 [list $area 0.01]]
+    ok "gate area in the budget's range" {$area > 1000 && $area < 10000}
     post_ok "trimspan, a block per code" trimspan $gen/ts_a $expect
     set codes {}
     for {set c 63} {$c >= 0} {incr c -1} {
         lappend codes $c
     }
     write_file $gen/ts_b/trimspan.dat [wr_block {code vos_mv} [list $codes [lmap c $codes {trim_vos $c}]]]
+    trimspan_side_files $gen/ts_b
     post_ok "trimspan, one block, codes descending" trimspan $gen/ts_b $expect
     set codes [lsearch -all -inline -not -exact $codes 48]
     write_file $gen/ts_c/trimspan.dat [wr_block {code vos_mv} [list $codes [lmap c $codes {trim_vos $c}]]]
+    trimspan_side_files $gen/ts_c
     post_fails "trimspan: code 48 missing" trimspan $gen/ts_c
     write_file $gen/ts_d/trimspan.dat "[wr_block {code vos_mv} {{0 15 16 31} {1 2 3 4}}][wr_block {code vos} {{32 47 48 63} {5 6 7 8}}]"
+    trimspan_side_files $gen/ts_d
     post_fails "trimspan: blocks with different columns" trimspan $gen/ts_d
     post_fails "trimspan: no file" trimspan $gen/ts_none
+    file copy -force $gen/ts_b $gen/ts_e
+    file delete $gen/ts_e/trimspan_n.dat
+    post_fails "trimspan: no DAC_N table" trimspan $gen/ts_e
+    file copy -force $gen/ts_b $gen/ts_f
+    write_file $gen/ts_f/trimstep.dat [wr_block {temp place code vos_mv} {{-40 105} {1 1} {0 63} {0 1}}]
+    post_fails "trimspan: no 27 C step" trimspan $gen/ts_f
 }
 
 # ================================================================ package index
