@@ -71,14 +71,15 @@ XSTA LA TESTT NT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XSTV VDD TESTB NT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * share steering
-* Each line splits between a VSW-gated device of two fingers and an INP-gated device of one, a 2:1 replica of
-* the P pair's two devices against MSW: the VSW side carries the P pair's share of the tail, the INP side the
-* N pair's. LVT at 8 um a finger keeps the pair in weak inversion up to the full 64 units and its common
-* source high enough for the unit sinks at 0.1 V input.
-XQSA SWA VSW LA VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XQIA INA INP LA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQSB SWB VSW LB VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XQIB INB INP LB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each line splits between a VSW-gated device and an INP-gated one, in weak inversion so that the split does not
+* depend on the line's current: the VSW side carries the P pair's share of the tail, the INP side the N pair's.
+* Three fingers against one, not the pair's 2:1: the stage's own hand-over sits about 18 mV above a 2:1
+* replica's (its pair runs near moderate inversion), and 3:1 brings the worst share error at typical from 0.11
+* to 0.04. 3 um fingers keep the common source near 0.55 V at 0.1 V input, above the unit sinks' saturation.
+XQSA SWA VSW LA VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.5 nf=3 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XQIA INA INP LA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XQSB SWB VSW LB VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.5 nf=3 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XQIB INB INP LB VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * unit reference
 * five segments of the bias cell's VBT diode in series: one fifth of a segment's current, 1/25 of VBT's
