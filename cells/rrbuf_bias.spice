@@ -65,7 +65,7 @@ XMSWR VSW VSW SW1 VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ad=11.6 as=14.
 * 4 uA from VBN
 XMSWS VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* trim-unit reference VBT, about 2.6 uA
+* trim-unit reference VBT, about 3.3 uA
 * The unit current is V_0/R with V_0 rising about +1300 ppm/C, so that the trim step I_u/gm stays flat: a PTAT
 * part from VBN (UT/R) and a VGS/R part, summed into the diode VBT.
 * MTA's bias, 0.5 uA from VBP
@@ -74,9 +74,9 @@ XMTB TA VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMTA TA TG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * follower: holds VGS(MTA) across RT
 XMTF VBT TA TG VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VGS/R part, about 1 uA
+* VGS/R part, about 1.6 uA
 XRT TG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=290
-* PTAT part from VBN, about 1.6 uA
+* PTAT part from VBN, about 1.7 uA
 XMTP VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16.8 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
 * diode: five W=4 L=2 segments in parallel; each DAC's source is five in series, 1/25 of this current. W/L = 10
 * keeps VSG near 0.75 V, so that MTF keeps its VDS at 1.7 V and -40 C.
