@@ -19,9 +19,9 @@ zero.
 | input stage | cells/rrbuf_input.spice | VDD VSS INP INN VBN VBP VSW NDA NDB PDA PDB |
 | summing stage | cells/rrbuf_sum.spice | VDD VSS NDA NDB PDA PDB VBP VBN VCP VCN VAN VAP GP GN |
 | output stage | cells/rrbuf_output.spice | VDD VSS GP GN OUT CCP CCN |
-| trim DAC | cells/rrbuf_trimdac.spice | VDD VSS D0 D1 D2 D3 D4 D5 TEST VBT NDA NDB |
+| trim DAC (twice: DAC_N, DAC_P) | cells/rrbuf_trimdac.spice | VDD VSS D0 D1 D2 D3 D4 D5 TEST VBT INP VSW SWA SWB INA INB |
 | test switches | cells/rrbuf_testmux.spice | VDD VSS TEST PRE INP FB INN OUT CMP |
-| top | cells/rrbuf.spice | VDD VSS INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP |
+| top | cells/rrbuf.spice | VDD VSS INP FB OUT TEST PRE DN5 DN4 DN3 DN2 DN1 DN0 DP5 DP4 DP3 DP2 DP1 DP0 CMP |
 
 ## Bias
 
@@ -48,7 +48,7 @@ The other outputs of the bias cell:
 | VAP | floating PMOS of the class-AB control | eight fingers of the output PMOS in series with a replica of the floating PMOS, at 36 uA |
 | VAN | floating NMOS of the class-AB control | eight fingers of the output NMOS in series with a replica of the floating NMOS, at 36 uA |
 | VSW | gate of the current switch | VDD minus the drop of 4 uA on RSW minus a P-pair replica's source-gate voltage, so that the P tail stays in saturation where the switch takes its current |
-| VBT | trim-unit gates | a diode of forty trim units, 115 nA a unit; it settles to 0.1% within 14 us of the supply reaching its level (12 us at typical), because it carries the gates of all 64 units |
+| VBT | the trim DACs' unit reference | a PMOS diode carrying a PTAT part (from VBN) and a VGS/R part (MTA's VGS held across RT by the follower MTF), about 3.3 uA at typical |
 
 ## Input stage
 
@@ -103,26 +103,67 @@ near 11 MHz at typical while the gate-node term near the rails matters 2.4 times
 
 ## Trim DAC
 
-Sixty-three unit current sinks in binary weights 1, 2, 4, 8, 16 and 32 are steered to NDA or NDB by nfet_01v8
-switches: the total taken from the two folding nodes is the same at every code, and a weight steered to NDB raises
-OUT - INP. D5 is the MSB and code 32 is mid-scale. The on switch works as a cascode of its weight, so the
-folding-node voltage hardly moves the unit currents, and its own mismatch does not enter the weight. Switch widths
-scale with the weight (one 0.42 um finger a unit), so every weight node sits at the same voltage.
+Two instances of one DAC cell trim the two input pairs: DAC_N (pins DN5..DN0) and DAC_P (pins DP5..DP0). Each
+DAC has 63 unit current sinks plus a test unit, steered by its code to one of two internal lines, LA (bit low) or
+LB (bit high). Each line then splits between a VSW-gated and an INP-gated nfet_01v8_lvt in weak inversion. The
+VSW-gated side carries the P pair's share of the tail current, s_P, and the INP-gated side the N pair's share,
+s_N = 1 - s_P. DAC_P takes its output from the VSW-gated devices and DAC_N from the INP-gated ones, and each dumps
+the rest to VDD. So each DAC's trim current into NDA and NDB is scaled by its own pair's share, and a trim found at
+one end of the input range holds across it. Code 32 is mid-scale, and a higher code raises OUT - INP.
 
-A unit is four nfet_01v8 of W = 1.4 um, L = 20 um in series at 115 nA, 112 um2 of gate: about 0.4% current
-matching, which holds the DNL at the 31/32 carry to about 0.03 LSB (one sigma). A weight of k units is one stack of
-kit devices with m = k and mult = k. The kit divides its threshold spread by the square root of mult, so such a
-stack draws the spread of k independent units, and every weight, the test unit and the bias cell's forty-unit
-replica keep the unit's exact geometry. In a layout the weight is drawn as k unit stacks whose intermediate nodes
-are strapped together.
+| port | DAC_N | DAC_P |
+|---|---|---|
+| D0..D5 | DN0..DN5 | DP0..DP5 |
+| TEST | TEST | TEST |
+| VBT | the bias cell's VBT | the bias cell's VBT |
+| INP, VSW | INP, VSW | INP, VSW |
+| SWA, SWB (VSW-gated drains) | VDD | NDA, NDB |
+| INA, INB (INP-gated drains) | NDA, NDB | VDD |
 
-In test mode (TEST high) one more unit sinks from NDA, which lowers OUT - INP by half an LSB, so the search rounds
-instead of truncating. With TEST low that unit is steered to VDD rather than switched off, so VBT sees the same
-load in both modes.
+The steering pair is weighted 3:1, not 2:1 like the stage's two pair devices against MSW. In weak inversion a 2:1
+pair splits as 1 / (1 + 0.5 exp((INP - VSW) / (n U_T))), which is the stage's share in theory. The stage's own
+hand-over sits about 18 mV higher (its pair runs near moderate inversion), and 3:1 moves the replica's centre to
+it. The worst share error over 0.1 V to VDD - 0.1 V is then 0.04 at typical, against 0.11 with 2:1
+(build/scratch/share.sp, schematic). The stage's hand-over is also a little softer than the replica's, which no
+weight ratio corrects.
 
-Each code step moves one unit from NDA to NDB, a change of 2 I_u in the differential current, so the trim step
-referred to the input is 2 I_u / (gm_N + gm_P). It is a current ratio, nearly free of process at 27 C, but it
-grows with absolute temperature, since gm falls as 1 / T at a fixed current ratio.
+The two top bits drive three equal 16-unit segments as a thermometer code (S1 = D5 OR D4, S2 = D5,
+S3 = D5 AND D4), and D3..D0 drive binary weights 8, 4, 2 and 1. Every carry of the top bits (15/16, 31/32,
+47/48) therefore swaps one segment against the 15 binary units, 31 units in all, instead of 32 against 31 as
+in a binary DAC. A unit is four nfet_01v8 of W = 0.42 um, L = 15 um in series (25.2 um2 of gate) at about 110 nA,
+near V_ov = 0.35 V. At that area the kit gives about 0.55% current spread a unit (a 200-device Monte Carlo at
+typical), so the DNL at a carry is about sqrt(31) x 0.55% = 0.031 LSB (one sigma). A weight of k units is one
+stack of kit devices with m = k and mult = k: the kit divides its threshold spread by the square root of mult,
+so such a stack draws the spread of k independent units.
+
+Each DAC makes its own gate line GL (about 9 pF for its 64 units, 8.7 pF measured on the unit array alone at
+typical) from one unit as a diode, fed by five PMOS segments in series that mirror the bias cell's VBT diode of five
+segments in parallel, so each gate line gets 1/25 of VBT's current. The gate lines stay static: the share is
+steered on the output lines, so an input step moves no gate line.
+
+In test mode (TEST high) the test unit sinks through line LA, which lowers OUT - INP by half an LSB, so the search
+rounds instead of truncating. With TEST low that unit is steered to VDD rather than switched off, so the gate line
+sees the same load in both modes.
+
+Each code step moves one unit from LA to LB, a change of 2 I_u in the differential current, so the trim step
+referred to the input is 2 I_u / gm of the pair that carries the tail. The unit current is V_0 / R with V_0
+rising about +1300 ppm/C: the PTAT part (U_T / R, from VBN) and the VGS/R part (falling with temperature) are
+blended so that the step stays flat at mid-supply and at the low end. The N pair's gm falls more slowly with
+temperature than the P pair's, so DAC_N's step at the top end still rises about +550 ppm/C. The trimspan bench
+prints the step at -40, 27 and 105 C and its worst deviation at each place:
+
+| figure (trimspan, schematic, 27 C, 1.8 V) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| low_mv / high_mv (both DACs, mid-supply) | -25.4 / +24.6 | -24.7 / +23.9 | -26.2 / +25.4 |
+| p_low_mv / p_high_mv (DAC_P, INP = 0.2 V) | -25.6 / +24.8 | -24.9 / +24.1 | -26.3 / +25.5 |
+| n_low_mv / n_high_mv (DAC_N, INP = VDD - 0.2 V) | -23.2 / +22.4 | -23.1 / +22.3 | -23.3 / +22.5 |
+| drift_low_ppm / drift_mid_ppm / drift_high_ppm | -154 / -204 / +554 | -187 / +174 / +520 | -74 / -199 / +594 |
+| gate_um2 (both DACs and the bias cell's XMT* devices) | 3493 | 3493 | 3493 |
+
+These come from `signoff sim signoff/rrbuf.toml trimspan --corner CORNER --samples 0` at commit cf52a50
+(2:1 steering, which does not move these figures by more than its share error at the ends). The slow_cold and
+fast_hot columns use the corner's process and resistor corner; signoff moves the bench to 27 C and 1.8 V for the
+span rows.
 
 ## Test switches
 
@@ -152,11 +193,11 @@ Design values at typical. The whole buffer drew 317.7 uA at typical in `make sig
 
 | block | current | what sets it |
 |---|---|---|
-| bias | about 93 uA | reference 2 x 4 uA, cascode gates 2 x 2 uA, class-AB stacks 2 x 36 uA, VSW 4 uA, VBT 4.6 uA |
+| bias | about 92 uA | reference 2 x 4 uA, cascode gates 2 x 2 uA, class-AB stacks 2 x 36 uA, VSW 4 uA, VBT 3.3 uA, MTA 0.5 uA |
 | input stage | 32 uA | P tail |
 | summing stage | 80 uA | two top sources of 40 uA |
 | output stage | about 121 uA | class-AB loops, 112 uA by design |
-| trim DAC | 7.4 uA | 64 units of 115 nA, inside the summing stage's currents |
+| trim DACs | 2 x 7.1 uA | 64 units of about 110 nA each and a unit diode; the share not steered into NDA and NDB goes to VDD |
 
 The class-AB replica stacks cost 72 uA, against 8 uA in the first cut, because their matching sets the spread of
 the output current: one replica finger against 25 output fingers gave 20% of spread at typical, eight fingers give
@@ -172,8 +213,8 @@ The spread over fixed-seed samples comes from the devices that set currents, not
 |---|---|---|
 | output stage current | the replica fingers, the floating pair and the output devices in each translinear loop | eight replica fingers at 36 uA |
 | unity-gain bandwidth | the reference current and the P tail's mirror | ratio-8 multiplier, L = 2 mirrors, 32 um2 masters |
-| DNL at the 31/32 carry | the units of the two sides of the carry | 112 um2 units |
-| trim step | the VBT master against the P tail | both mirrors of the same master at L = 2 |
+| DNL at the 31/32 carry | one 16-unit segment against the 15 binary units | 25.2 um2 units |
+| trim step | VBT's PTAT and VGS/R parts, and each DAC's PMOS segments against VBT's diode | five W = 4, L = 2 segments on each side |
 
 ## Layout
 
