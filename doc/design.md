@@ -131,13 +131,13 @@ The two top bits drive three equal 16-unit segments as a thermometer code (S1 = 
 S3 = D5 AND D4), and D3..D0 drive binary weights 8, 4, 2 and 1. Every carry of the top bits (15/16, 31/32,
 47/48) therefore swaps one segment against the 15 binary units, 31 units in all, instead of 32 against 31 as
 in a binary DAC. A unit is four nfet_01v8 of W = 0.42 um, L = 15 um in series (25.2 um2 of gate) at about 110 nA,
-near V_ov = 0.35 V. At that area the kit gives about 0.55% current spread a unit (a 200-device Monte Carlo at
+near V_ov = 0.35 V (117 nA at typical). At that area the kit gives about 0.55% current spread a unit (a 200-device Monte Carlo at
 typical), so the DNL at a carry is about sqrt(31) x 0.55% = 0.031 LSB (one sigma). A weight of k units is one
 stack of kit devices with m = k and mult = k: the kit divides its threshold spread by the square root of mult,
 so such a stack draws the spread of k independent units.
 
-Each DAC makes its own gate line GL (about 9 pF for its 64 units, 8.7 pF measured on the unit array alone at
-typical) from one unit as a diode, fed by five PMOS segments in series that mirror the bias cell's VBT diode of five
+Each DAC makes its own gate line GL (8.9 pF, from an AC run of its 65 unit stacks at their typical operating
+point) from one unit as a diode, fed by five PMOS segments in series that mirror the bias cell's VBT diode of five
 segments in parallel, so each gate line gets 1/25 of VBT's current. The gate lines stay static: the share is
 steered on the output lines, so an input step moves no gate line.
 
