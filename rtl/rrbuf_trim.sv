@@ -6,16 +6,17 @@ module rrbuf_trim #(
     parameter int PRE_CLK = 5,  // clocks of pre (follower preset) before each decision
     parameter int WAIT    = 30   // clocks from pre's fall to the sampling of raw cmp
 ) (
-    input  logic       clk,
-    input  logic       rst_n,      // asynchronous assert, synchronised de-assert
-    input  logic       test,       // TEST pin: 1 = trim search mode (same net as the analog TEST)
-    input  logic       cmp,        // CMP from the analog test mux: 1 when OUT > INP (asynchronous)
-    input  logic [5:0] trim_in,    // fuse word read in normal mode
-    output logic [5:0] code,       // D[5:0] of the trim DAC, D5 the MSB
-    output logic       pre,        // PRE: closes the follower loop before each decision
-    output logic [5:0] fuse,       // word to blow: sar ^ 32
-    output logic       done,       // search finished; code and fuse valid
-    output logic       range_err   // final code at 0 or 63 (valid with done)
+    input  logic        clk,
+    input  logic        rst_n,      // asynchronous assert, synchronised de-assert
+    input  logic        test,       // TEST pin: 1 = trim search mode (same net as the analog TEST)
+    input  logic [1:0]  tsel,       // 00 both DACs, 01 DAC_P, 10 DAC_N, 11 refused; taken at a search's start
+    input  logic        cmp,        // CMP from the analog test mux: 1 when OUT > INP (asynchronous)
+    input  logic [11:0] trim_in,    // fuse word: [11:6] DAC_N, [5:0] DAC_P
+    output logic [11:0] code,       // [11:6] DN5..DN0, [5:0] DP5..DP0
+    output logic        pre,        // PRE: closes the follower loop before each decision
+    output logic [11:0] fuse,       // word to blow: the test-mode code ^ {32, 32}
+    output logic        done,       // search finished; code and fuse valid
+    output logic        range_err   // searched code at 0 or 63, or tsel = 11 (valid with done)
 );
 
   // Parameter checks at elaboration (a bad value stops the build instead of giving a silent wrong search).
@@ -32,12 +33,22 @@ module rrbuf_trim #(
   localparam logic [CW-1:0] PRE_LAST  = CW'(PRE_CLK - 1);
   localparam logic [CW-1:0] WAIT_LAST = CW'(WAIT + 1);  // + 2 synchroniser clocks, counted from 0
 
+  // An unblown fuse word of 0 reads mid-scale on each half.
+  localparam logic [11:0] MID = {6'd32, 6'd32};
+
   typedef enum logic [1:0] {
     S_IDLE = 2'd0,
     S_PRE  = 2'd1,
     S_WAIT = 2'd2,
     S_DONE = 2'd3
   } state_t;
+
+  typedef enum logic [1:0] {
+    M_BOTH = 2'b00,
+    M_P    = 2'b01,
+    M_N    = 2'b10,
+    M_NONE = 2'b11
+  } mode_t;
 
   // Reset synchroniser: asynchronous assert, de-assert on the second clock edge after rst_n rises.
   logic rst_m, rst_s;
@@ -51,20 +62,25 @@ module rrbuf_trim #(
     end
   end
 
-  // Two-flop synchronisers for test and cmp, and the previous synchronised test for the rising edge.
-  logic test_m, test_s, test_q;
-  logic cmp_m, cmp_s;
+  // Two-flop synchronisers for test, tsel and cmp, and the previous synchronised test for the rising edge.
+  logic       test_m, test_s, test_q;
+  logic [1:0] tsel_m, tsel_s;
+  logic       cmp_m, cmp_s;
   always_ff @(posedge clk or negedge rst_s) begin
     if (!rst_s) begin
       test_m <= 1'b0;
       test_s <= 1'b0;
       test_q <= 1'b0;
+      tsel_m <= 2'b00;
+      tsel_s <= 2'b00;
       cmp_m  <= 1'b0;
       cmp_s  <= 1'b0;
     end else begin
       test_m <= test;
       test_s <= test_m;
       test_q <= test_s;
+      tsel_m <= tsel;
+      tsel_s <= tsel_m;
       cmp_m  <= cmp;
       cmp_s  <= cmp_m;
     end
@@ -73,6 +89,8 @@ module rrbuf_trim #(
   wire test_rise = test_s & ~test_q;
 
   state_t        state;
+  mode_t         mode;   // tsel as it was at the search's start
+  logic [11:0]   base;   // trim_in ^ MID at the search's start: the halves that are not searched
   logic [CW-1:0] cnt;
   logic [2:0]    bitn;   // bit under trial, 5 down to 0
   logic [5:0]    sar;
@@ -96,6 +114,8 @@ module rrbuf_trim #(
   always_ff @(posedge clk or negedge rst_s) begin
     if (!rst_s) begin
       state     <= S_IDLE;
+      mode      <= M_BOTH;
+      base      <= 12'd0;
       cnt       <= '0;
       bitn      <= 3'd5;
       sar       <= 6'd0;
@@ -105,6 +125,8 @@ module rrbuf_trim #(
     end else if (!test_s) begin
       // Test low (synchronised): abort to idle and clear done.
       state     <= S_IDLE;
+      mode      <= M_BOTH;
+      base      <= 12'd0;
       cnt       <= '0;
       bitn      <= 3'd5;
       sar       <= 6'd0;
@@ -115,12 +137,21 @@ module rrbuf_trim #(
       unique case (state)
         S_IDLE: begin
           if (test_rise) begin
-            // A fresh search: the first trial code is 32.
-            sar   <= 6'b10_0000;
-            bitn  <= 3'd5;
-            cnt   <= '0;
-            pre   <= 1'b1;
-            state <= S_PRE;
+            mode <= mode_t'(tsel_s);
+            base <= trim_in ^ MID;
+            cnt  <= '0;
+            bitn <= 3'd5;
+            if (mode_t'(tsel_s) == M_NONE) begin
+              // Refused: no preset and no decision, the fused code stays on both DACs.
+              done      <= 1'b1;
+              range_err <= 1'b1;
+              state     <= S_DONE;
+            end else begin
+              // A fresh search: the first trial code is 32.
+              sar   <= 6'b10_0000;
+              pre   <= 1'b1;
+              state <= S_PRE;
+            end
           end
         end
         S_PRE: begin
@@ -158,12 +189,23 @@ module rrbuf_trim #(
     end
   end
 
+  // Test-mode code: the searched half from sar, the other from the fuse word taken at the start
+  logic [11:0] search_code;
+  always_comb begin
+    unique case (mode)
+      M_BOTH:  search_code = {sar, sar};
+      M_P:     search_code = {base[11:6], sar};
+      M_N:     search_code = {sar, base[5:0]};
+      default: search_code = base;
+    endcase
+  end
+
   // The DAC mux uses the raw test pin, not its synchronised copy: the analog test mux switches on the same net at
   // once, so the code follows the amplifier's mode with no clock. With no tester clock (normal use) a synchronised
   // select could be left in test mode after test falls, holding the search code in a part meant to read its fuses.
   // The select is combinational only (no flop samples test here), so it has no metastability; the search register
   // sar is 0 until the synchronised start sets bit 5, so test rising shows code 0 for two to three clocks.
-  assign code = test ? sar : (trim_in ^ 6'd32);
-  assign fuse = sar ^ 6'd32;
+  assign code = test ? search_code : (trim_in ^ MID);
+  assign fuse = search_code ^ MID;
 
 endmodule
