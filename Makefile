@@ -128,7 +128,7 @@ build/run/include/trim_engine.sp: benches/include/trim_engine.sp | build
 cosim-order: $(SO) build/run/cosim_order.sp build/run/include/trim_engine.sp
 	cp .spiceinit build/run/
 	cd build/run && timeout 600 $(NGSPICE) -b cosim_order.sp > cosim_order.log 2>&1 || { cat cosim_order.log; exit 1; }
-	@grep -E '^(order|ORDER|step)' build/run/cosim_order.log || true
+	@grep -E '^(order|ORDER|step|search)' build/run/cosim_order.log || true
 	@grep -q '^ORDER PASS' build/run/cosim_order.log || { echo "FAIL: cosim_order (see build/run/cosim_order.log)"; exit 1; }
 
 cosim-search: $(SO) build/run/cosim_search.sp build/run/include/trim_engine.sp
