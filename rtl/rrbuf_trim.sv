@@ -190,13 +190,16 @@ module rrbuf_trim #(
   end
 
   // Test-mode code: the searched half from sar, the other from the fuse word taken at the start
+  logic [5:0]  base_n, base_p;
   logic [11:0] search_code;
+  assign base_n = base[11:6];
+  assign base_p = base[5:0];
   always_comb begin
     unique case (mode)
       M_BOTH:  search_code = {sar, sar};
-      M_P:     search_code = {base[11:6], sar};
-      M_N:     search_code = {sar, base[5:0]};
-      default: search_code = base;
+      M_P:     search_code = {base_n, sar};
+      M_N:     search_code = {sar, base_p};
+      default: search_code = {base_n, base_p};
     endcase
   end
 
