@@ -26,7 +26,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants logic cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE crossings mismatch layout-png wiring extracted plots flow flow-png \
-        model-corners model-yield model-linearity model-lsb-temp
+        model-corners model-yield model-linearity model-lsb-temp model-trim-test
 
 all: $(SO) layout typical
 
@@ -273,6 +273,10 @@ model-corners:
 	mkdir -p build/model
 	signoff sim signoff/rrbuf.toml model --corner typical,slow_cold,fast_hot --samples 0 -j $(MODEL_JOBS) \
 	    --out build/model/corners 2>&1 | tee build/model/corners.txt
+
+# Tests of the model bench's deck core and trim figures (scripts/model_trim.tcl)
+model-trim-test:
+	tclsh scripts/model_trim_tests.tcl
 
 # 10,000 trim searches of the engine against the model at typical, offsets over +-40 LSB from a fixed seed
 model-yield: model-corners

@@ -7,17 +7,17 @@ module model_tb;
   parameter real VDD = 1.8;
   parameter real STEP_NS = 2.0;
   parameter real TONE_V = 1.0e-3;
+  parameter real MID = 0.9;  // mid-supply as the transistor runs set it
 
   real inp, fb, fb_tone, out;
-  real vos = 0.0;
   logic test = 1'b0;
   logic pre = 1'b0;
   logic cmp;
-  logic [5:0] d = 6'd32;
+  logic [11:0] d = {6'd32, 6'd32};
   logic follow = 1'b1;
 
   rrbuf_model #(.PARAMS("model.params")) dut (
-      .vdd(VDD), .inp(inp), .fb(fb), .vos(vos), .test(test), .pre(pre), .d(d), .out(out), .cmp(cmp)
+      .vdd(VDD), .inp(inp), .fb(fb), .vos_n(0.0), .vos_p(0.0), .test(test), .pre(pre), .d(d), .out(out), .cmp(cmp)
   );
 
   // Break the loop at FB as the loop bench does
@@ -36,7 +36,9 @@ module model_tb;
 
   real low, high, out_0, out_63, out_mid, out_test, fb_dc, f_hz, t0;
   real dc_error, gain;
+  real levels[3], base[3], moved;
   int steps_per_period, fd, n;
+  int settings[4][3] = '{'{0, 0, 32}, '{0, 63, 32}, '{1, 32, 0}, '{1, 32, 63}};  // DAC (0 n, 1 p), DN, DP
 
   initial begin
     fb_tone = 0.0;
@@ -49,20 +51,36 @@ module model_tb;
     gain = (1.0 - dc_error) / dc_error;
     $display("dc_gain_db = %.6f", 20.0 * $log10(gain));
 
-    // Measure the trim step and the test-mode unit
-    d = 6'd0;
-    settle(VDD / 2.0, 5000.0, out_0);
-    d = 6'd63;
-    settle(VDD / 2.0, 5000.0, out_63);
-    d = 6'd32;
-    settle(VDD / 2.0, 5000.0, out_mid);
+    // Measure the trim step of both DACs at one code and the test-mode units at mid-supply
+    d = {6'd0, 6'd0};
+    settle(MID, 5000.0, out_0);
+    d = {6'd63, 6'd63};
+    settle(MID, 5000.0, out_63);
+    d = {6'd32, 6'd32};
+    settle(MID, 5000.0, out_mid);
     test = 1'b1;
     pre = 1'b1;
-    settle(VDD / 2.0, 5000.0, out_test);
+    settle(MID, 5000.0, out_test);
     test = 1'b0;
     pre = 1'b0;
     $display("lsb_mv = %.6f", (out_63 - out_0) / 63.0 * 1.0e3);
     $display("test_step_mv = %.6f", (out_test - out_mid) * 1.0e3);
+
+    // Measure each DAC's trim correction at codes 0 and 63, the other DAC at 32, at three inputs
+    levels = '{0.1, MID, VDD - 0.1};
+    foreach (levels[k]) begin
+      d = {6'd32, 6'd32};
+      settle(levels[k], 10000.0, base[k]);
+    end
+    foreach (settings[s]) begin
+      d = {6'(settings[s][1]), 6'(settings[s][2])};
+      foreach (levels[k]) begin
+        settle(levels[k], 10000.0, moved);
+        $display("corr_%s_%0d_%0d = %.9e", settings[s][0] == 0 ? "n" : "p",
+                 settings[s][0] == 0 ? settings[s][1] : settings[s][2], k, moved - base[k]);
+      end
+    end
+    d = {6'd32, 6'd32};
 
     // Measure the swing at each rail
     settle(VDD, 5000.0, high);

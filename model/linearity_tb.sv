@@ -13,7 +13,8 @@ module linearity_tb;
   int fd, k;
 
   rrbuf_model #(.PARAMS("model.params")) buffer (
-      .vdd(VDD), .inp(inp), .fb(out), .vos(0.0), .test(1'b0), .pre(1'b0), .d(6'd32), .out(out), .cmp(cmp)
+      .vdd(VDD), .inp(inp), .fb(out), .vos_n(0.0), .vos_p(0.0), .test(1'b0), .pre(1'b0),
+      .d({6'd32, 6'd32}), .out(out), .cmp(cmp)
   );
 
   initial begin

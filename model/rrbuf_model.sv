@@ -5,25 +5,28 @@
 module rrbuf_model #(
     parameter string PARAMS = ""
 ) (
-    input  real        vdd,
-    input  real        inp,
-    input  real        fb,
-    input  real        vos,
-    input  logic       test,
-    input  logic       pre,
-    input  logic [5:0] d,
-    output real        out,
-    output logic       cmp
+    input  real         vdd,
+    input  real         inp,
+    input  real         fb,
+    input  real         vos_n,   // V, the N pair's input-referred offset
+    input  real         vos_p,   // V, the P pair's input-referred offset
+    input  logic        test,
+    input  logic        pre,
+    input  logic [11:0] d,       // {DN5..DN0, DP5..DP0}
+    output real         out,
+    output logic        cmp
 );
 
-  // Defaults: the typical corner's parameters from benches/model.tcl (signoff sim, commit ecd924f)
-  localparam int GM_POINTS_MAX = 64;
-  localparam int GM_POINTS_TYPICAL = 33;
-  real gm_cm_first = 0.1;              // V, first point of the gm table
-  real gm_cm_step = 0.05;              // V, spacing of the gm table
-  int  gm_points = GM_POINTS_TYPICAL;
-  real gm_s[GM_POINTS_MAX];            // S, the input stage's short-circuit transconductance
-  real gm_typical[GM_POINTS_TYPICAL];
+  // Defaults: the typical corner's parameters from benches/model.tcl
+  localparam int POINTS_MAX = 64;
+  localparam int POINTS_TYPICAL = 33;
+  real cm_first = 0.1;                 // V, first point of the common-mode tables
+  real cm_step = 0.05;                 // V, spacing of the common-mode tables
+  int  points = POINTS_TYPICAL;
+  real gm_n[POINTS_MAX];               // S, the N pair's short-circuit transconductance
+  real gm_p[POINTS_MAX];               // S, the P pair's
+  real share_n[POINTS_MAX];            // DAC_N's current that reaches the folding nodes, of i_lsb_n's
+  real share_p[POINTS_MAX];            // DAC_P's
   real zt_ohm = 81.7285e6;             // Ohm, summing and output stages' DC transimpedance
   real ceff_f = 4.534e-12;             // F, the Miller capacitors' effective capacitance
   real p2_hz = 302.92e6;               // Hz, output (second) pole
@@ -31,25 +34,56 @@ module rrbuf_model #(
   real slew_fall = 7.0563e6;           // V/s
   real swing_top_v = 36.68e-3;         // V below vdd
   real swing_bottom_v = 0.885e-3;      // V above ground
-  real lsb_v = 0.698864e-3;            // V, input-referred trim step
-  real test_step_v = -0.349437e-3;     // V, the half-LSB unit that is on in test mode
+  real i_lsb_n = 0.2257e-6;            // A, DAC_N's step at full share, signed as the pairs' current
+  real i_lsb_p = 0.2257e-6;            // A, DAC_P's
+  real i_zero_n = 0.0;                 // A, DAC_N's current at code 32, full share
+  real i_zero_p = 0.0;                 // A, DAC_P's
+  real i_test_n = -0.05643e-6;         // A, DAC_N's test-mode unit, full share
+  real i_test_p = -0.05643e-6;         // A, DAC_P's
+  real cmp_band_v = 5.0e-3;            // V, OUT's move from its level at PRE's fall that trips CMP
   real step_ns = 2.0;                  // ns, integration step
+
+  real gm_n_typical[POINTS_TYPICAL];
+  real gm_p_typical[POINTS_TYPICAL];
+
+  // Index K of a table entry named PREFIX_K, or -1 when NAME is not one
+  function automatic int table_index(input string name, input string prefix);
+    string digits;
+    int k, n;
+    if (name.len() <= prefix.len() + 1 || name.substr(0, prefix.len() - 1) != prefix) return -1;
+    if (name.substr(prefix.len(), prefix.len()) != "_") return -1;
+    digits = name.substr(prefix.len() + 1, name.len() - 1);
+    n = $sscanf(digits, "%d", k);
+    if (n != 1 || $sformatf("%0d", k) != digits) return -1;
+    return k;
+  endfunction
 
   // Load the parameter file
   initial begin : load
     int fd, n, index, count;
-    string line, name, digits;
+    int filled[4];
+    string line, name;
+    int table_k[4];
     real value;
-    gm_typical = '{
+    gm_n_typical = '{
+        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 10.0e-6,
+        50.0e-6, 110.0e-6, 180.0e-6, 250.0e-6, 300.0e-6, 320.0e-6, 323.6e-6, 323.8e-6, 325.2e-6, 327.0e-6, 328.9e-6,
+        330.8e-6, 332.6e-6, 334.5e-6};
+    gm_p_typical = '{
         306.258e-6, 306.402e-6, 306.554e-6, 306.707e-6, 306.853e-6, 306.987e-6, 307.101e-6, 307.193e-6,
         307.256e-6, 307.287e-6, 307.281e-6, 307.236e-6, 307.147e-6, 307.011e-6, 306.830e-6, 306.617e-6,
-        306.444e-6, 306.569e-6, 307.743e-6, 311.490e-6, 319.106e-6, 328.674e-6, 334.150e-6, 331.801e-6,
-        326.385e-6, 323.648e-6, 323.796e-6, 325.216e-6, 327.018e-6, 328.901e-6, 330.782e-6, 332.642e-6,
-        334.477e-6};
-    foreach (gm_typical[k]) gm_s[k] = gm_typical[k];
+        306.444e-6, 306.569e-6, 297.743e-6, 261.490e-6, 209.106e-6, 148.674e-6, 84.150e-6, 31.801e-6, 6.385e-6,
+        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    foreach (gm_n_typical[k]) begin
+      gm_n[k] = gm_n_typical[k];
+      gm_p[k] = gm_p_typical[k];
+      share_n[k] = gm_n_typical[k] / (gm_n_typical[k] + gm_p_typical[k]);
+      share_p[k] = gm_p_typical[k] / (gm_n_typical[k] + gm_p_typical[k]);
+    end
     if (PARAMS != "") begin
       count = 0;
-      gm_points = 0;
+      points = 0;
+      filled = '{0, 0, 0, 0};
       fd = $fopen(PARAMS, "r");
       if (fd == 0) $fatal(1, "rrbuf_model: cannot open %s", PARAMS);
       while (!$feof(fd)) begin
@@ -60,55 +94,81 @@ module rrbuf_model #(
         if (n <= 0) continue;
         if (n != 2) $fatal(1, "rrbuf_model: %s: unparsed line \"%s\"", PARAMS, line);
         count++;
-        if (name.len() > 3 && name.substr(0, 2) == "gm_" && name.substr(3, 3) >= "0" && name.substr(3, 3) <= "9") begin
-          digits = name.substr(3, name.len() - 1);
-          index = digits.atoi();
-          if (index >= GM_POINTS_MAX) $fatal(1, "rrbuf_model: %s: %s is past the table", PARAMS, name);
-          gm_s[index] = value;
-          if (index + 1 > gm_points) gm_points = index + 1;
-        end else begin
-          // Icarus 13 matches no string in a case statement, so the names go through an if chain
-          if (name == "gm_cm_first") gm_cm_first = value;
-          else if (name == "gm_cm_step") gm_cm_step = value;
-          else if (name == "zt_ohm") zt_ohm = value;
-          else if (name == "ceff_f") ceff_f = value;
-          else if (name == "p2_hz") p2_hz = value;
-          else if (name == "slew_rise") slew_rise = value;
-          else if (name == "slew_fall") slew_fall = value;
-          else if (name == "swing_top_v") swing_top_v = value;
-          else if (name == "swing_bottom_v") swing_bottom_v = value;
-          else if (name == "lsb_v") lsb_v = value;
-          else if (name == "test_step_v") test_step_v = value;
-          else if (name == "step_ns") step_ns = value;
-          else $fatal(1, "rrbuf_model: %s: unknown parameter %s", PARAMS, name);
+        // Icarus 13 matches no string in a case statement, so the names go through an if chain
+        table_k = '{table_index(name, "gm_n"), table_index(name, "gm_p"), table_index(name, "share_n"),
+                    table_index(name, "share_p")};
+        index = -1;
+        foreach (table_k[t]) if (table_k[t] >= 0) index = table_k[t];
+        if (index >= 0) begin
+          if (index >= POINTS_MAX) $fatal(1, "rrbuf_model: %s: %s is past the table", PARAMS, name);
+          if (table_k[0] >= 0) gm_n[index] = value;
+          else if (table_k[1] >= 0) gm_p[index] = value;
+          else if (table_k[2] >= 0) share_n[index] = value;
+          else share_p[index] = value;
+          foreach (table_k[t]) if (table_k[t] >= 0) filled[t]++;
+          if (index + 1 > points) points = index + 1;
         end
+        else if (name == "cm_first") cm_first = value;
+        else if (name == "cm_step") cm_step = value;
+        else if (name == "zt_ohm") zt_ohm = value;
+        else if (name == "ceff_f") ceff_f = value;
+        else if (name == "p2_hz") p2_hz = value;
+        else if (name == "slew_rise") slew_rise = value;
+        else if (name == "slew_fall") slew_fall = value;
+        else if (name == "swing_top_v") swing_top_v = value;
+        else if (name == "swing_bottom_v") swing_bottom_v = value;
+        else if (name == "i_lsb_n") i_lsb_n = value;
+        else if (name == "i_lsb_p") i_lsb_p = value;
+        else if (name == "i_zero_n") i_zero_n = value;
+        else if (name == "i_zero_p") i_zero_p = value;
+        else if (name == "i_test_n") i_test_n = value;
+        else if (name == "i_test_p") i_test_p = value;
+        else if (name == "cmp_band_v") cmp_band_v = value;
+        else if (name == "step_ns") step_ns = value;
+        else $fatal(1, "rrbuf_model: %s: unknown parameter %s", PARAMS, name);
       end
       $fclose(fd);
-      if (gm_points == 0) $fatal(1, "rrbuf_model: %s has no gm table", PARAMS);
+      foreach (filled[k])
+        if (filled[k] != points) $fatal(1, "rrbuf_model: %s: the four tables need %0d points each", PARAMS, points);
+      if (points < 2) $fatal(1, "rrbuf_model: %s has no common-mode tables", PARAMS);
       $display("rrbuf_model: %0d parameters from %s", count, PARAMS);
     end
   end
 
-  // Input stage gm at common mode cm, linear between table points
-  function automatic real gm_at(input real cm);
+  // Entry K of table WHICH (0 gm_n, 1 gm_p, 2 share_n, 3 share_p)
+  function automatic real entry(input int which, input logic [5:0] k);
+    if (which == 0) return gm_n[k];
+    if (which == 1) return gm_p[k];
+    if (which == 2) return share_n[k];
+    return share_p[k];
+  endfunction
+
+  // Table WHICH at common mode cm, linear between points and held past the ends
+  function automatic real at_cm(input int which, input real cm);
     real position;
     int k;
-    position = (cm - gm_cm_first) / gm_cm_step;
-    if (gm_points < 2 || position <= 0.0) return gm_s[0];
-    if (position >= gm_points - 1) return gm_s[gm_points-1];
+    position = (cm - cm_first) / cm_step;
+    if (points < 2 || position <= 0.0) return entry(which, 6'd0);
+    if (position >= points - 1) return entry(which, 6'(points - 1));
     k = int'($floor(position));
-    return gm_s[k] + (position - k) * (gm_s[k+1] - gm_s[k]);
+    return entry(which, 6'(k)) + (position - k) * (entry(which, 6'(k + 1)) - entry(which, 6'(k)));
   endfunction
 
   // Loop state
   real x;          // the integrator's output, before the output pole
   real v_out;
   real decay1, decay2;
-  real inn, vd, i_limit, gm;
+  real inn, vd, i_in, i_limit;
+  real g_n, g_p, s_n, s_p;
   logic loaded = 1'b0;
 
-  // Look gm up only when the common mode moves
-  always @(inp, loaded) gm = gm_at(inp);
+  // Look the tables up only when the common mode moves
+  always @(inp, loaded) begin
+    g_n = at_cm(0, inp);
+    g_p = at_cm(1, inp);
+    s_n = at_cm(2, inp);
+    s_p = at_cm(3, inp);
+  end
 
   // Derive the step's decay factors once the parameters are in
   initial begin
@@ -121,7 +181,18 @@ module rrbuf_model #(
   end
 
   assign out = v_out;
-  assign cmp = test & (v_out > vdd / 2.0);
+
+  // Comparator, auto-zeroed while PRE is high: it holds OUT's level at PRE's fall and trips once OUT has moved
+  // cmp_band_v away from it. Inside the band, and while PRE is high, its output is unknown.
+  real v_zero;
+  always @(negedge pre) v_zero <= v_out;
+  always_comb begin
+    if (!test) cmp = 1'b0;
+    else if (pre !== 1'b0) cmp = 1'bx;
+    else if (v_out > v_zero + cmp_band_v) cmp = 1'b1;
+    else if (v_out < v_zero - cmp_band_v) cmp = 1'b0;
+    else cmp = 1'bx;
+  end
 
   always begin
     #(step_ns);
@@ -131,12 +202,15 @@ module rrbuf_model #(
     else if (pre) inn = v_out;
     else inn = inp;
 
-    // Sum the differential input, offset and trim
-    vd = inp - inn + vos + (real'(d) - 32.0) * lsb_v + (test ? test_step_v : 0.0);
+    // Sum the pairs' currents, each DAC's current at its pair's share, and the test-mode units
+    vd = inp - inn;
+    i_in = g_n * (vd + vos_n) + g_p * (vd + vos_p)
+        + s_n * ((real'(d[11:6]) - 32.0) * i_lsb_n + i_zero_n + (test ? i_test_n : 0.0))
+        + s_p * ((real'(d[5:0]) - 32.0) * i_lsb_p + i_zero_p + (test ? i_test_p : 0.0));
 
     // Integrate the slew-limited input current on the Miller capacitance, leaking through zt_ohm to mid-supply
-    i_limit = ceff_f * (vd > 0.0 ? slew_rise : slew_fall);
-    x = vdd / 2.0 + zt_ohm * i_limit * $tanh(gm * vd / i_limit) * (1.0 - decay1)
+    i_limit = ceff_f * (i_in > 0.0 ? slew_rise : slew_fall);
+    x = vdd / 2.0 + zt_ohm * i_limit * $tanh(i_in / i_limit) * (1.0 - decay1)
         + (x - vdd / 2.0) * decay1;
 
     // Hold the swing at each rail

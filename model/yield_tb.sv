@@ -16,16 +16,17 @@ module yield_tb;
   logic rst_n = 1'b0;
   logic test = 1'b0;
   logic cmp, pre, done, range_err, finished, range_seen;
-  logic [5:0] code, fuse;
-  logic [5:0] trim_in = 6'd0;
+  logic [11:0] code, fuse;
+  logic [11:0] trim_in = 12'd0;
   int offsets, results, index, clocks, n;
 
   rrbuf_model #(.PARAMS("model.params")) buffer (
-      .vdd(VDD), .inp(inp), .fb(out), .vos(vos), .test(test), .pre(pre), .d(code), .out(out), .cmp(cmp)
+      .vdd(VDD), .inp(inp), .fb(out), .vos_n(vos), .vos_p(vos), .test(test), .pre(pre), .d(code), .out(out),
+      .cmp(cmp)
   );
 
   rrbuf_trim #(.PRE_CLK(PRE_CLK), .WAIT(WAIT)) engine (
-      .clk(clk), .rst_n(rst_n), .test(test), .cmp(cmp), .trim_in(trim_in), .code(code), .pre(pre),
+      .clk(clk), .rst_n(rst_n), .test(test), .tsel(2'b00), .cmp(cmp), .trim_in(trim_in), .code(code), .pre(pre),
       .fuse(fuse), .done(done), .range_err(range_err)
   );
 
@@ -47,7 +48,7 @@ module yield_tb;
 
       // Apply the die's offset with the fuse word unblown
       vos = offset;
-      trim_in = 6'd0;
+      trim_in = 12'd0;
       #(10000.0);
 
       // Search: raise TEST and wait for done
@@ -60,13 +61,14 @@ module yield_tb;
       end
 
       // Blow the fuse word, leave test mode and measure the trimmed offset as a follower
-      n = code;
+      n = code[5:0];
       range_seen = range_err;
       trim_in = fuse;
       test = 1'b0;
       #(10000.0);
       residual = out - inp;
-      $fdisplay(results, "%0d %.9e %0d %0d %0d %0d %.9e", index, offset, finished, n, trim_in, range_seen, residual);
+      $fdisplay(results, "%0d %.9e %0d %0d %0d %0d %.9e", index, offset, finished, n, trim_in[5:0], range_seen,
+                residual);
       index++;
     end
     $fclose(offsets);

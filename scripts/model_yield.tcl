@@ -23,6 +23,23 @@ proc read_params {file} {
     return $params
 }
 
+# The input-referred step of both DACs at one code at mid-supply, from the model's tables at their point VDD/2
+proc mid_lsb {params vdd file} {
+    foreach name {cm_first cm_step i_lsb_n i_lsb_p} {
+        if {![dict exists $params $name]} {
+            error "$file has no $name"
+        }
+    }
+    set k [expr {round(($vdd / 2.0 - [dict get $params cm_first]) / [dict get $params cm_step])}]
+    foreach name {gm_n gm_p share_n share_p} {
+        if {![dict exists $params ${name}_$k]} {
+            error "$file has no ${name}_$k, the table's point at mid-supply"
+        }
+        set $name [dict get $params ${name}_$k]
+    }
+    return [expr {($share_n * [dict get $params i_lsb_n] + $share_p * [dict get $params i_lsb_p]) / ($gm_n + $gm_p)}]
+}
+
 # Write PARAMS to FILE with the integration step set to STEP_NS
 proc write_params {file params step_ns} {
     dict set params step_ns $step_ns
@@ -64,10 +81,7 @@ set out [file normalize $out]
 
 meas::run_post {
     set params [read_params $params_file]
-    if {![dict exists $params lsb_v]} {
-        error "$params_file has no lsb_v"
-    }
-    set lsb [dict get $params lsb_v]
+    set lsb [mid_lsb $params $vdd $params_file]
     file delete -force $out
     file mkdir $out
 
