@@ -109,7 +109,7 @@ rtl-mutants: | build
 	tests/rtl/mutants.sh
 
 # The logic bench around the model and the reset test, outside signoff; it needs model/rrbuf_model.sv.
-logic: | build
+logic: $(PARAMS) | build
 	mkdir -p build/logic/run
 	SIGNOFF_DIR=$(CURDIR)/build/logic/run tclsh benches/logic.tcl | tee build/logic/run/figures.txt
 	@grep -qx 'failures = 0' build/logic/run/figures.txt && grep -qx 'reset_unknowns = 0' build/logic/run/figures.txt \
@@ -150,7 +150,7 @@ meas-test:
 # The trim engine through the kit's stock OpenROAD flow (flow/flow.tcl), outside the sign-off. Every result, report
 # and log goes to build/flow/; FLOW_CORES (default 2) sets the flow's threads.
 FLOW_WORK := build/flow
-flow:
+flow: $(PARAMS)
 	tclsh flow/flow.tcl $(FLOW_WORK)
 
 # The routed engine's picture for the documents (doc/rrbuf_trim.png), from a fresh run of the flow.

@@ -1,15 +1,20 @@
 # logic.tcl -- rrbuf trim engine logic bench and reset test
 
 source [file join [file dirname [file normalize [info script]]] .. scripts meas.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts flow_meas.tcl]
 
 set ROOT [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 
-# Compile SOURCES into DIR/NAME.vvp with Icarus; error on a failed compile
-proc compile {dir name sources} {
+# Compile SOURCES into DIR/NAME.vvp with Icarus, the top's PRE_CLK and WAIT from PARAMS; error on a failed compile
+proc compile {dir name top params sources} {
     set vvp [file join $dir $name.vvp]
     set log [file join $dir $name.compile.log]
     file delete -force $vvp
-    set rc [catch {exec iverilog -g2012 -Wall -o $vvp {*}$sources >& $log} msg]
+    set defines {}
+    dict for {key value} $params {
+        lappend defines -P$top.$key=$value
+    }
+    set rc [catch {exec iverilog -g2012 -Wall {*}$defines -o $vvp {*}$sources >& $log} msg]
     if {$rc || ![file isfile $vvp]} {
         error "iverilog failed on $name ($msg); see $log"
     }
@@ -43,6 +48,8 @@ meas::run_post {
             error "$tool is not on PATH"
         }
     }
+    set params [flow::params_stamp [file join $ROOT build params.stamp]]
+    puts "logic: PRE_CLK = [dict get $params PRE_CLK], WAIT = [dict get $params WAIT] (build/params.stamp)"
     set rtl [file join $ROOT rtl rrbuf_trim.sv]
     set model [file join $ROOT model rrbuf_model.sv]
     foreach f [list $rtl $model] {
@@ -53,13 +60,13 @@ meas::run_post {
 
     # Logic bench around the model
     puts "logic: compiling tests/logic/tb_rrbuf_logic.sv with the model"
-    compile $dir logic [list [file join $ROOT tests logic tb_rrbuf_logic.sv] $rtl $model]
+    compile $dir logic tb_rrbuf_logic $params [list [file join $ROOT tests logic tb_rrbuf_logic.sv] $rtl $model]
     puts "logic: running the searches"
     set failures [meas::sim_count [run $dir logic] failures]
 
     # Reset test
     puts "logic: compiling tests/logic/tb_rrbuf_reset.sv"
-    compile $dir reset [list [file join $ROOT tests logic tb_rrbuf_reset.sv] $rtl]
+    compile $dir reset tb_rrbuf_reset $params [list [file join $ROOT tests logic tb_rrbuf_reset.sv] $rtl]
     puts "logic: running the reset sequences"
     set unknowns [meas::sim_count [run $dir reset] reset_unknowns]
 

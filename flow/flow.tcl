@@ -26,6 +26,14 @@ if {[string first [file normalize $env(FLOW_HOME)] $work] == 0} {
     exit 1
 }
 
+# Read the engine's parameters
+# The stamp is the one that make writes for the co-simulated engine, so the routed netlist has the same counters.
+source [file join $here .. scripts flow_meas.tcl]
+if {[catch {flow::params_stamp [file normalize [file join $here .. build params.stamp]]} params]} {
+    puts stderr "flow: error: $params"
+    exit 1
+}
+
 # Empty the work folder
 # Only a folder of an earlier run (it holds flow.log) or an empty one is emptied, never another folder by mistake.
 if {[file isdirectory $work] && [llength [glob -nocomplain -directory $work *]] > 0
@@ -51,8 +59,10 @@ if {![regexp {^[1-9][0-9]*$} $cores]} {
     exit 1
 }
 set log [file join $work flow.log]
-set args [list -f $makefile DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work NUM_CORES=$cores]
-puts "flow: rrbuf_trim on sky130hd in $work, $cores cores, log in $log"
+set args [list -f $makefile DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work NUM_CORES=$cores \
+              "VERILOG_TOP_PARAMS=PRE_CLK [dict get $params PRE_CLK] WAIT [dict get $params WAIT]"]
+puts "flow: rrbuf_trim on sky130hd in $work, $cores cores, PRE_CLK [dict get $params PRE_CLK],\
+      WAIT [dict get $params WAIT], log in $log"
 foreach stage {synth floorplan place cts route finish drc} {
     set start [clock seconds]
     if {[catch {exec -ignorestderr sh -c {cd "$0" && exec make "$@"} $work {*}$args $stage \

@@ -38,8 +38,8 @@ module rrbuf_model #(
   real i_lsb_p = 0.2257e-6;            // A, DAC_P's
   real i_zero_n = 0.0;                 // A, DAC_N's current at code 32, full share
   real i_zero_p = 0.0;                 // A, DAC_P's
-  real i_test_n = -0.05643e-6;         // A, DAC_N's test-mode unit, full share
-  real i_test_p = -0.05643e-6;         // A, DAC_P's
+  real i_test_n = -0.11285e-6;         // A, DAC_N's test-mode unit, full share
+  real i_test_p = -0.11285e-6;         // A, DAC_P's
   real cmp_band_v = 5.0e-3;            // V, OUT's move from its level at PRE's fall that trips CMP
   real step_ns = 2.0;                  // ns, integration step
 

@@ -4,7 +4,23 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 namespace eval flow {
-    namespace export drc_count antenna_count drc_report_count route_violations gds_drc_count slacks
+    namespace export drc_count antenna_count drc_report_count route_violations gds_drc_count slacks params_stamp
+}
+
+# params_stamp PATH -> dict PRE_CLK WAIT: the engine's parameters as make wrote them ("PRE_CLK=n WAIT=n", each at
+# least 1). Errors: a missing file, any other text.
+proc flow::params_stamp {path} {
+    if {![file isfile $path]} {
+        error "no $path: run make first, which writes the engine's PRE_CLK and WAIT there"
+    }
+    set fh [open $path r]
+    set text [string trim [read $fh]]
+    close $fh
+    if {![regexp {^PRE_CLK=([0-9]+) WAIT=([0-9]+)$} $text -> pre_clk wait]
+        || [scan $pre_clk %d] < 1 || [scan $wait %d] < 1} {
+        error "$path: unparsed \"$text\" (want PRE_CLK=n WAIT=n, each at least 1)"
+    }
+    return [dict create PRE_CLK [scan $pre_clk %d] WAIT [scan $wait %d]]
 }
 
 # drc_count LOG -> the violations that detailed routing left after its last iteration (the last

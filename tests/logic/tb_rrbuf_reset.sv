@@ -12,17 +12,18 @@ module tb_rrbuf_reset;
   localparam real SAMPLE     = 50.0;    // output check interval, ns
 
   // Inputs start unknown; each sequence drives only what a tester or the analog side would
-  logic       clk;
-  logic       clk_run = 1'b0;
-  logic       rst_n;
-  logic       test = 1'b0;
-  logic       cmp;
-  logic [5:0] trim_in;
-  logic [5:0] code, fuse;
-  logic       pre, done, range_err;
+  logic        clk;
+  logic        clk_run = 1'b0;
+  logic        rst_n;
+  logic        test = 1'b0;
+  logic [1:0]  tsel;
+  logic        cmp;
+  logic [11:0] trim_in;
+  logic [11:0] code, fuse;
+  logic        pre, done, range_err;
 
   // Every output bit in one vector: Icarus 13 reads $isunknown of a concatenation as 1, so bits are tested singly
-  logic [14:0] outs;
+  logic [26:0] outs;
   assign outs = {range_err, done, fuse, pre, code};
 
   rrbuf_trim #(
@@ -32,6 +33,7 @@ module tb_rrbuf_reset;
       .clk      (clk),
       .rst_n    (rst_n),
       .test     (test),
+      .tsel     (tsel),
       .cmp      (cmp),
       .trim_in  (trim_in),
       .code     (code),
@@ -46,20 +48,20 @@ module tb_rrbuf_reset;
   // Output checks: from the assertion of reset to the end of each sequence, every SAMPLE ns and at every change
   string       sequence_name = "";
   logic        watching = 1'b0;
-  logic [14:0] seen = '0;
+  logic [26:0] seen = '0;
   int          unknowns = 0;
   int          sequences = 0;
 
   function automatic string bit_name(input int i);
-    if (i < 6) return $sformatf("code[%0d]", i);
-    if (i == 6) return "pre";
-    if (i < 13) return $sformatf("fuse[%0d]", i - 7);
-    if (i == 13) return "done";
+    if (i < 12) return $sformatf("code[%0d]", i);
+    if (i == 12) return "pre";
+    if (i < 25) return $sformatf("fuse[%0d]", i - 13);
+    if (i == 25) return "done";
     return "range_err";
   endfunction
 
   task automatic check_outputs();
-    for (int i = 0; i < 15; i++) begin
+    for (int i = 0; i < 27; i++) begin
       if (watching && outs[i] !== 1'b0 && outs[i] !== 1'b1 && !seen[i]) begin
         seen[i] = 1'b1;
         unknowns++;
@@ -102,8 +104,8 @@ module tb_rrbuf_reset;
 
   initial begin
     // Power-up with the clock undriven
-    begin_sequence("power-up with test low, clock undriven in reset, then running at release");
-    trim_in = 6'd0;
+    begin_sequence("power-up with test low, clock undriven in reset, then running at release, tsel unknown");
+    trim_in = 12'd0;
     #10;
     assert_reset();
     #(3 * TCLK);
@@ -116,11 +118,12 @@ module tb_rrbuf_reset;
     end_sequence();
 
     // Test high through reset with the fuse word left unknown: a search starts at release
-    begin_sequence("test high through reset, trim_in unknown, clock running at release");
+    begin_sequence("test high through reset, tsel 00, trim_in unknown, clock running at release");
     cmp = 1'bx;
     cmp_live = 1'b0;
+    tsel = 2'b00;
     test = 1'b1;
-    trim_in = 6'bx;
+    trim_in = 12'bx;
     clocks(2);
     assert_reset();
     clocks(4);
@@ -128,14 +131,35 @@ module tb_rrbuf_reset;
     cmp_live = 1'b1;
     clocks(SEARCH_CLK + 10);
     if (!done) $display("note: no done after the search (outputs are still checked)");
-    trim_in = 6'd0;
+    trim_in = 12'd0;
     #10;
     test = 1'b0;
     clocks(4);
     end_sequence();
 
+    // Each pair mode and the refused one through reset, the fuse word known: it is read at the search's start
+    for (int m = 1; m < 4; m++) begin
+      begin_sequence($sformatf("test high through reset, tsel %b, clock running at release", 2'(m)));
+      cmp = 1'bx;
+      cmp_live = 1'b0;
+      tsel = 2'(m);
+      trim_in = 12'hA5C;
+      test = 1'b1;
+      clocks(2);
+      assert_reset();
+      clocks(4);
+      rst_n = 1'b1;
+      cmp_live = 1'b1;
+      clocks(SEARCH_CLK + 10);
+      if (!done) $display("note: no done after the search (outputs are still checked)");
+      test = 1'b0;
+      tsel = 2'bx;
+      clocks(4);
+      end_sequence();
+    end
+
     // Clock stopped low across release
-    begin_sequence("test low, clock stopped low at release");
+    begin_sequence("test low, clock stopped low at release, tsel unknown");
     cmp_live = 1'b0;
     cmp = 1'bx;
     clocks(2);
@@ -151,14 +175,15 @@ module tb_rrbuf_reset;
     end_sequence();
 
     // Clock stopped high across release, test high
-    begin_sequence("test high, clock stopped high at release, trim_in unknown");
+    begin_sequence("test high, tsel 00, clock stopped high at release, trim_in unknown");
     cmp_live = 1'b0;
     cmp = 1'bx;
     @(posedge clk);
     clk_run = 1'b0;
     #(TCLK / 4.0);
+    tsel = 2'b00;
     test = 1'b1;
-    trim_in = 6'bx;
+    trim_in = 12'bx;
     assert_reset();
     #(3 * TCLK);
     rst_n = 1'b1;
@@ -167,15 +192,16 @@ module tb_rrbuf_reset;
     clk = 1'b0;
     clk_run = 1'b1;
     clocks(SEARCH_CLK + 10);
-    trim_in = 6'd0;
+    trim_in = 12'd0;
     #10;
     test = 1'b0;
     clocks(4);
     end_sequence();
 
     // Reset in mid-search, test held high
-    begin_sequence("reset in mid-search with test high, clock running");
+    begin_sequence("reset in mid-search with test high, tsel 01, clock running");
     cmp_live = 1'b1;
+    tsel = 2'b01;
     test = 1'b1;
     clocks(100);
     #(TCLK / 7.0);

@@ -184,6 +184,31 @@ group slack_bad {
     raises "empty log" {flow::slacks "" slow} "*names 0 corners*"
 }
 
+# ================================================================ parameter stamp
+
+group params_stamp {
+    set f [file join $gen params.stamp]
+    set fh [open $f w]
+    puts $fh "PRE_CLK=7 WAIT=12"
+    close $fh
+    set p [flow::params_stamp $f]
+    ok "PRE_CLK read" {[dict get $p PRE_CLK] == 7}
+    ok "WAIT read, not swapped" {[dict get $p WAIT] == 12}
+    set fh [open $f w]
+    puts $fh "PRE_CLK=05 WAIT=030"
+    close $fh
+    set p [flow::params_stamp $f]
+    ok "leading zeros read as decimal" {[dict get $p PRE_CLK] == 5 && [dict get $p WAIT] == 30}
+    raises "a missing stamp" {flow::params_stamp [file join $gen none.stamp]} "*no *none.stamp: run make first*"
+    foreach {name text} {"order swapped" "WAIT=30 PRE_CLK=5" "WAIT missing" "PRE_CLK=5" "not a number" \
+                         "PRE_CLK=5 WAIT=3x" "WAIT of 0" "PRE_CLK=5 WAIT=0" "empty" ""} {
+        set fh [open $f w]
+        puts $fh $text
+        close $fh
+        raises "garbled: $name" {flow::params_stamp $f} "*unparsed*"
+    }
+}
+
 # ================================================================ scripts
 
 group scripts {
