@@ -35,7 +35,7 @@ module model_tb;
   localparam int TONES = 35;
 
   real low, high, out_0, out_63, out_mid, out_test, fb_dc, f_hz, t0;
-  real dc_error, gain;
+  real gain, tau_ns;
   real levels[3], base[3], moved;
   int steps_per_period, fd, n;
   int settings[4][3] = '{'{0, 0, 32}, '{0, 63, 32}, '{1, 32, 0}, '{1, 32, 63}};  // DAC (0 n, 1 p), DN, DP
@@ -43,13 +43,21 @@ module model_tb;
   initial begin
     fb_tone = 0.0;
 
-    // Measure DC gain from the follower's error slope
-    settle(VDD / 2.0 - 0.2, 20000.0, low);
-    settle(VDD / 2.0 + 0.2, 20000.0, high);
-    dc_error = 1.0 - (high - low) / 0.4;
-    if (dc_error <= 0.0) $fatal(1, "model_tb: follower error slope %g is not positive", dc_error);
-    gain = (1.0 - dc_error) / dc_error;
+    // Measure DC gain with the loop open at FB, 1 uV either side of the follower's DC point at mid-supply
+    // The follower's error slope would also carry the offset that the DACs' shares move with the common mode.
+    settle(MID, 20000.0, fb_dc);
+    tau_ns = dut.zt_ohm * dut.ceff_f * 1.0e9;
+    follow = 1'b0;
+    fb_tone = fb_dc - 1.0e-6;
+    #(8.0 * tau_ns);
+    high = out;
+    fb_tone = fb_dc + 1.0e-6;
+    #(8.0 * tau_ns);
+    low = out;
+    gain = (high - low) / 2.0e-6;
+    if (gain <= 1.0) $fatal(1, "model_tb: open-loop gain %g is not above 1", gain);
     $display("dc_gain_db = %.6f", 20.0 * $log10(gain));
+    follow = 1'b1;
 
     // Measure the trim step of both DACs at one code and the test-mode units at mid-supply
     d = {6'd0, 6'd0};
