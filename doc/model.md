@@ -8,25 +8,45 @@ its unity-gain bandwidth within 10% of the transistors' at every corner (row `mo
 
 ## Equations
 
-The model is a two-pole loop with a slew-limited input stage. In each step it evaluates:
+The model is a two-pole loop with a slew-limited input stage, two input pairs with their own gm and offset, and
+one trim DAC for each pair whose current reaches the folding nodes in that pair's share. In each step it evaluates:
 
     INN  = FB                                   TEST = 0
          = OUT                                  TEST = 1, PRE = 1 (follower preset)
          = INP                                  TEST = 1, PRE = 0 (loop open, comparator)
-    vd   = INP - INN + vos + (code - 32) lsb_v + TEST test_step_v
-    i1   = I_lim tanh(gm(INP) vd / I_lim),      I_lim = ceff_f slew_rise (vd > 0), ceff_f slew_fall (vd < 0)
+    vd   = INP - INN
+    i    = gm_N(cm) (vd + vos_n) + gm_P(cm) (vd + vos_p)
+           + s_N(cm) ((DN - 32) i_lsb_n + i_zero_n + TEST i_test_n)
+           + s_P(cm) ((DP - 32) i_lsb_p + i_zero_p + TEST i_test_p),      cm = INP
+    i1   = I_lim tanh(i / I_lim),               I_lim = ceff_f slew_rise (i > 0), ceff_f slew_fall (i < 0)
     ceff_f dx/dt = i1 - (x - VDD/2) / zt_ohm,   x held within swing_bottom_v .. VDD - swing_top_v
     dOUT/dt = 2 pi p2_hz (x - OUT)
-    CMP  = TEST and (OUT > VDD/2)
 
-so the DC loop gain is gm zt_ohm, the dominant pole is 1 / (2 pi zt_ohm ceff_f), and the unity-gain bandwidth is
-close to gm / (2 pi ceff_f). In a follower (FB tied to OUT) the output settles at
-OUT = INP + vos + (code - 32) lsb_v, so a higher code raises OUT - INP. In test mode the half-LSB unit adds
-test_step_v (about -lsb_v / 2), so a search ends at code 32 - round(vos / lsb_v) for offsets inside the span.
-gm is interpolated linearly in a table over the input common mode, which carries the hand-over of the N and P
-pairs. Both states are advanced with exact exponential steps of step_ns, the inputs held over each step, so a
-step longer than the output pole's time constant stays stable. At the default 2 ns step, 222 us of simulated time
-(a six-decision trim search) takes about 0.3 s of Icarus time.
+so the DC loop gain is (gm_N + gm_P) zt_ohm, the dominant pole is 1 / (2 pi zt_ohm ceff_f), and the unity-gain
+bandwidth is close to (gm_N + gm_P) / (2 pi ceff_f). In a follower each DAC moves OUT - INP by
+s (code - 32) i_lsb / (gm_N + gm_P), so DAC_P's correction holds at the bottom of the input range and fades where
+the P pair hands over, and DAC_N's the other way round. A pair's offset shows in the same proportion,
+gm_N / (gm_N + gm_P) and gm_P / (gm_N + gm_P). The DACs' output lines are steered by a replica of the stage, so s_N
+and s_P are measured on the DACs and not taken from the pairs' gm. In test mode each DAC adds its half-LSB unit,
+i_test (about -i_lsb / 2), so a search ends at code 32 - round(offset / step) for offsets inside the span, with the
+step of the searched DACs at the search's input.
+
+Every table is interpolated linearly over the input common mode and held past its ends. Both states are advanced
+with exact exponential steps of step_ns, the inputs held over each step, so a step longer than the output pole's
+time constant stays stable. At the default 2 ns step, 222 us of simulated time (a six-decision trim search) takes
+about 0.3 s of Icarus time.
+
+The comparator is auto-zeroed while PRE is high, as the transistors' is. At PRE's fall it holds OUT's level, and
+once the loop is open it trips when OUT has moved cmp_band_v away from that level:
+
+    CMP = 0                 TEST = 0
+        = unknown (X)       TEST = 1 and PRE = 1, or |OUT - OUT(PRE's fall)| <= cmp_band_v
+        = 1                 OUT > OUT(PRE's fall) + cmp_band_v
+        = 0                 OUT < OUT(PRE's fall) - cmp_band_v
+
+so a decision takes the time that the open loop needs to move OUT by the band, which grows as the residual
+offset shrinks. An engine that samples CMP before that time reads X, which the logic bench counts as a failure.
+cmp_band_v is 5 mV until the comparator's own block run gives it.
 
 ## Ports
 
@@ -36,34 +56,45 @@ step longer than the output pole's time constant stays stable. At the default 2 
 | vdd | input real | supply, V |
 | inp | input real | INP, V |
 | fb | input real | FB, V (tie it to out for a follower) |
-| vos | input real | this die's input-referred offset before trim, V |
+| vos_n | input real | this die's N pair offset before trim, input-referred, V |
+| vos_p | input real | this die's P pair offset before trim, input-referred, V |
 | test | input logic | TEST |
 | pre | input logic | PRE, read only while test is 1 |
-| d[5:0] | input logic | trim code D5..D0, 32 is mid-scale |
+| d[11:0] | input logic | trim code, {DN5..DN0, DP5..DP0}, 32 is mid-scale on each half |
 | out | output real | OUT, V |
-| cmp | output logic | CMP |
+| cmp | output logic | CMP, unknown until the comparator has decided |
+
+An offset of the summing stage is one that both pairs share: give vos_n and vos_p the same value.
 
 Icarus 13 does not bind a parameter of the instantiating module to PARAMS (`Unable to bind variable`), so you
 must pass a string literal, for example `rrbuf_model #(.PARAMS("model.params")) buffer (...)`. The model prints
 `rrbuf_model: N parameters from FILE` when it has read the file, and stops with `$fatal` on a file it cannot open,
-an unparsed line or an unknown name.
+an unparsed line, an unknown name or tables of unequal length.
 
 ## Parameters
 
 | name | unit | block run in benches/model.tcl |
 |---|---|---|
-| gm_0, gm_1, ... | S | the input stage's short-circuit transconductance (folding nodes held at AC ground, as benches/input_gm.sp reads it), one AC run a level from gm_cm_first in steps of gm_cm_step up to VDD - 0.1 V |
-| gm_cm_first, gm_cm_step | V | 0.1 and 0.05 |
+| gm_n_0, gm_n_1, ... | S | the N pair's short-circuit transconductance, from the differential current of its drains NDA and NDB (folding nodes held at AC ground, as benches/input_gm.sp reads them), one AC run a level from cm_first in steps of cm_step up to VDD - 0.1 V |
+| gm_p_0, gm_p_1, ... | S | the P pair's, from its drains PDA and PDB in the same runs |
+| share_n_0, ... | | DAC_N's current step into the folding nodes at each level, over i_lsb_n |
+| share_p_0, ... | | DAC_P's, over i_lsb_p |
+| cm_first, cm_step | V | 0.1 and 0.05 |
+| i_lsb_n, i_lsb_p | A | the DAC's largest step over the levels, from its differential current into NDA, NDB, PDA and PDB at codes 0 and 63 (both DACs at once, the other DAC's current read on its own ammeters), in a DC sweep of the follower's input |
+| i_zero_n, i_zero_p | A | the DAC's current at code 32, at the level where its share is 1 |
+| i_test_n, i_test_p | A | the change of that current when TEST rises |
 | zt_ohm | Ohm | the summing and output stages' transimpedance at 10 Hz, from a unit of differential current split over the folding nodes NDA, NDB, PDA, PDB to OUT with INN at AC ground |
 | ceff_f | F | the capacitance that gives that transimpedance's magnitude at 100 kHz with one pole |
 | p2_hz | Hz | the second pole that gives the transimpedance's phase at gm / (2 pi ceff_f) |
 | slew_rise, slew_fall | V/s | the 10% to 90% slew of a 0.2 V to 1.6 V follower step and back, whole buffer |
 | swing_top_v, swing_bottom_v | V | the follower's output with the input at VDD and at 0, whole buffer, full load |
-| lsb_v | V | minus the trim DAC's differential current step from code 0 to 63, over 63, over gm at mid-supply |
-| test_step_v | V | minus the change of that current when TEST rises at code 32, over gm at mid-supply |
+| cmp_band_v | V | 5e-3 |
 | step_ns | ns | integration step, 2 |
 
-None of these is the loop's unity-gain bandwidth: the bench finds that on the model's own response.
+Every current is signed as the pairs' current that raises OUT. The deck's core is the body of cells/rrbuf.spice
+without its test mux, with an ammeter between each folding node and the input stage and each DAC
+(scripts/model_trim.tcl, tested by `make model-trim-test`). None of these is the loop's unity-gain bandwidth: the
+bench finds that on the model's own response.
 
 ## The model bench
 
@@ -72,41 +103,32 @@ You run it at one corner with
     signoff sim signoff/rrbuf.toml model --corner typical --samples 0
 
 It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn blocks from their extracted
-layouts), one ngspice run at a time, writes model.params in its run folder, and runs the transistor loop at
-mid-supply exactly as the loop bench does (benches/cmsweep.sp at VDD/2). Then it compiles the model with
-benches/model_tb.sv and runs it in Icarus. The testbench measures the model's DC gain from the follower's error at
-VDD/2 - 0.2 V and VDD/2 + 0.2 V, its trim step from codes 0 and 63, its test-mode step, its swing, a 0.2 V to
-1.6 V step and back, and finally breaks the loop at FB at the follower's DC point and applies 1 mV tones from
-1 MHz to 50 MHz, 20 a decade, each a whole number of model steps a period. The UGB is where -OUT/FB, read over
-whole periods, first falls through 1. The bench exits non-zero when any simulation fails, a value cannot be read
-or the model did not read every parameter.
+layouts), one ngspice run at a time, writes model.params in its run folder, runs the transistor loop at
+mid-supply exactly as the loop bench does (benches/cmsweep.sp at VDD/2), and runs the whole buffer as a follower
+with each DAC at codes 0 and 63 against both at 32 at INP = 0.1 V, VDD/2 and VDD - 0.1 V. Then it compiles the
+model with benches/model_tb.sv and runs it in Icarus. The testbench measures the model's DC gain with its loop
+open at FB, 1 uV either side of the follower's DC point, its trim step of both DACs from codes 0 and 63 and its
+test-mode step at mid-supply, the same trim corrections as the transistors', its swing, a 0.2 V to 1.6 V step and
+back, and finally breaks the loop at FB at the follower's DC point and applies 1 mV tones from 1 MHz to 50 MHz, 20
+a decade, each a whole number of model steps a period. The UGB is where -OUT/FB, read over whole periods, first
+falls through 1. The bench exits non-zero when any simulation fails, a value cannot be read or the model did not
+read every parameter.
 
-Figures of `make model-corners` (the bench at each corner, 2 cores) at commit 8132a83. Figures named model_ are
-measured on the model; the others are from the transistors.
+| figure | meaning |
+|---|---|
+| ugb_err_pct | the model's UGB against the transistors', in percent of theirs (row model_ugb, at most 10) |
+| trim_err_pct | the largest difference between the model's and the transistors' trim correction, over DAC_N and DAC_P at codes 0 and 63 and INP = 0.1 V, VDD/2 and VDD - 0.1 V, in percent of the transistors' largest correction by the same DAC and code |
+| corr_D_C_K_mv, model_corr_D_C_K_mv | each correction (DAC D at code C, input K of the three), transistors and model |
+| gm_n_mid_us, gm_p_mid_us | each pair's gm at mid-supply |
+| i_lsb_n_na, i_lsb_p_na | each DAC's step at full share |
 
-| figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| UGB error, % (`ugb_err_pct`, row model_ugb, at most 10) | 1.9604 | 1.5687 | 3.117 |
-| model UGB, MHz (`model_ugb_mhz`) | 10.763 | 8.0796 | 14.373 |
-| transistor UGB, MHz (`ugb_mhz`) | 10.978 | 8.2083 | 14.835 |
-| model DC gain, dB (`model_dc_gain_db`) | 88.159 | 91.825 | 82.49 |
-| transistor DC gain, dB (`dc_gain_db`) | 87.879 | 91.754 | 82.374 |
-| model trim step, mV (`model_lsb_mv`) | 0.69884 | 0.5976 | 0.82297 |
-| model test-mode step, mV (`model_test_step_mv`) | -0.34942 | -0.29875 | -0.41154 |
-| model slew, rising, V/us (`model_slew_rise_v_per_us`) | 5.8041 | 3.7944 | 8.9169 |
-| model slew, falling, V/us (`model_slew_fall_v_per_us`) | 7.0158 | 4.3556 | 11.426 |
-| model output with INP at VDD, V (`model_out_high_v`) | 1.7633 | 1.663 | 1.862 |
-| model output with INP at 0, V (`model_out_low_v`) | 0.000885 | 0.000625 | 0.003016 |
-| gm at mid-supply, uS (`gm_mid_us`) | 306.44 | 258.05 | 362.17 |
-| zt_ohm, MOhm (`zt_mohm`) | 81.728 | 150.86 | 36.753 |
-| ceff_f, pF (`ceff_pf`) | 4.534 | 5.0842 | 4.0148 |
-| p2_hz, MHz (`p2_mhz`) | 302.92 | 270.51 | 322.56 |
-| bench time, s (`run_s`) | 17.304 | 20.549 | 23.551 |
-
-The model's UGB sits 1.5% to 3% below the transistors'. The transistors' transimpedance rises about 1% above its one-pole
-line near 10 MHz, which the fit at 100 kHz leaves out.
+A correction is scaled by the largest of its DAC and code because a DAC has almost no correction at the end of
+the range where its pair is off, and a percentage of that would measure nothing.
 
 ## Records from the model
+
+The records below were made with the model of one trim DAC at commit 8132a83, before the pair trim, and their
+figures belong to that model. Rerun them with the targets below for the present one.
 
 These targets run outside CI on 2 cores (`MODEL_JOBS`). Every figure in this section is from the model, with
 parameters from the block runs of `make model-corners` at commit 8132a83.
@@ -206,9 +228,8 @@ faulty block and both UGBs move together. It catches a model that no longer desc
 
 ## What the model leaves out
 
-The comparator trips exactly at VDD/2 and the preset leaves OUT at INP plus the residual offset, so a decision in
-the model is immediate. The transistors' CMP gate trips elsewhere, and their slowest decision is tens of
-microseconds (doc/mismatch.md). The model has no offset against common mode or temperature (vos is an input), no
-noise, no DAC nonlinearity (the trim step is uniform) and no supply dependence beyond the swing and the VDD/2
-references. The transimpedance is measured with the input stage's signal split evenly over the two pairs, as at
-mid-supply, so the model's UGB near the rails follows the gm table only.
+The comparator's band is a parameter, not yet measured on the comparator itself, and it has no delay of its own
+beyond the time that OUT takes to cross the band. The pairs' offsets are inputs and do not move with temperature,
+and the model has no noise, no DAC nonlinearity (each DAC's step is uniform) and no supply dependence beyond the
+swing and the VDD/2 references. The transimpedance is measured with the input stage's signal split evenly over the
+two pairs, as at mid-supply, so the model's UGB near the rails follows the gm tables only.
