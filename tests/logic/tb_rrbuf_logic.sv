@@ -90,6 +90,7 @@ module tb_rrbuf_logic;
   int  decisions = 0;
   real worst_err_lsb = 0.0;
   real lsb_both, lsb_p, lsb_n;  // the model's step at mid-supply (both DACs), DAC_P's at LOW_CM, DAC_N's at the top
+  real zero_both, zero_p, zero_n;  // the follower's offset there at code 32 with no pair offset, in that step
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -152,9 +153,11 @@ module tb_rrbuf_logic;
   endtask
 
   // Ask the model its step at input LEVEL: follower at codes 16 and 48 on the DACs in MASK (bit 1 DAC_N, bit 0
-  // DAC_P), the other at 32, driven on D past the engine, with no pair offset
-  task automatic model_lsb(input string name, input real level, input logic [1:0] mask, output real lsb);
-    real low, high;
+  // DAC_P), the other at 32, driven on D past the engine, with no pair offset. ZERO is the follower's offset at
+  // code 32 in that step: the DACs' own half unit at mid-scale, which a search corrects with the pairs' offsets.
+  task automatic model_lsb(input string name, input real level, input logic [1:0] mask, output real lsb,
+                           output real zero);
+    real low, high, mid;
     vos_n = 0.0;
     vos_p = 0.0;
     vin = level;
@@ -164,13 +167,17 @@ module tb_rrbuf_logic;
     settled_out({name, " at codes 16"}, low);
     bench_code = {mask[1] ? 6'd48 : 6'd32, mask[0] ? 6'd48 : 6'd32};
     settled_out({name, " at codes 48"}, high);
+    bench_code = MID;
+    settled_out({name, " at codes 32"}, mid);
     bench_drives_d = 1'b0;
     lsb = (high - low) / 32.0;
     if (!(lsb > 1e-5 && lsb < 1e-2)) begin
       $display("FAIL %s: step of %g V from OUT %0.6f V and %0.6f V", name, lsb, low, high);
       $fatal(1, "tb_rrbuf_logic: the model's step can't be read");
     end
-    $display("%s: %0.4f mV at %0.2f V (follower at codes 16 and 48)", name, lsb * 1e3, level);
+    zero = (mid - level) / lsb;
+    $display("%s: %0.4f mV at %0.2f V (follower at codes 16 and 48), offset at code 32 %0.3f of it", name,
+             lsb * 1e3, level, zero);
   endtask
 
   // One search from test low in mode MODE at input LEVEL, fuse word WORD, pair offsets OFF_N and OFF_P (V);
@@ -251,9 +258,10 @@ module tb_rrbuf_logic;
   // Drop test partway into bit 4 (in its preset or its wait), then search again
   task automatic abort(input string name, input logic [1:0] mode, input bit in_wait, input real off_lsb);
     logic [11:0] found;
-    real level, lsb;
+    real level, lsb, zero;
     level = mode == 2'b01 ? LOW_CM : VDD / 2.0;
     lsb = mode == 2'b01 ? lsb_p : lsb_both;
+    zero = mode == 2'b01 ? zero_p : zero_both;
     vin = level;
     vos_n = 12.3 * lsb;
     vos_p = 12.3 * lsb;
@@ -271,8 +279,8 @@ module tb_rrbuf_logic;
     check(!pre && !done && !range_err, {name, ": pre, done and range_err low"});
     clocks(SEARCH_CLK);
     check(!pre && !done && code == (trim_in ^ MID), {name, ": no search while test is low"});
-    search({name, ", next search"}, mode, level, 12'd0, off_lsb * lsb, off_lsb * lsb, rounded(off_lsb), 1'b0,
-           found);
+    search({name, ", next search"}, mode, level, 12'd0, off_lsb * lsb, off_lsb * lsb, rounded(off_lsb + zero),
+           1'b0, found);
   endtask
 
   // Cases
@@ -288,17 +296,17 @@ module tb_rrbuf_logic;
     rst_n = 1'b1;
     clocks(4);
 
-    model_lsb("model step of both DACs", VDD / 2.0, 2'b11, lsb_both);
-    model_lsb("model step of DAC_P", LOW_CM, 2'b01, lsb_p);
-    model_lsb("model step of DAC_N", top_cm, 2'b10, lsb_n);
+    model_lsb("model step of both DACs", VDD / 2.0, 2'b11, lsb_both, zero_both);
+    model_lsb("model step of DAC_P", LOW_CM, 2'b01, lsb_p, zero_p);
+    model_lsb("model step of DAC_N", top_cm, 2'b10, lsb_n, zero_n);
 
     $display("tsel 00 at mid-supply: known answers at x.3 and x.7 LSB, a common offset of both pairs");
     known = '{0.3, -0.3, 0.7, -0.7, 5.3, -5.7, 17.7, -30.3};
     foreach (known[k]) begin
       string name;
       name = $sformatf("tsel 00, offset %+0.1f LSB", known[k]);
-      search(name, 2'b00, VDD / 2.0, 12'd0, known[k] * lsb_both, known[k] * lsb_both, rounded(known[k]), 1'b0,
-             found);
+      search(name, 2'b00, VDD / 2.0, 12'd0, known[k] * lsb_both, known[k] * lsb_both,
+             rounded(known[k] + zero_both), 1'b0, found);
       round_trip({name, ", round trip"}, found, VDD / 2.0, lsb_both);
     end
 
@@ -309,7 +317,7 @@ module tb_rrbuf_logic;
       string name;
       name = $sformatf("tsel 01, P pair offset %+0.1f LSB", known[k]);
       word = {6'(k * 11 + 3), 6'd0};
-      search(name, 2'b01, LOW_CM, word, 9.3 * lsb_n, known[k] * lsb_p, rounded(known[k]), 1'b0, found);
+      search(name, 2'b01, LOW_CM, word, 9.3 * lsb_n, known[k] * lsb_p, rounded(known[k] + zero_p), 1'b0, found);
       round_trip({name, ", round trip"}, found, LOW_CM, lsb_p);
     end
 
@@ -320,15 +328,16 @@ module tb_rrbuf_logic;
       string name;
       name = $sformatf("tsel 10, N pair offset %+0.1f LSB", known[k]);
       word = {6'd0, 6'(k * 7 + 1)};
-      search(name, 2'b10, top_cm, word, known[k] * lsb_n, -9.3 * lsb_p, rounded(known[k]), 1'b0, found);
+      search(name, 2'b10, top_cm, word, known[k] * lsb_n, -9.3 * lsb_p, rounded(known[k] + zero_n), 1'b0, found);
       round_trip({name, ", round trip"}, found, top_cm, lsb_n);
     end
 
     $display("the two-search procedure: DAC_P at %0.2f V, then DAC_N at %0.2f V from the first fuse word",
              LOW_CM, top_cm);
-    search("procedure, DAC_P", 2'b01, LOW_CM, 12'd0, -11.3 * lsb_n, 7.7 * lsb_p, rounded(7.7), 1'b0, found);
-    search("procedure, DAC_N", 2'b10, top_cm, found ^ MID, -11.3 * lsb_n, 7.7 * lsb_p, rounded(-11.3), 1'b0,
-           again);
+    search("procedure, DAC_P", 2'b01, LOW_CM, 12'd0, -11.3 * lsb_n, 7.7 * lsb_p, rounded(7.7 + zero_p), 1'b0,
+           found);
+    search("procedure, DAC_N", 2'b10, top_cm, found ^ MID, -11.3 * lsb_n, 7.7 * lsb_p, rounded(-11.3 + zero_n),
+           1'b0, again);
     check(again[5:0] == found[5:0], "procedure: DAC_N's search keeps DAC_P's code");
     round_trip("procedure, trimmed at the bottom", again, LOW_CM, lsb_p);
     round_trip("procedure, trimmed at the top", again, top_cm, lsb_n);
@@ -351,22 +360,22 @@ module tb_rrbuf_logic;
 
     $display("tsel 11 refused, and tsel changed in mid-search");
     search("tsel 11", 2'b11, VDD / 2.0, {6'd45, 6'd18}, 0.0, 0.0, 6'd0, 1'b1, found);
-    search("tsel 01 changed to 10 in bit 4", 2'b01, LOW_CM, {6'd9, 6'd0}, 0.0, -3.7 * lsb_p, rounded(-3.7), 1'b0,
-           found, 2'b10);
-    search("tsel 10 changed to 11 in bit 4", 2'b10, top_cm, {6'd0, 6'd9}, 3.3 * lsb_n, 0.0, rounded(3.3), 1'b0,
-           found, 2'b11);
-    search("tsel 10 in the next search", 2'b10, top_cm, {6'd0, 6'd9}, -3.7 * lsb_n, 0.0, rounded(-3.7), 1'b0,
-           found);
+    search("tsel 01 changed to 10 in bit 4", 2'b01, LOW_CM, {6'd9, 6'd0}, 0.0, -3.7 * lsb_p,
+           rounded(-3.7 + zero_p), 1'b0, found, 2'b10);
+    search("tsel 10 changed to 11 in bit 4", 2'b10, top_cm, {6'd0, 6'd9}, 3.3 * lsb_n, 0.0, rounded(3.3 + zero_n),
+           1'b0, found, 2'b11);
+    search("tsel 10 in the next search", 2'b10, top_cm, {6'd0, 6'd9}, -3.7 * lsb_n, 0.0, rounded(-3.7 + zero_n),
+           1'b0, found);
 
     $display("test dropped during a preset and during a wait");
     abort("test dropped in a preset", 2'b00, 1'b0, -12.7);
     abort("test dropped in a wait", 2'b01, 1'b1, 9.3);
 
     $display("re-entry");
-    search("re-entry, first search", 2'b00, VDD / 2.0, 12'd0, -5.3 * lsb_both, -5.3 * lsb_both, rounded(-5.3),
-           1'b0, found);
-    search("re-entry, second search", 2'b00, VDD / 2.0, 12'd0, -5.3 * lsb_both, -5.3 * lsb_both, rounded(-5.3),
-           1'b0, again);
+    search("re-entry, first search", 2'b00, VDD / 2.0, 12'd0, -5.3 * lsb_both, -5.3 * lsb_both,
+           rounded(-5.3 + zero_both), 1'b0, found);
+    search("re-entry, second search", 2'b00, VDD / 2.0, 12'd0, -5.3 * lsb_both, -5.3 * lsb_both,
+           rounded(-5.3 + zero_both), 1'b0, again);
     check(again == found, $sformatf("re-entry: second code %0d, first %0d", again, found));
 
     $display("tb_rrbuf_logic PRE_CLK=%0d WAIT=%0d: %0d searches, %0d decisions, %0d checks", PRE_CLK, WAIT, searches,
