@@ -43,6 +43,9 @@ module yield_tb;
     rst_n = 1'b1;
     #(25000.0);
 
+    // Report the follower's offset at code 32 with no pair offset: the DACs' own half unit at mid-scale
+    $display("zero_v = %.9e", out - inp);
+
     index = 0;
     while ($fscanf(offsets, "%g", offset) == 1) begin
 

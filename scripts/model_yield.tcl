@@ -136,9 +136,13 @@ meas::run_post {
         }
     }
 
-    # Sort the searches by the code that rounding gives
-    set y [meas::trim_yield [meas::column $all offset] [meas::column $all done] [meas::column $all code] \
-               [meas::column $all range_err] [meas::column $all residual] $lsb]
+    # Sort the searches by the code that rounding gives, each die's offset at code 32 being its pairs' offset plus
+    # the DACs' own half unit at mid-scale
+    set fh [open [file join [lindex $dirs 0] vvp.log] r]
+    set zero [dict get [meas::read_echo [read $fh] zero_v] zero_v]
+    close $fh
+    set y [meas::trim_yield [lmap v [meas::column $all offset] {expr {$v + $zero}}] [meas::column $all done] \
+               [meas::column $all code] [meas::column $all range_err] [meas::column $all residual] $lsb]
     set inside [dict get $y residuals]
     set stats [meas::stats $inside]
     set hist [meas::histogram $inside -1.0 1.0 20]
