@@ -104,6 +104,21 @@ module tb_rrbuf_logic;
   int pre_pulses = 0;
   always @(posedge pre) pre_pulses++;
 
+  // Time each decision of the model's comparator: from PRE's fall to CMP leaving unknown
+  realtime t_pre_fall = 0.0;
+  real     slowest_us = 0.0;
+  logic    deciding = 1'b0;
+  always @(negedge pre_pin) begin
+    t_pre_fall = $realtime;
+    deciding = test;
+  end
+  always @(cmp_pin) begin
+    if (deciding && !$isunknown(cmp_pin)) begin
+      deciding = 1'b0;
+      if (($realtime - t_pre_fall) / 1000.0 > slowest_us) slowest_us = ($realtime - t_pre_fall) / 1000.0;
+    end
+  end
+
   // Every decision must see a settled comparator: the model's CMP is unknown until OUT leaves its band
   always @(posedge clk) begin
     if (dut.state == 2'd2 && dut.cnt == dut.WAIT_LAST) begin
@@ -380,7 +395,7 @@ module tb_rrbuf_logic;
 
     $display("tb_rrbuf_logic PRE_CLK=%0d WAIT=%0d: %0d searches, %0d decisions, %0d checks", PRE_CLK, WAIT, searches,
              decisions, checks);
-    $display("worst trimmed follower error %0.3f LSB", worst_err_lsb);
+    $display("worst trimmed follower error %0.3f LSB, slowest model decision %0.3f us", worst_err_lsb, slowest_us);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -1,11 +1,17 @@
 # Trim engine through the OpenROAD flow
 
-The trim engine (rtl/rrbuf_trim.sv, top rrbuf_trim, PRE_CLK = 5 and WAIT = 30) is taken from RTL to a routed,
+The trim engine (rtl/rrbuf_trim.sv, top rrbuf_trim) is taken from RTL to a routed,
 extracted block on sky130hd by the kit's stock OpenROAD flow scripts (ORFS, in $FLOW_HOME). One short script,
 flow/flow.tcl, runs the stock stages with the design's own flow/config.mk and flow/constraint.sdc, and the command
 bench benches/flow.tcl times the result at a slow and a fast corner with OpenSTA.
 
-![The routed trim engine, 72 um square](rrbuf_trim.png)
+PRE_CLK and WAIT come from build/params.stamp, the file that make writes from the Makefile's PRE_CLK and WAIT for
+the co-simulated engine too, and flow/flow.tcl passes them to synthesis as VERILOG_TOP_PARAMS. The script stops
+with one line naming the file when it is missing or unparsed, so run `make flow` (which writes it first) or
+`make lib` before `tclsh flow/flow.tcl`. A WAIT of 200 gives the counter two more flip-flops in the synthesised
+netlist (48 against 46), which shows that the value reaches synthesis.
+
+![The routed trim engine, 91 um square](rrbuf_trim.png)
 
 ## Running it
 
@@ -24,7 +30,7 @@ A run takes about 95 s.
 | setting | value |
 |---|---|
 | front end | Yosys with read_slang (SYNTH_HDL_FRONTEND = slang), mapped for area (ABC_AREA = 1) |
-| floorplan | 30% core utilisation, a die of 72 um by 72 um, place density 0.55 |
+| floorplan | 30% core utilisation, a die of 91.25 um by 91.25 um, place density 0.55 |
 | corners | CORNERS = slow fast |
 | slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (SLOW_LIB_FILES) |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (FAST_LIB_FILES) |
@@ -54,11 +60,12 @@ input and output budgets below are those of a 10 MHz part.
 | rst_n, test, cmp into any register | false path |
 | every cell and net delay | derate 0.95 early, 1.05 late |
 
-rst_n, test and cmp change with no relation to the clock, and each enters a two-flop synchroniser, so no path
-from these pins into a register is timed. The reset synchroniser's output drives the other registers'
+rst_n, test, tsel and cmp change with no relation to the clock, and each enters a two-flop synchroniser, so no
+path from these pins into a register is timed. trim_in is captured at a search's start into the register that
+holds the halves that are not searched, and that path keeps its input budget. The reset synchroniser's output drives the other registers'
 asynchronous resets, and those recovery and removal checks are timed like any other register path. The raw test
-pin selects code combinationally (code = test ? sar : trim_in ^ 32), and that path keeps its 20 ns input and
-20 ns output budgets.
+pin selects code combinationally (code = test ? the search's code : trim_in ^ {32, 32}), and that path keeps its
+20 ns input and 20 ns output budgets.
 
 The derate is in the SDC (set_timing_derate -early 0.95 and -late 1.05), so the flow's repair steps and the
 bench's timing both see it.
@@ -81,20 +88,20 @@ benches/flow.tcl runs flow/flow.tcl in the bench's own folder and then reads the
 The bench exits non-zero, printing no figure, if the flow fails, a report is missing or a line of a report cannot
 be read. The readers are in scripts/flow_meas.tcl, and tests/meas/flow.tcl tests them (`make meas-test`).
 
-Figures of `signoff sim signoff/rrbuf.toml flow --corner typical` with 2 threads. The slacks and route_violations
-are from commit a98e63f and were the same at every later run, and gds_drc_errors is from commit e4fd787.
+Figures of `signoff sim signoff/rrbuf.toml flow` with 2 threads at commit 0d1083a (PRE_CLK = 5, WAIT = 30, the
+engine with tsel and 12-bit words).
 
 | figure | limit | result | worst path |
 |---|---|---|---|
-| route_violations | at most 0 | 0 | 40, 33 and 8 violations in the first three iterations, 0 in the last, and no antenna net |
-| setup_slack_slow_ns | at least 0 | 57.30 ns | test to code[0], within the 20 ns input and output budgets |
-| hold_slack_slow_ns | at least 0 | 0.695 ns | rst_m to rst_s, the reset synchroniser's second flop |
-| setup_slack_fast_ns | at least 0 | 59.18 ns | test to code[5] |
-| hold_slack_fast_ns | at least 0 | 0.209 ns | rst_m to rst_s |
-| gds_drc_errors | | 0 | 0 markers over the deck's 145 rules |
-| flow_s | | 96 s | |
+| route_violations | at most 0 | 0 | 108, 16, 12 and 1 violations in the first four iterations, 0 in the last, and no antenna net |
+| setup_slack_slow_ns | at least 0 | 57.35 ns | test to code[11], within the 20 ns input and output budgets |
+| hold_slack_slow_ns | at least 0 | 0.354 ns | rst_s to state[2], a removal check |
+| setup_slack_fast_ns | at least 0 | 59.14 ns | test to code[11] |
+| hold_slack_fast_ns | at least 0 | 0.191 ns | rst_s to state[2], a removal check |
+| gds_drc_errors | | 0 | 0 markers |
+| flow_s | | 94 s | |
 
-The routed block holds 28 flip-flops among 199 cells, not counting taps and fillers (1866 um^2 with the taps, 39%
-of the core). Hold repair put one delay cell (dlygate4sd3) on the synchronised reset, which drives the other
-registers' asynchronous resets, so their removal checks leave 1.20 ns at the slow corner and 0.50 ns at the fast
-one. The worst register-to-register setup slack is 95.6 ns at the slow corner.
+The routed block holds 46 flip-flops among 321 cells, not counting taps and fillers (3152 um^2 with the taps, 41%
+of the 7727 um^2 core). Hold repair put two delay cells (dlygate4sd3) in the netlist. The worst hold slack of a
+data path is 0.69 ns at the slow corner and 0.21 ns at the fast one, tsel_m to tsel_s in tsel's synchroniser.
+The picture above is from `make flow-png` at commit 0d1083a.
