@@ -44,7 +44,8 @@ proc spice {dir name deck} {
 }
 
 # The core of cells/rrbuf.spice without its test mux, with its estimated routes, source and load, and ammeters
-# between the folding nodes and the input stage and each trim DAC. Returns {LINES AMMETERS} (model::top_core).
+# between the folding nodes and the input stage and each trim DAC, both DACs at code 32 (VCL drives bits 0 to 4,
+# VCH bit 5). Returns {LINES AMMETERS} (model::top_core).
 proc core {} {
     global ROOT
     lassign [model::top_core [file join $ROOT cells rrbuf.spice] {rrbuf_input rrbuf_trimdac}] lines ammeters
@@ -58,7 +59,7 @@ proc core {} {
         "VTS TESTS 0 0" \
         "RTS TESTS TEST 1k" \
         "VCL VCL 0 0" \
-        "VCH VCH 0 0"
+        "VCH VCH 0 \{vdd\}"
     foreach dac {DN DP} {
         for {set k 0} {$k < 6} {incr k} {
             lappend lines "R$dac$k $dac$k [expr {$k == 5 ? "VCH" : "VCL"}] 1k"
