@@ -17,7 +17,7 @@ module rrbuf_model #(
     output logic        cmp
 );
 
-  // Defaults: the typical corner's parameters from benches/model.tcl
+  // Defaults: the typical corner's parameters from benches/model.tcl (signoff sim, commit b8075c6)
   localparam int POINTS_MAX = 64;
   localparam int POINTS_TYPICAL = 33;
   real cm_first = 0.1;                 // V, first point of the common-mode tables
@@ -27,24 +27,26 @@ module rrbuf_model #(
   real gm_p[POINTS_MAX];               // S, the P pair's
   real share_n[POINTS_MAX];            // DAC_N's current that reaches the folding nodes, of i_lsb_n's
   real share_p[POINTS_MAX];            // DAC_P's
-  real zt_ohm = 81.7285e6;             // Ohm, summing and output stages' DC transimpedance
-  real ceff_f = 4.534e-12;             // F, the Miller capacitors' effective capacitance
-  real p2_hz = 302.92e6;               // Hz, output (second) pole
-  real slew_rise = 5.8149e6;           // V/s
-  real slew_fall = 7.0563e6;           // V/s
-  real swing_top_v = 36.68e-3;         // V below vdd
-  real swing_bottom_v = 0.885e-3;      // V above ground
-  real i_lsb_n = 0.2257e-6;            // A, DAC_N's step at full share, signed as the pairs' current
-  real i_lsb_p = 0.2257e-6;            // A, DAC_P's
-  real i_zero_n = 0.0;                 // A, DAC_N's current at code 32, full share
-  real i_zero_p = 0.0;                 // A, DAC_P's
-  real i_test_n = -0.11285e-6;         // A, DAC_N's test-mode unit, full share
-  real i_test_p = -0.11285e-6;         // A, DAC_P's
+  real zt_ohm = 8.21688e7;             // Ohm, summing and output stages' DC transimpedance
+  real ceff_f = 4.53399e-12;           // F, the Miller capacitors' effective capacitance
+  real p2_hz = 3.02579e8;              // Hz, output (second) pole
+  real slew_rise = 5.81557e6;          // V/s
+  real slew_fall = 7.05263e6;          // V/s
+  real swing_top_v = 0.03667;          // V below vdd
+  real swing_bottom_v = 0.000896292;   // V above ground
+  real i_lsb_n = 2.22701e-7;           // A, DAC_N's step at full share, signed as the pairs' current
+  real i_lsb_p = 2.22286e-7;           // A, DAC_P's
+  real i_zero_n = 1.11343e-7;          // A, DAC_N's current at code 32, full share
+  real i_zero_p = 1.11133e-7;          // A, DAC_P's
+  real i_test_n = -1.11352e-7;         // A, DAC_N's test-mode unit, full share
+  real i_test_p = -1.11138e-7;         // A, DAC_P's
   real cmp_band_v = 5.0e-3;            // V, OUT's move from its level at PRE's fall that trips CMP
   real step_ns = 2.0;                  // ns, integration step
 
   real gm_n_typical[POINTS_TYPICAL];
   real gm_p_typical[POINTS_TYPICAL];
+  real share_n_typical[POINTS_TYPICAL];
+  real share_p_typical[POINTS_TYPICAL];
 
   // Index K of a table entry named PREFIX_K, or -1 when NAME is not one
   function automatic int table_index(input string name, input string prefix);
@@ -66,19 +68,30 @@ module rrbuf_model #(
     int table_k[4];
     real value;
     gm_n_typical = '{
-        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 10.0e-6,
-        50.0e-6, 110.0e-6, 180.0e-6, 250.0e-6, 300.0e-6, 320.0e-6, 323.6e-6, 323.8e-6, 325.2e-6, 327.0e-6, 328.9e-6,
-        330.8e-6, 332.6e-6, 334.5e-6};
+        6.97475e-10, 7.4605e-10, 7.8718e-10, 8.25812e-10, 8.63352e-10, 9.00359e-10, 9.37166e-10, 9.74256e-10,
+        1.01335e-9, 1.06215e-9, 1.15603e-9, 1.45667e-9, 2.68477e-9, 7.925e-9, 3.00113e-8, 1.21202e-7, 4.8645e-7,
+        1.87576e-6, 6.70067e-6, 2.10775e-5, 5.5179e-5, 0.000115616, 0.000192116, 0.000258697, 0.000297931,
+        0.000314786, 0.00032138, 0.000324601, 0.000326867, 0.000328865, 0.000330775, 0.000332642, 0.000334477};
     gm_p_typical = '{
-        306.258e-6, 306.402e-6, 306.554e-6, 306.707e-6, 306.853e-6, 306.987e-6, 307.101e-6, 307.193e-6,
-        307.256e-6, 307.287e-6, 307.281e-6, 307.236e-6, 307.147e-6, 307.011e-6, 306.830e-6, 306.617e-6,
-        306.444e-6, 306.569e-6, 297.743e-6, 261.490e-6, 209.106e-6, 148.674e-6, 84.150e-6, 31.801e-6, 6.385e-6,
-        0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+        0.000306254, 0.000306397, 0.000306549, 0.000306702, 0.000306848, 0.000306981, 0.000307096, 0.000307188,
+        0.000307251, 0.000307281, 0.000307276, 0.00030723, 0.00030714, 0.000306999, 0.000306796, 0.000306492,
+        0.000305954, 0.000304689, 0.00030104, 0.000290412, 0.000263928, 0.000213059, 0.000142034, 7.31015e-5,
+        2.8452e-5, 8.86141e-6, 2.41663e-6, 6.16593e-7, 1.5243e-7, 3.71234e-8, 8.97745e-9, 2.16428e-9, 5.2114e-10};
+    share_n_typical = '{
+        -1.7033e-9, -1.70231e-9, -1.70033e-9, -1.69143e-9, -1.67857e-9, -1.61329e-9, -1.33336e-9, -6.62724e-11,
+        5.58568e-9, 3.08384e-8, 1.4363e-7, 6.47103e-7, 2.89208e-6, 1.28791e-5, 5.70906e-5, 0.000250816, 0.00108192,
+        0.00449895, 0.0174545, 0.06011, 0.172222, 0.383351, 0.64378, 0.847269, 0.94975, 0.985926, 0.996097, 0.998686,
+        0.99938, 0.999633, 0.999782, 0.999902, 1};
+    share_p_typical = '{
+        1, 1, 0.999999, 0.999999, 0.999999, 0.999999, 0.999999, 0.999998, 0.999998, 0.999998, 0.999997, 0.999997,
+        0.999994, 0.999982, 0.999932, 0.999712, 0.998772, 0.994924, 0.980436, 0.933402, 0.8128, 0.593282, 0.332786,
+        0.137795, 0.0436823, 0.0115353, 0.00274128, 0.000615658, 0.00013409, 2.8685e-5, 6.06533e-6, 1.2719e-6,
+        2.64962e-7};
     foreach (gm_n_typical[k]) begin
       gm_n[k] = gm_n_typical[k];
       gm_p[k] = gm_p_typical[k];
-      share_n[k] = gm_n_typical[k] / (gm_n_typical[k] + gm_p_typical[k]);
-      share_p[k] = gm_p_typical[k] / (gm_n_typical[k] + gm_p_typical[k]);
+      share_n[k] = share_n_typical[k];
+      share_p[k] = share_p_typical[k];
     end
     if (PARAMS != "") begin
       count = 0;
