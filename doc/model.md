@@ -125,6 +125,42 @@ read every parameter.
 A correction is scaled by the largest of its DAC and code because a DAC has almost no correction at the end of
 the range where its pair is off, and a percentage of that would measure nothing.
 
+Figures of `signoff sim signoff/rrbuf.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 2` at commit
+b8075c6 (the two-DAC top of the dacs branch at a00c1b4, merged at 931340a), the drawn blocks extracted and the
+bias, DACs and test switches as schematics. Figures named model_ are measured on the model; the others are from the
+transistors.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| UGB error, % (`ugb_err_pct`, row model_ugb, at most 10) | 1.924 | 1.602 | 3.061 |
+| trim correction error, % (`trim_err_pct`) | 4.435 | 3.989 | 5.21 |
+| model UGB, MHz (`model_ugb_mhz`) | 10.762 | 8.0796 | 14.372 |
+| transistor UGB, MHz (`ugb_mhz`) | 10.974 | 8.2111 | 14.825 |
+| model DC gain, dB (`model_dc_gain_db`) | 88.017 | 91.906 | 82.363 |
+| transistor DC gain, dB (`dc_gain_db`) | 87.925 | 91.859 | 82.257 |
+| model trim step of both DACs at VDD/2, mV (`model_lsb_mv`) | 0.72525 | 0.68077 | 0.75542 |
+| model test-mode step, mV (`model_test_step_mv`) | -0.36261 | -0.34038 | -0.3777 |
+| N pair gm at mid-supply, uS (`gm_n_mid_us`) | 0.4864 | 25.16 | 0.04792 |
+| P pair gm at mid-supply, uS (`gm_p_mid_us`) | 305.95 | 232.88 | 362.13 |
+| DAC_N step at full share, nA (`i_lsb_n_na`) | 222.7 | 180.82 | 273.84 |
+| DAC_P step at full share, nA (`i_lsb_p_na`) | 222.29 | 176.73 | 273.62 |
+| DAC_N at code 0, INP = VDD - 0.1 V, transistors, mV (`corr_n_0_2_mv`) | -21.705 | -21.264 | -22.897 |
+| the same, model, mV (`model_corr_n_0_2_mv`) | -21.305 | -20.76 | -22.571 |
+| DAC_P at code 0, INP = 0.1 V, transistors, mV (`corr_p_0_0_mv`) | -24.302 | -23.465 | -24.963 |
+| the same, model, mV (`model_corr_p_0_0_mv`) | -23.225 | -22.535 | -23.657 |
+| DAC_P at code 63, INP = VDD/2, transistors, mV (`corr_p_63_1_mv`) | 23.295 | 19.566 | 24.295 |
+| the same, model, mV (`model_corr_p_63_1_mv`) | 22.458 | 19.105 | 23.416 |
+| zt_ohm, MOhm (`zt_mohm`) | 82.169 | 152.69 | 36.26 |
+| ceff_f, pF (`ceff_pf`) | 4.534 | 5.0841 | 4.0149 |
+| p2_hz, MHz (`p2_mhz`) | 302.58 | 270.76 | 322.81 |
+| bench time, s (`run_s`) | 130.4 | 163.4 | 121.3 |
+
+The worst trim correction error sits on DAC_P at codes 0 and 63, where the model's correction is 4% to 5% short
+of the transistors'. The model's gm is read with both DACs at code 32, and on the transistors the pairs' gm moves
+with the code (doc/notes/model-gm-at-code-0.md), so a correction at the end codes differs from a straight line
+through code 32 by that much. DAC_N at VDD - 0.1 V is within 2%. The model's UGB sits 1.6% to 3.1% below the
+transistors', as before the pair trim.
+
 ## Records from the model
 
 The records below were made with the model of one trim DAC at commit 8132a83, before the pair trim, and their

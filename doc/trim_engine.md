@@ -127,8 +127,10 @@ engine's code and pre reach the model, and the model's CMP reaches the engine, 2
 clock edge.
 
 The bench first reads the model's step from follower runs with the DACs driven to 16 and then 48, bypassing the
-engine: both DACs at VDD/2, DAC_P at 0.2 V and DAC_N at 1.6 V. Every offset below is given in the step at the
-search's input, so the bench follows the model's parameters without a number typed in. The model's comparator is
+engine: both DACs at VDD/2, DAC_P at 0.2 V and DAC_N at 1.6 V. It also reads the follower's offset at code 32 with
+no pair offset there, which is the DACs' own half unit at mid-scale (about half a step), and adds it to each
+offset when it works out the expected code. Every offset below is given in the step at the search's input, so the
+bench follows the model's parameters without a number typed in. The model's comparator is
 unknown until OUT has left its band, and the bench counts a failure for each decision that the engine takes while
 its synchronised cmp is unknown.
 
@@ -180,12 +182,13 @@ in either of two ways:
     signoff sim signoff/rrbuf.toml logic --corner typical
     make logic
 
-At commit 88c1411 `make logic` gave failures = 0 (38 searches, 224 decisions, 724 checks, model defaults) and
+At commit a416fee `make logic` gave failures = 0 (38 searches, 224 decisions, 724 checks, the model's defaults of
+the typical corner, worst trimmed follower error 0.239 LSB, slowest model decision 0.391 us with a 5 mV band) and
 reset_unknowns = 0 (10 sequences).
 
 The planted fault tests/faults/range_err_from_trial.patch flags range_err from the trial code in sar instead of
-the decided code. Applied to a copy at commit 88c1411, the logic bench caught it six times: at -30.3 LSB in mode
-00, at -29.7 LSB on the P pair, at +40 LSB in each of the three searching modes and with cmp stuck at 1.
+the decided code. Applied to a copy at commit a416fee, the logic bench caught it five times: at -30.3 LSB in mode
+00, at +40 LSB in each of the three searching modes and with cmp stuck at 1.
 
 ## Trim bench (benches/trim.tcl)
 
