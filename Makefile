@@ -26,7 +26,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants logic cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE crossings mismatch layout-png wiring extracted plots flow flow-png \
-        model-corners model-yield model-linearity model-lsb-temp
+        model-corners model-yield model-linearity model-lsb-temp model-trim-test
 
 all: $(SO) layout typical
 
@@ -109,7 +109,7 @@ rtl-mutants: | build
 	tests/rtl/mutants.sh
 
 # The logic bench around the model and the reset test, outside signoff; it needs model/rrbuf_model.sv.
-logic: | build
+logic: $(PARAMS) | build
 	mkdir -p build/logic/run
 	SIGNOFF_DIR=$(CURDIR)/build/logic/run tclsh benches/logic.tcl | tee build/logic/run/figures.txt
 	@grep -qx 'failures = 0' build/logic/run/figures.txt && grep -qx 'reset_unknowns = 0' build/logic/run/figures.txt \
@@ -128,7 +128,7 @@ build/run/include/trim_engine.sp: benches/include/trim_engine.sp | build
 cosim-order: $(SO) build/run/cosim_order.sp build/run/include/trim_engine.sp
 	cp .spiceinit build/run/
 	cd build/run && timeout 600 $(NGSPICE) -b cosim_order.sp > cosim_order.log 2>&1 || { cat cosim_order.log; exit 1; }
-	@grep -E '^(order|ORDER|step)' build/run/cosim_order.log || true
+	@grep -E '^(order|ORDER|step|search)' build/run/cosim_order.log || true
 	@grep -q '^ORDER PASS' build/run/cosim_order.log || { echo "FAIL: cosim_order (see build/run/cosim_order.log)"; exit 1; }
 
 cosim-search: $(SO) build/run/cosim_search.sp build/run/include/trim_engine.sp
@@ -150,7 +150,7 @@ meas-test:
 # The trim engine through the kit's stock OpenROAD flow (flow/flow.tcl), outside the sign-off. Every result, report
 # and log goes to build/flow/; FLOW_CORES (default 2) sets the flow's threads.
 FLOW_WORK := build/flow
-flow:
+flow: $(PARAMS)
 	tclsh flow/flow.tcl $(FLOW_WORK)
 
 # The routed engine's picture for the documents (doc/rrbuf_trim.png), from a fresh run of the flow.
@@ -273,6 +273,10 @@ model-corners:
 	mkdir -p build/model
 	signoff sim signoff/rrbuf.toml model --corner typical,slow_cold,fast_hot --samples 0 -j $(MODEL_JOBS) \
 	    --out build/model/corners 2>&1 | tee build/model/corners.txt
+
+# Tests of the model bench's deck core and trim figures (scripts/model_trim.tcl)
+model-trim-test:
+	tclsh scripts/model_trim_tests.tcl
 
 # 10,000 trim searches of the engine against the model at typical, offsets over +-40 LSB from a fixed seed
 model-yield: model-corners

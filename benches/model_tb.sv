@@ -7,17 +7,17 @@ module model_tb;
   parameter real VDD = 1.8;
   parameter real STEP_NS = 2.0;
   parameter real TONE_V = 1.0e-3;
+  parameter real MID = 0.9;  // mid-supply as the transistor runs set it
 
   real inp, fb, fb_tone, out;
-  real vos = 0.0;
   logic test = 1'b0;
   logic pre = 1'b0;
   logic cmp;
-  logic [5:0] d = 6'd32;
+  logic [11:0] d = {6'd32, 6'd32};
   logic follow = 1'b1;
 
   rrbuf_model #(.PARAMS("model.params")) dut (
-      .vdd(VDD), .inp(inp), .fb(fb), .vos(vos), .test(test), .pre(pre), .d(d), .out(out), .cmp(cmp)
+      .vdd(VDD), .inp(inp), .fb(fb), .vos_n(0.0), .vos_p(0.0), .test(test), .pre(pre), .d(d), .out(out), .cmp(cmp)
   );
 
   // Break the loop at FB as the loop bench does
@@ -35,34 +35,60 @@ module model_tb;
   localparam int TONES = 35;
 
   real low, high, out_0, out_63, out_mid, out_test, fb_dc, f_hz, t0;
-  real dc_error, gain;
+  real gain, tau_ns;
+  real levels[3], base[3], moved;
   int steps_per_period, fd, n;
+  int settings[4][3] = '{'{0, 0, 32}, '{0, 63, 32}, '{1, 32, 0}, '{1, 32, 63}};  // DAC (0 n, 1 p), DN, DP
 
   initial begin
     fb_tone = 0.0;
 
-    // Measure DC gain from the follower's error slope
-    settle(VDD / 2.0 - 0.2, 20000.0, low);
-    settle(VDD / 2.0 + 0.2, 20000.0, high);
-    dc_error = 1.0 - (high - low) / 0.4;
-    if (dc_error <= 0.0) $fatal(1, "model_tb: follower error slope %g is not positive", dc_error);
-    gain = (1.0 - dc_error) / dc_error;
+    // Measure DC gain with the loop open at FB, 1 uV either side of the follower's DC point at mid-supply
+    // The follower's error slope would also carry the offset that the DACs' shares move with the common mode.
+    settle(MID, 20000.0, fb_dc);
+    tau_ns = dut.zt_ohm * dut.ceff_f * 1.0e9;
+    follow = 1'b0;
+    fb_tone = fb_dc - 1.0e-6;
+    #(8.0 * tau_ns);
+    high = out;
+    fb_tone = fb_dc + 1.0e-6;
+    #(8.0 * tau_ns);
+    low = out;
+    gain = (high - low) / 2.0e-6;
+    if (gain <= 1.0) $fatal(1, "model_tb: open-loop gain %g is not above 1", gain);
     $display("dc_gain_db = %.6f", 20.0 * $log10(gain));
+    follow = 1'b1;
 
-    // Measure the trim step and the test-mode unit
-    d = 6'd0;
-    settle(VDD / 2.0, 5000.0, out_0);
-    d = 6'd63;
-    settle(VDD / 2.0, 5000.0, out_63);
-    d = 6'd32;
-    settle(VDD / 2.0, 5000.0, out_mid);
+    // Measure the trim step of both DACs at one code and the test-mode units at mid-supply
+    d = {6'd0, 6'd0};
+    settle(MID, 5000.0, out_0);
+    d = {6'd63, 6'd63};
+    settle(MID, 5000.0, out_63);
+    d = {6'd32, 6'd32};
+    settle(MID, 5000.0, out_mid);
     test = 1'b1;
     pre = 1'b1;
-    settle(VDD / 2.0, 5000.0, out_test);
+    settle(MID, 5000.0, out_test);
     test = 1'b0;
     pre = 1'b0;
     $display("lsb_mv = %.6f", (out_63 - out_0) / 63.0 * 1.0e3);
     $display("test_step_mv = %.6f", (out_test - out_mid) * 1.0e3);
+
+    // Measure each DAC's trim correction at codes 0 and 63, the other DAC at 32, at three inputs
+    levels = '{0.1, MID, VDD - 0.1};
+    foreach (levels[k]) begin
+      d = {6'd32, 6'd32};
+      settle(levels[k], 10000.0, base[k]);
+    end
+    foreach (settings[s]) begin
+      d = {6'(settings[s][1]), 6'(settings[s][2])};
+      foreach (levels[k]) begin
+        settle(levels[k], 10000.0, moved);
+        $display("corr_%s_%0d_%0d = %.9e", settings[s][0] == 0 ? "n" : "p",
+                 settings[s][0] == 0 ? settings[s][1] : settings[s][2], k, moved - base[k]);
+      end
+    end
+    d = {6'd32, 6'd32};
 
     // Measure the swing at each rail
     settle(VDD, 5000.0, high);
