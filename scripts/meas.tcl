@@ -5,7 +5,7 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export read_table read_one column cross loop worst_dev settle slew t_on \
-        max_abs_err trimspan read_echo bits_code decisions drift loop_table nearest join_blocks argmin argmax \
+        max_abs_err trimspan read_echo bits_code decisions decision_states drift loop_table nearest join_blocks argmin argmax \
         emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post \
         tone tone_table unity_cross transimpedance trim_yield
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
@@ -708,16 +708,46 @@ proc meas::bits_code {levels vdd} {
     return $code
 }
 
-# decisions T PRE CMP LEVEL FROM TO -> one time per falling edge of PRE (through LEVEL) in [FROM, TO]:
-# from that edge to the last crossing of LEVEL by CMP (either way) before the next rise of PRE or TO,
-# 0 if CMP does not cross in that window (it was already on its final side). Errors: as cross, and
-# no falling edge of PRE in [FROM, TO].
-proc meas::decisions {t pre cmp level from to} {
-    set who "meas::decisions"
+# decisions T PRE CMP LEVEL FROM TO ?VDD? -> one time per falling edge of PRE (through LEVEL) in [FROM, TO]:
+# from that edge to CMP's final state, the last entry of CMP into the rail band it holds at the window's end
+# (at or below 10% of VDD for a 0, at or above 90% for a 1); 0 if CMP holds that band through the window. A
+# window ends at the next rise of PRE, or at TO. VDD defaults to 2 * LEVEL. Errors: as cross, no falling edge
+# of PRE in [FROM, TO], and a decision that never settles (CMP between the bands at the window's end).
+proc meas::decisions {t pre cmp level from to {vdd ""}} {
+    set out {}
+    foreach {time state} [_decision_windows $t $pre $cmp $level $from $to $vdd "meas::decisions"] {
+        lappend out $time
+    }
+    return $out
+}
+
+# decision_states T PRE CMP LEVEL FROM TO ?VDD? -> the final state (0 or 1) of CMP in each window of
+# decisions, with its errors.
+proc meas::decision_states {t pre cmp level from to {vdd ""}} {
+    set out {}
+    foreach {time state} [_decision_windows $t $pre $cmp $level $from $to $vdd "meas::decision_states"] {
+        lappend out $state
+    }
+    return $out
+}
+
+# The windows of decisions: a flat list {time state ...}.
+proc meas::_decision_windows {t pre cmp level from to vdd who} {
     _xy t pre 2 $who
     _xy t cmp 2 $who
+    set level [_num $level "$who: LEVEL"]
     set from [_num $from "$who: FROM"]
     set to [_num $to "$who: TO"]
+    if {$vdd eq ""} {
+        set vdd [expr {2.0 * $level}]
+    } else {
+        set vdd [_num $vdd "$who: VDD"]
+    }
+    if {$vdd <= 0} {
+        error "$who: VDD ($vdd) is not positive"
+    }
+    set lo [expr {0.1 * $vdd}]
+    set hi [expr {0.9 * $vdd}]
     set out {}
     set at $from
     while {1} {
@@ -727,20 +757,46 @@ proc meas::decisions {t pre cmp level from to} {
         if {[catch {cross $t $pre $level rise $tf} tr] || $tr > $to} {
             set tr $to
         }
-        set last $tf
-        set x $tf
-        while {![catch {cross $t $cmp $level either $x} tc] && $tc <= $tr} {
-            if {$tc > $last} {
-                set last $tc
+
+        # Take the window's samples, with CMP interpolated at both ends.
+        set ws [list $tf]
+        set wy [list [_interp $t $cmp $tf $who]]
+        set k [lsearch -sorted -real -bisect $t $tf]
+        for {incr k} {$k < [llength $t] && [lindex $t $k] < $tr} {incr k} {
+            if {[lindex $t $k] > $tf} {
+                lappend ws [lindex $t $k]
+                lappend wy [lindex $cmp $k]
             }
-            # the next sample after the crossing, so that the same crossing is not found again
-            set k [lsearch -sorted -real -bisect $t $tc]
-            if {$k + 1 >= [llength $t]} {
+        }
+        lappend ws $tr
+        lappend wy [_interp $t $cmp $tr $who]
+
+        # Read the final state at the window's end.
+        set yend [lindex $wy end]
+        if {$yend >= $hi} {
+            set state 1
+            set edge $hi
+        } elseif {$yend <= $lo} {
+            set state 0
+            set edge $lo
+        } else {
+            error [format "%s: the decision after PRE falls at %g never settles: CMP is at %g V at %g,                    between 10%% and 90%% of VDD (%g V)" $who $tf $yend $tr $vdd]
+        }
+
+        # Find the last sample outside that band; CMP crosses into it after that sample.
+        set time 0.0
+        for {set j [expr {[llength $ws] - 2}]} {$j >= 0} {incr j -1} {
+            set y [lindex $wy $j]
+            if {($state && $y < $hi) || (!$state && $y > $lo)} {
+                set xa [lindex $ws $j]
+                set xb [lindex $ws $j+1]
+                set yb [lindex $wy $j+1]
+                set tc [expr {$yb == $y ? $xb : $xa + ($edge - $y) * ($xb - $xa) / ($yb - $y)}]
+                set time [expr {$tc - $tf}]
                 break
             }
-            set x [lindex $t [expr {$k + 1}]]
         }
-        lappend out [expr {$last - $tf}]
+        lappend out $time $state
         set at $tr
         if {$tr >= $to} {
             break

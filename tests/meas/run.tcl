@@ -805,23 +805,64 @@ group bits_code {
 }
 
 group decisions {
-    # PRE falls at 10 and 30, rises at 20 and 40; CMP crosses at 12 (window 1) and at 31 and 35 (window 2)
+    # PRE falls at 10 and 30, rises at 20 and 40; CMP enters its top band (0.9 of VDD = 1) at 12.8 in window 1,
+    # and leaves it at 31 and comes back at 35.8 in window 2
     set t   {0 9.9 10.1 11 13 19.9 20.1 29.9 30.1 30.5 31.5 34 36 39.9 40.1 50}
     set pre {1 1   0    0  0  0    1    1    0    0    0    0  0  0    1    1}
     set cmp {0 0   0    0  1  1    1    1    1    1    0    0  1  1    1    1}
     set d [meas::decisions $t $pre $cmp 0.5 0 50]
     ok "two windows" {[llength $d] == 2}
-    # crossing of CMP 0 -> 1 between 11 and 13 at 12; PRE 1 -> 0 between 9.9 and 10.1 at 10
-    near "first: 12 - 10" [lindex $d 0] 2.0 1e-9
-    # last crossing in window 2 between 34 and 36 at 35; PRE falls at 30
-    near "second: last crossing 35 - 30" [lindex $d 1] 5.0 1e-9
-    # a window with no CMP crossing gives 0; TO cuts the search
+    # 0 -> 1 between 11 and 13 reaches 0.9 at 12.8; PRE 1 -> 0 between 9.9 and 10.1 at 10
+    near "first: 12.8 - 10" [lindex $d 0] 2.8 1e-9
+    # the last entry into the band in window 2, between 34 and 36 at 35.8; PRE falls at 30
+    near "second: last entry 35.8 - 30" [lindex $d 1] 5.8 1e-9
+    ok "both read 1" {[meas::decision_states $t $pre $cmp 0.5 0 50] eq {1 1}}
+
+    # A window whose CMP holds its final band throughout gives 0; TO cuts the search
     set d2 [meas::decisions $t $pre [lrepeat [llength $t] 1] 0.5 0 50]
     ok "no crossing: zeros" {$d2 eq {0.0 0.0}}
     set d3 [meas::decisions $t $pre $cmp 0.5 0 25]
     ok "TO cuts the second window" {[llength $d3] == 1}
     raises "no PRE fall" {meas::decisions $t [lrepeat [llength $t] 1] $cmp 0.5 0 50} "*no falling edge*"
+}
+
+group decisions_rails {
+    # One window at VDD = 1.8, LEVEL 0.9: PRE falls at 5 (4.9 .. 5.1), rises at 45 (44.9 .. 45.1)
+    set t   {0 4.9 5.1 6 8 10 20 30 44.9 45.1 50}
+    set pre {1.8 1.8 0 0 0 0 0 0 0 1.8 1.8}
+
+    # Rise to 1.8 V over 6 .. 8: enters 1.62 V at 7.8, so 2.8 after the fall (0.18 V, the wrong band, is 6.2)
+    set up {0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8}
+    near "rise to the top band" [lindex [meas::decisions $t $pre $up 0.9 0 50] 0] 2.8 1e-9
+    ok "rise reads 1" {[meas::decision_states $t $pre $up 0.9 0 50] eq {1}}
+
+    # Fall from 1.8 V over 6 .. 10: enters 0.18 V at 9.6, so 4.6 after the fall
+    set dn {1.8 1.8 1.8 1.8 0.9 0 0 0 0 0 0}
+    near "fall to the bottom band" [lindex [meas::decisions $t $pre $dn 0.9 0 50] 0] 4.6 1e-9
+    ok "fall reads 0" {[meas::decision_states $t $pre $dn 0.9 0 50] eq {0}}
+
+    # A glitch to 1 that returns: the final state is the later entry into the bottom band, at 10 + 0.9 * 10 = 19,
+    # 14 after the fall
+    set gl {0 0 0 0 1.8 1.8 0 0 0 0 0}
+    near "glitch, then back to 0" [lindex [meas::decisions $t $pre $gl 0.9 0 50] 0] 14.0 1e-9
+    ok "glitch reads 0" {[meas::decision_states $t $pre $gl 0.9 0 50] eq {0}}
+
+    # VDD given apart from LEVEL: at VDD = 2.0 the top band starts at 1.8, reached only at 8
+    near "VDD sets the band" [lindex [meas::decisions $t $pre $up 0.9 0 50 2.0] 0] 3.0 1e-9
+
+    # A decision that never settles fails: CMP past LEVEL but short of 90% at the window's end, or resting mid-rail
+    set slow {0 0 0 0 0.3 0.6 0.9 1.2 1.2 1.4 1.8}
+    raises "ends at 1.3 V of 1.8" {meas::decisions $t $pre $slow 0.9 0 50} "*never settles*"
+    raises "mid-rail throughout" {meas::decisions $t $pre [lrepeat 11 0.9] 0.9 0 50} "*never settles*"
+    raises "states fail alike" {meas::decision_states $t $pre $slow 0.9 0 50} "*never settles*"
+
+    # Missing or garbled input fails
     raises "ragged" {meas::decisions {0 1 2} {1 0} {0 0 0} 0.5 0 2} "*"
+    raises "empty" {meas::decisions {} {} {} 0.5 0 2} "*empty*"
+    raises "garbled sample" {meas::decisions $t $pre [lreplace $up 4 4 1.8x] 0.9 0 50} "*not a number*"
+    raises "NaN sample" {meas::decisions $t $pre [lreplace $up 4 4 nan] 0.9 0 50} "*non-finite*"
+    raises "garbled VDD" {meas::decisions $t $pre $up 0.9 0 50 1.8V} "*not a number*"
+    raises "VDD not positive" {meas::decisions $t $pre $up 0.9 0 50 0} "*not positive*"
 }
 
 group drift {
