@@ -23,33 +23,59 @@ PARAMS    := build/params.stamp
 BUILD_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
 PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+# Parameter and kit checks, made while the Makefile is read, so that a bad value stops make before any recipe
+# runs and every earlier output under build/ stays as it was.
+strip_digits = $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))
+positive_int = $(and $(filter 1,$(words $(1))),$(if $(filter 0%,$(1)),,x),$(if $(call strip_digits,$(1)),,x))
+$(foreach p,PRE_CLK WAIT,$(if $(call positive_int,$($(p))),,$(error $(p) must be a positive integer of clocks, not "$($(p))")))
+
+# Goals that need no kit; every other goal (the default one too) checks PDK_ROOT first.
+NO_KIT_GOALS := clean lint synth rtl-test rtl-mutants logic meas-test readme lib cosim-order cosim-search cosim-rerun \
+                model-corners model-yield model-linearity model-lsb-temp
+ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/models_fet.spice),)
+    $(error PDK_ROOT=$(PDK_ROOT) holds no $(PDK) kit (no $(PDK_ROOT)/$(PDK)/libs.tech): set PDK_ROOT to the folder that holds $(PDK))
+  endif
+endif
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants logic cosim-order cosim-search cosim-rerun meas-test signoff \
         test clean FORCE crossings mismatch layout-png wiring extracted plots flow flow-png \
         model-corners model-yield model-linearity model-lsb-temp
 
-all: $(SO) layout typical
+all: $(SO) $(EXTRACTED) typical
 
 lib: $(SO)
 
-# Layouts: each script in layout/ draws its block with Magic's device generators into build/layout/CELL/.
+# Layouts: each script in layout/ draws its block with Magic's device generators into build/layout/CELL/, and is
+# redrawn only when its script is newer than the drawn cell.
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
-MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(addprefix layout-,$(LAYOUT_CELLS))
-layout-%: layout/%.tcl
-	rm -rf build/layout/$*
-	mkdir -p build/layout/$*
-	@echo "drawing $* (layout/$*.tcl, log in build/layout/$*/build.log)"
-	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > build.log 2>&1 \
-	    || { cat build.log; echo "FAIL: layout of $*"; exit 1; }
-	@test -f build/layout/$*/$*.mag || { echo "FAIL: layout/$*.tcl wrote no $*.mag"; exit 1; }
-	@echo "built build/layout/$*/$*.mag"
+MAGICRC      ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_MAGS  := $(foreach c,$(LAYOUT_CELLS),build/layout/$(c)/$(c).mag)
+EXTRACTED    := $(foreach c,$(LAYOUT_CELLS),build/extracted/$(c).merged.spice)
+layout: $(LAYOUT_MAGS)
+
+define layout_rule
+.PHONY: layout-$(1)
+layout-$(1): build/layout/$(1)/$(1).mag
+build/layout/$(1)/$(1).mag: layout/$(1).tcl
+	rm -rf build/layout/$(1)
+	mkdir -p build/layout/$(1)
+	@echo "drawing $(1) (layout/$(1).tcl, log in build/layout/$(1)/build.log)"
+	@cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl > build.log 2>&1 \
+	    || { cat build.log; echo "FAIL: layout of $(1)"; exit 1; }
+	@test -f $$@ || { echo "FAIL: layout/$(1).tcl wrote no $(1).mag"; exit 1; }
+	@echo "built $$@"
+endef
+$(foreach c,$(LAYOUT_CELLS),$(eval $(call layout_rule,$(c))))
 
 # The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
 # the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
 # The poles bench reads device values by name, so it runs on the schematic (--schematic).
-TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux poles trim
-typical: $(SO)
+TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux decide poles trim
+typical: $(SO) $(EXTRACTED)
 	@for b in $(TYPICAL_BENCHES); do \
 	    if [ $$b = poles ]; then opt=--schematic; else opt=; fi; \
 	    signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 $$opt 2>&1 | grep -v '^Not a sign-off' \
@@ -161,13 +187,19 @@ flow-png: flow
 # Every configuration in signoff/ (the included limits files are not configurations); the verdict is the last
 # line of each run, and only SIGNOFF PASS is signed off. signoff exits non-zero on FAIL and ERROR.
 # Each drawn block's extraction (signoff extract: Magic, matched against the schematic) with its parallel fingers
-# merged into one instance each (scripts/merge_parallel.tcl), the netlist that signoff/rrbuf.toml simulates.
-extracted: layout
-	@$(foreach c,$(LAYOUT_CELLS), \
-	    echo "extracting $(c) (signoff extract signoff/$(c).toml $(c))"; \
-	    signoff extract signoff/$(c).toml $(c) > build/extract.$(c).log 2>&1 \
-	        || { cat build/extract.$(c).log; echo "FAIL: signoff extract of $(c)"; exit 1; }; \
-	    tclsh scripts/merge_parallel.tcl build/extracted/$(c).spice build/extracted/$(c).merged.spice;)
+# merged into one instance each (scripts/merge_parallel.tcl), the netlist that signoff/rrbuf.toml simulates. It is
+# redone when the drawn cell, the schematic, the block's configuration or the merging script changes.
+extracted: $(EXTRACTED)
+
+define extract_rule
+build/extracted/$(1).merged.spice: build/layout/$(1)/$(1).mag cells/$(1).spice signoff/$(1).toml scripts/merge_parallel.tcl
+	@mkdir -p build/extracted
+	@echo "extracting $(1) (signoff extract signoff/$(1).toml $(1))"
+	@signoff extract signoff/$(1).toml $(1) > build/extract.$(1).log 2>&1 \
+	    || { cat build/extract.$(1).log; echo "FAIL: signoff extract of $(1)"; exit 1; }
+	@tclsh scripts/merge_parallel.tcl build/extracted/$(1).spice $$@
+endef
+$(foreach c,$(LAYOUT_CELLS),$(eval $(call extract_rule,$(c))))
 
 # Extracted wiring of each drawn block's budgeted nets, against its budget (fF)
 WIRING_rrbuf_input  := INN=30 INP=30 NDA=20 NDB=20 PDA=20 PDB=20
