@@ -5,7 +5,7 @@ SHELL     := /bin/bash
 .DELETE_ON_ERROR:
 
 PRE_CLK   ?= 5
-WAIT      ?= 30
+WAIT      ?= 8
 
 NGSPICE   ?= ngspice
 VERILATOR ?= verilator

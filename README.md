@@ -114,13 +114,34 @@ in signoff/pending; it is not a sign-off.
 
 ## Set-up and commands
 
-Tools, used where they are installed: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys
-(read_slang built in), tclsh 8.6, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`sta`) with the OpenROAD flow
-scripts in $FLOW_HOME, the sky130A kit under $PDK_ROOT, and `signoff`. `.ci/run` installs what is missing from the
-distribution's packages.
+Run every command from the repository's root. Three variables tell the build where the kit and the flow are:
 
-    make              # builds the trim engine's d_cosim library, then runs the main benches at typical and
-                      # prints the buffer's figures
+    export PDK_ROOT=/opt/pdk          # the folder that holds sky130A (the default)
+    export PDK=sky130A                # the kit's variant (the default)
+    export FLOW_HOME=/opt/orfs/flow   # the OpenROAD flow scripts, for make flow and make test
+
+`make` stops with one line, before it runs or deletes anything, when $PDK_ROOT holds no $PDK kit or when WAIT
+or PRE_CLK is not a positive integer. `.ci/run` installs what is missing from the distribution's packages, then
+runs `make` and `make test`.
+
+The project was run with these tools:
+
+| tool | version |
+|---|---|
+| ngspice (with d_cosim and vlnggen) | 45 |
+| Verilator | 5.046 |
+| Icarus Verilog | 13.0 |
+| Yosys (read_slang built in) | 0.69 |
+| tclsh | 8.6.16 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| OpenROAD | 26Q2 |
+| OpenSTA (`sta`) | 3.1.0 |
+| signoff | 1.6c |
+
+    make              # builds the trim engine's d_cosim library, the layouts and their extraction, then
+                      # runs the main benches at typical and prints the buffer's figures
     make test         # what CI runs (.ci/run): lint, synthesis check, the engine's Icarus bench and its
                       # planted slips, the d_cosim decks, the measurement library's tests, the layouts, their
                       # extraction and wiring, then `signoff run` on each configuration in signoff/ and the
