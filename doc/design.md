@@ -124,12 +124,70 @@ Each code step moves one unit from NDA to NDB, a change of 2 I_u in the differen
 referred to the input is 2 I_u / (gm_N + gm_P). It is a current ratio, nearly free of process at 27 C, but it
 grows with absolute temperature, since gm falls as 1 / T at a fixed current ratio.
 
-## Test switches
+## Test switches and comparator
 
 TG_fb (FB to INN) closes the follower loop in normal mode; TG_cmp (INP to INN) replaces it in test mode, when
-the amplifier runs as a comparator and CMP = AND(OUT, TEST). PRE closes TG_fb in test mode, so before each
-decision the follower presets OUT to INP. TEST and PRE have weak pull-downs, so a floating TEST pin is normal mode.
-Both gates use LVT devices: standard devices are tens of kOhm mid-rail at 1.7 V and -40 C, a pole inside the loop.
+the amplifier runs open loop as a comparator. TEST and PRE have weak pull-downs, so a floating TEST pin is normal
+mode. Both gates use LVT devices: standard devices are tens of kOhm mid-rail at 1.7 V and -40 C, a pole inside the
+loop.
+
+In test mode the engine presets the buffer before each decision. While PRE is high, TG_fb closes the loop, so OUT
+settles at INP plus the offset, and the comparator's auto-zero switch shorts INV1's input X to its output Y, so X
+rests at INV1's trip point and the coupling capacitor (a 7 um MIM square, about 110 fF, bottom plate on OUT)
+stores the difference. When PRE falls, AZ opens first, and the loop switches follow about 2 ns later through two
+long-channel inverters (PREBD), so their charge reaches X as signal rather than being stored. OUT then runs toward
+a rail, and X follows about 80% of its movement away from the trip point at every common mode. INV1, INV2 and a
+NAND with TEST and PREBD give CMP high when OUT has risen above its preset level.
+
+| signal | TEST low | TEST high, PRE high | TEST high, PRE low |
+|---|---|---|---|
+| TG_fb | on | on | off |
+| TG_cmp | off | off | on |
+| auto-zero switch | off | on | off |
+| X | clamped to VSS | INV1's trip point | OUT's movement from the preset, coupled |
+| CMP | 0 | 0 | 1 when OUT has risen, 0 when it has fallen |
+
+With TEST low, X is clamped to VSS, so both inverters sit at a rail and the comparator draws no current. Its load
+on OUT is 106 fF at 1 MHz, about 2% of the 5 pF load. The testmux bench at typical (schematic, commit 47ac2bd,
+`signoff sim signoff/rrbuf.toml testmux --corner typical --samples 0`) gives these figures.
+
+| figure | value |
+|---|---|
+| supply current, TEST low | 1.25 nA |
+| CMP, TEST low, OUT swinging 0.1 V to 1.7 V | 0.6 uV at most |
+| load on OUT (cout_load_ff) | 106 fF |
+| step of X when AZ opens (az_step_mv) | +0.43 mV |
+| supply current during the preset | 1.9 uA |
+| CMP 3 us after OUT rises or falls 5 mV from the preset | 1.8 V, 0.5 uV |
+
+### Decision time and WAIT
+
+Two benches measure the decision time from PRE's fall to CMP's final state (meas::decisions: the last entry of
+CMP into the band below 10% or above 90% of VDD). A decision that has not reached either band by the end of its
+window is an error. Both benches run at INP = 0.2 V, VDD/2 and VDD - 0.2 V.
+
+The decide bench runs the comparator on its own. It measures the follower's UGB at each level, then ramps OUT from
+the preset level at 2 pi UGB times 0.05 LSB (35 uV), up in one window and down in the next. The decide_loop bench
+runs the whole buffer in test mode. It finds the two codes on either side of the balance of the nominal die, then
+makes one decision at each, with the overdrive read as OUT - INP at the end of the preset. These figures come
+from `signoff sim benches/crossings.toml decide decide_loop --corner ss_trim,ff_trim --samples 0` and the same at
+typical on signoff/rrbuf.toml, core blocks extracted, at commit 47ac2bd.
+
+| corner | UGB | comparator alone, 0.05 LSB | whole buffer, smallest overdrive | whole buffer, scaled to 0.05 LSB |
+|---|---|---|---|---|
+| typical | 10.9 to 11.0 MHz | 0.42 us | 4.79 us at 0.022 LSB (VDD - 0.2 V) | 2.1 us |
+| ss_trim | 9.0 MHz | 0.37 us | 6.02 us at 0.026 LSB (VDD - 0.2 V) | 3.2 us |
+| ff_trim | 13.9 MHz | 0.45 us | 8.12 us at 0.014 LSB (VDD - 0.2 V) | 2.3 us |
+
+The comparator alone is fast, but the whole buffer is slower because the loop switches kick OUT by about
+-1.2 mV when the loop opens (doc/notes/decision-kick-at-pre-fall.md), and a small overdrive needs time to win it
+back. That time falls as 1 / overdrive, so the slowest decision at 0.05 LSB is taken as 6.02 us x 0.026 / 0.05 =
+3.2 us (ss_trim, VDD - 0.2 V). With a margin of two, WAIT must be at least 6.4 clocks at 1 MHz, so the Makefile
+sets WAIT = 8 (`make WAIT=n` overrides it). PRE_CLK stays at 5, because the follower settles within 0.41 us.
+
+With WAIT = 8 the trim bench at typical (`signoff sim signoff/rrbuf.toml trim --corner typical --samples 0`, core
+blocks extracted, nominal die) finds code 31 as with WAIT = 30, leaves 0.349 mV, and takes 92.5 us for the search
+instead of 224.5 us. Its slowest decision is 2.7 us, at 0.011 LSB of overdrive.
 
 ## Noise
 
