@@ -33,6 +33,6 @@ meas::run_post {
         lappend figures decide_${name}_us [expr {$slow * 1e6}] ugb_${name}_mhz [expr {$ugb / 1e6}]
     }
     set decide [tcl::mathfunc::max {*}$worst]
-    lappend figures decide_us [expr {$decide * 1e6}] wait_min_clk [expr {int(ceil(2.0 * $decide / 1e-6))}]
+    lappend figures decide_us [expr {$decide * 1e6}]
     meas::emit_all $figures
 }
