@@ -172,6 +172,7 @@ cosim-rerun: $(SO) build/run/cosim_rerun.sp build/run/include/trim_engine.sp
 meas-test:
 	tclsh tests/meas/run.tcl
 	tclsh tests/meas/flow.tcl
+	tclsh tests/meas/model_trim.tcl
 
 # The trim engine through the kit's stock OpenROAD flow (flow/flow.tcl), outside the sign-off. Every result, report
 # and log goes to build/flow/; FLOW_CORES (default 2) sets the flow's threads.
@@ -308,7 +309,7 @@ model-corners:
 
 # Tests of the model bench's deck core and trim figures (scripts/model_trim.tcl)
 model-trim-test:
-	tclsh scripts/model_trim_tests.tcl
+	tclsh tests/meas/model_trim.tcl
 
 # 10,000 trim searches of the engine against the model at typical, offsets over +-40 LSB from a fixed seed
 model-yield: model-corners

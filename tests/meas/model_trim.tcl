@@ -1,7 +1,7 @@
 # model_trim_tests.tcl -- tests of scripts/model_trim.tcl
 
 set here [file dirname [file normalize [info script]]]
-set root [file normalize [file join $here ..]]
+set root [file normalize [file join $here .. ..]]
 source [file join $root scripts meas.tcl]
 source [file join $root scripts model_trim.tcl]
 source [file join $root tests meas harness.tcl]
