@@ -3,14 +3,16 @@
 rrbuf is a unity-gain buffer amplifier for the reference and DAC outputs of a power-management chip, on the
 SKY130 process (sky130A, 1.8 V devices). It drives 5 pF in parallel with 10 kOhm to ground from inputs anywhere
 between 0.1 V and VDD - 0.1 V, at VDD 1.7 to 1.9 V and -40 to 105 C, and is held to 0.5 mV of offset after a
-6-bit trim that the production tester runs through the buffer's own test mode.
+trim that the production tester runs through the buffer's own test mode.
 
 It has complementary LVT input pairs (nfet_01v8_lvt and pfet_01v8_lvt) whose current switch hands the tail
 current from one pair to the other so that the input stage's gm, and with it the unity-gain bandwidth, stays
 nearly constant over the rail-to-rail common-mode range; a folded-cascode summing stage with a floating class-AB
-control; a class-AB output with two MIM Miller capacitors; a 6-bit binary current trim DAC into the folding nodes;
-test-mode transmission gates that turn the buffer into a comparator; and a SystemVerilog successive-approximation
-trim engine, simulated against the transistors through ngspice's d_cosim with Verilator.
+control; a class-AB output with two MIM Miller capacitors; two 6-bit current trim DACs into the folding nodes, one
+for each input pair, whose currents follow their own pair's share of the tail current; test-mode transmission
+gates and an auto-zeroed comparator that turn the buffer into a comparator; and a SystemVerilog
+successive-approximation trim engine with three modes, simulated against the transistors through ngspice's d_cosim
+with Verilator.
 
 ## Block diagram
 
@@ -25,18 +27,25 @@ trim engine, simulated against the transistors through ngspice's d_cosim with Ve
        │ ┌────┴──────────┐                           │ NDA NDB                         │         │
        └►│ rrbuf_testmux │◄── FB ◄───────────────────┼─────────────────────────────────┼─────────┘
  TEST ──►│ TG_fb, TG_cmp │◄── OUT ◄──────────────────┼─────────────────────────────────┘ (FB tied to OUT
- PRE  ──►│ CMP = OUT·TEST├──► CMP        ┌───────────┴─────┐                              at the load)
-         └───────────────┘               │ rrbuf_trimdac   │◄── D5..D0, TEST
-                                         └─────────────────┘
- rrbuf_trim (rtl/rrbuf_trim.sv): test, cmp, trim_in[5:0] → code[5:0] (drives D5..D0), pre, fuse[5:0], done, range_err
+ PRE  ──►│ auto-zeroed   ├──► CMP     ┌──────────────┴───────────┐                         at the load)
+         │ comparator    │            │ rrbuf_trimdac × 2        │◄── DN5..DN0 (DAC_N), DP5..DP0 (DAC_P),
+         └───────────────┘            │ steered by INP and VSW   │    TEST, INP, VSW
+                                      └──────────────────────────┘
+ rrbuf_trim (rtl/rrbuf_trim.sv): test, tsel[1:0], cmp, trim_in[11:0] → code[11:0] (DN, DP), pre, fuse[11:0], done,
+                                 range_err
 ```
 
-Pins of the analog top `rrbuf` (cells/rrbuf.spice): VDD VSS INP FB OUT TEST PRE D5 D4 D3 D2 D1 D0 CMP. In normal
-use TEST is low (a floating TEST pin is held low), FB is tied to OUT at the load and D5..D0 carry the fused code
-(32 is mid-scale). In test mode (TEST high) the engine searches: before each decision PRE closes the follower
-loop so that OUT starts at INP, then the loop opens, INN is tied to INP, and CMP = AND(OUT, TEST) is the
-comparator's answer. With TEST high the DAC adds half an LSB the other way, so the search rounds instead of
-truncating. The found code is the fuse word's complement in bit 5: fuse = code ^ 32.
+Pins of the analog top `rrbuf` (cells/rrbuf.spice): VDD VSS INP FB OUT TEST PRE DN5 DN4 DN3 DN2 DN1 DN0 DP5 DP4 DP3
+DP2 DP1 DP0 CMP. In normal use TEST is low (a floating TEST pin is held low), FB is tied to OUT at the load and
+DN5..DN0 and DP5..DP0 carry the fused codes (32 is mid-scale on each). DAC_P corrects the P pair, which carries the
+input stage's current alone from the bottom rail to the hand-over, and DAC_N the N pair above it; each DAC's current
+is steered by a replica of the stage's current switch, so each correction follows its own pair over the input range.
+In test mode (TEST high) the engine searches: before each decision PRE closes the follower loop so that OUT starts
+at INP and the comparator auto-zeroes at that level, then the loop opens, INN is tied to INP, and CMP tells whether
+OUT has risen. With TEST high each DAC adds half an LSB the other way, so the search rounds instead of truncating.
+The engine's tsel selects the search: 00 one code for both DACs (a single-point trim at the tester's common mode),
+01 DAC_P (run at INP = 0.2 V) and 10 DAC_N (run at VDD - 0.2 V). The fuse word is the code with bit 5 of each half
+inverted, so an unblown word reads 32 on each DAC (doc/trim_procedure.md).
 
 ## What is built
 
