@@ -165,6 +165,26 @@ These come from `signoff sim signoff/rrbuf.toml trimspan --corner CORNER --sampl
 fast_hot columns use the corner's process and resistor corner; signoff moves the bench to 27 C and 1.8 V for the
 span rows.
 
+Mismatch figures of the DACs, schematic:
+
+| figure | value | run |
+|---|---|---|
+| DNL at 31/32, both DACs at one code, mid-supply, typical | mean -0.018, sigma 0.027 LSB (200 seeds) | an ngspice loop over `.option seed=1..200` with the kit's mismatch switched on, cells of commit acf5825 (not a signoff run) |
+| low_mv / high_mv, slow process at 27 C and 1.8 V | -23.4 mV / +22.8 mV at worst of 30 samples | `signoff sim signoff/rrbuf.toml trimspan --corner slow_cold --samples 30 -j 1`, commit 9a5b9ea |
+| n_low_mv / n_high_mv on the same samples | -21.9 mV / +21.2 mV at worst | the same run |
+| drift_mid_ppm on the same samples | -321 to +435 ppm/C (sigma 203) | the same run |
+
+The step's drift moves from sample to sample because the PTAT and VGS/R parts of VBT carry independent mismatch,
+so their blend does too.
+
+With the codes far from mid-scale (DN = 5, DP = 58 and the reverse) the 0.2 V to 1.6 V step settles in 0.33 us and
+0.23 us at typical (the step deck with a `.param coden= codep=` line, commit acf5825), so the static gate lines
+keep the settling row's margin.
+
+The DACs' shares against the stage's own (drain currents of MP1, MP2 and MSW) over 0.1 V to VDD - 0.1 V differ by
+at most 0.04 at typical, 0.05 at slow_cold and 0.05 at fast_hot. At slow_cold and 0.1 V input the lines sit at
+0.30 V, and the unit sinks give 1.5% less current than the saturated diode, the same for every weight.
+
 ## Test switches
 
 TG_fb (FB to INN) closes the follower loop in normal mode; TG_cmp (INP to INN) replaces it in test mode, when
