@@ -47,7 +47,9 @@ proc read_code {name node at vdd} {
     return $lines
 }
 
-# The search's code, time, decisions and range flag from one written record
+# The search's code, time, decisions, their overdrives and the range flag from one written record. A decision's
+# overdrive is OUT - INP at the end of its preset: the follower then holds OUT at INP plus the input-referred
+# offset at the trial code, which is what the open loop integrates once PRE falls.
 proc search_record {file prefix vdd} {
     set blk [meas::read_one $file]
     set t [meas::column $blk time]
@@ -58,14 +60,31 @@ proc search_record {file prefix vdd} {
     foreach k {5 4 3 2 1 0} {
         lappend levels [lindex [meas::column $blk v($prefix$k)] end]
     }
-    set dec [meas::decisions $t [meas::column $blk v(pre)] [meas::column $blk v(cmp)] $half $t_rise $t_done]
+    set pre [meas::column $blk v(pre)]
+    set dec [meas::decisions $t $pre [meas::column $blk v(cmp)] $half $t_rise $t_done]
     if {[llength $dec] != 6} {
         error "$file: expected 6 decisions in the search, found [llength $dec]"
+    }
+    set vod [lmap o [meas::column $blk v(out)] i [meas::column $blk v(inp)] {expr {$o - $i}}]
+    set od [meas::before_falls $t $pre $vod $half $t_rise $t_done 50e-9]
+    set pins {}
+    foreach k {5 4 3 2 1 0} {
+        lappend pins [meas::before_falls $t $pre [meas::column $blk v($prefix$k)] $half $t_rise $t_done 50e-9]
+    }
+    set trials {}
+    foreach b5 [lindex $pins 0] b4 [lindex $pins 1] b3 [lindex $pins 2] b2 [lindex $pins 3] b1 [lindex $pins 4] \
+            b0 [lindex $pins 5] {
+        lappend trials [meas::bits_code [list $b5 $b4 $b3 $b2 $b1 $b0] $vdd]
+    }
+    if {[llength $od] != 6} {
+        error "$file: expected 6 presets in the search, found [llength $od]"
     }
     return [dict create \
         code [meas::bits_code $levels $vdd] \
         search [expr {$t_done - $t_rise}] \
-        decide [tcl::mathfunc::max {*}$dec] \
+        decisions $dec \
+        overdrives $od \
+        lsb [expr {abs([meas::fit_slope $trials $od])}] \
         rerr [expr {[lindex [meas::column $blk v(rerr)] end] > $half ? 1 : 0}]]
 }
 
@@ -138,15 +157,15 @@ meas::run_post {
     }
     lassign $tprobe ta tb
 
-    set saved "v(test) v(pre) v(cmp) v(done) v(rerr) v(dp5) v(dp4) v(dp3) v(dp2) v(dp1) v(dp0)\
+    set saved "v(test) v(pre) v(cmp) v(done) v(rerr) v(out) v(inp) v(dp5) v(dp4) v(dp3) v(dp2) v(dp1) v(dp0)\
  v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)"
     lappend deck \
         ".control" \
-        "save time v(out) v(inp) $saved" \
+        "save time $saved" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "* search in mode 00 at VDD/2: one code for both DACs" \
-        "tran 10n $tstop" \
+        "tran 50n $tstop" \
         "wrdata search_00.dat $saved" \
         {*}[read_code c00 dp $tstop $vdd] \
         "set c00v = \"\$&c00\"" \
@@ -155,7 +174,7 @@ meas::run_post {
         "alterparam vin = $vlow" \
         "alterparam ts0 = 1" \
         "reset" \
-        "tran 10n $tstop" \
+        "tran 50n $tstop" \
         "wrdata search_01.dat $saved" \
         {*}[read_code cp dp $tstop $vdd] \
         "let fp = cp + 32 - 64*(cp ge 32)" \
@@ -168,7 +187,7 @@ meas::run_post {
         "alterparam ts1 = 1" \
         "alterparam fusep = \$fpv" \
         "reset" \
-        "tran 10n $tstop" \
+        "tran 50n $tstop" \
         "wrdata search_10.dat $saved" \
         {*}[read_code cn dn $tstop $vdd] \
         "let fn = cn + 32 - 64*(cn ge 32)" \
@@ -274,8 +293,8 @@ meas::run_post {
             error "$name: code from the pins' record ([dict get $s code]) differs from the deck's ([dict get $r $name])"
         }
     }
-    set decide [tcl::mathfunc::max [dict get $s00 decide] [dict get $s01 decide] [dict get $s10 decide]]
     set wait_s [expr {$wait_clk * $tclk}]
+    lassign [meas::decision_figures [list $s00 $s01 $s10] 0.05 $wait_s] decide decide_od od_min late
     set drift [meas::drift [list [dict get $r vos_ta] [dict get $r vos_tb]] [list $ta $tb] \
                    [dict get $r vos_t0] $temp0]
 
@@ -294,12 +313,18 @@ meas::run_post {
         verify_high_uv [expr {[dict get $r verify_high] * 1e6}] \
         err_pair_mv [dict get $r follow_pair] \
         search_us [expr {[dict get $s00 search] * 1e6}] \
-        decide_00_us [expr {[dict get $s00 decide] * 1e6}] \
-        decide_01_us [expr {[dict get $s01 decide] * 1e6}] \
-        decide_10_us [expr {[dict get $s10 decide] * 1e6}] \
+        decide_00_us [expr {[tcl::mathfunc::max {*}[dict get $s00 decisions]] * 1e6}] \
+        decide_01_us [expr {[tcl::mathfunc::max {*}[dict get $s01 decisions]] * 1e6}] \
+        decide_10_us [expr {[tcl::mathfunc::max {*}[dict get $s10 decisions]] * 1e6}] \
         decide_us [expr {$decide * 1e6}] \
+        decide_delta_us [expr {$decide_od * 1e6}] \
+        overdrive_min_lsb $od_min \
+        late_decisions $late \
+        lsb_00_mv [expr {[dict get $s00 lsb] * 1e3}] \
+        lsb_01_mv [expr {[dict get $s01 lsb] * 1e3}] \
+        lsb_10_mv [expr {[dict get $s10 lsb] * 1e3}] \
         wait_us [expr {$wait_s * 1e6}] \
-        decide_of_wait [expr {$decide / $wait_s}] \
+        decide_of_wait [expr {$decide_od / $wait_s}] \
         range_err [expr {max([dict get $s00 rerr], [dict get $s01 rerr], [dict get $s10 rerr])}] \
         run_s $run_s]
 }

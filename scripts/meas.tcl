@@ -8,7 +8,7 @@ namespace eval meas {
         max_abs_err trimspan read_echo bits_code decisions decision_states drift loop_table nearest join_blocks argmin argmax \
         emit emit_all net_caps read_values stats histogram signoff_file signoff_vdd run_post \
         tone tone_table unity_cross transimpedance trim_yield \
-        pair_span code_step step_drift gate_area
+        pair_span code_step step_drift gate_area before_falls fit_slope decision_figures
     # A decimal number as ngspice writes it: sign, digits, optional point, optional exponent.
     variable NUM_RE {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable DBL_MAX 1.7976931348623157e308
@@ -975,6 +975,101 @@ proc meas::_decision_windows {t pre cmp level from to vdd who} {
         error "$who: PRE has no falling edge between $from and $to"
     }
     return $out
+}
+
+# before_falls T PRE Y LEVEL FROM TO LEAD -> Y at LEAD before each falling edge of PRE (through LEVEL) in
+# [FROM, TO], in time order. Errors: as cross, LEAD negative, no falling edge in [FROM, TO], an edge less than
+# LEAD after the record's start.
+proc meas::before_falls {t pre y level from to lead} {
+    set who "meas::before_falls"
+    _xy t pre 2 $who
+    _xy t y 2 $who
+    set from [_num $from "$who: FROM"]
+    set to [_num $to "$who: TO"]
+    set lead [_num $lead "$who: LEAD"]
+    if {$lead < 0} {
+        error "$who: LEAD $lead is negative"
+    }
+    set out {}
+    set at $from
+    while {![catch {cross $t $pre $level fall $at} tf] && $tf <= $to} {
+        lappend out [_interp $t $y [expr {$tf - $lead}] $who]
+        set k [lsearch -sorted -real -bisect $t $tf]
+        if {$k + 1 >= [llength $t]} {
+            break
+        }
+        set at [lindex $t [expr {$k + 1}]]
+    }
+    if {[llength $out] == 0} {
+        error "$who: PRE has no falling edge between $from and $to"
+    }
+    return $out
+}
+
+# fit_slope X Y -> the least-squares slope of Y against X. Errors: fewer than two points, lists of unequal
+# length, X all equal.
+proc meas::fit_slope {x y} {
+    set who "meas::fit_slope"
+    set x [_nums $x "$who: X"]
+    set y [_nums $y "$who: Y"]
+    set n [llength $x]
+    if {$n < 2 || $n != [llength $y]} {
+        error "$who: X has $n values, Y [llength $y] (need equal, at least two)"
+    }
+    set mx [expr {[tcl::mathop::+ {*}$x] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$y] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach a $x b $y {
+        set sxx [expr {$sxx + ($a - $mx) * ($a - $mx)}]
+        set sxy [expr {$sxy + ($a - $mx) * ($b - $my)}]
+    }
+    if {$sxx == 0} {
+        error "$who: X is constant"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# decision_figures SEARCHES DELTA WAIT -> {slowest slowest_above overdrive_min late}: over the searches (dicts with
+# lists "decisions" in s, "overdrives" in V and a scalar "lsb" in V), the slowest decision, the slowest of those
+# at an overdrive of at least DELTA LSB (0 if none), the smallest overdrive in LSB and the number of decisions
+# slower than WAIT. Errors: no decision, lists of unequal length, an LSB that is not positive.
+proc meas::decision_figures {searches delta wait} {
+    set who "meas::decision_figures"
+    set delta [_num $delta "$who: DELTA"]
+    set wait [_num $wait "$who: WAIT"]
+    set all 0.0
+    set above 0.0
+    set od_min ""
+    set late 0
+    foreach s $searches {
+        set lsb [_num [dict get $s lsb] "$who: LSB"]
+        if {$lsb <= 0} {
+            error "$who: LSB $lsb is not positive"
+        }
+        set dec [_nums [dict get $s decisions] "$who: decisions"]
+        set od [_nums [dict get $s overdrives] "$who: overdrives"]
+        if {[llength $dec] != [llength $od]} {
+            error "$who: [llength $dec] decisions against [llength $od] overdrives"
+        }
+        foreach d $dec v $od {
+            set x [expr {abs($v) / $lsb}]
+            set all [expr {max($all, $d)}]
+            if {$x >= $delta} {
+                set above [expr {max($above, $d)}]
+            }
+            if {$od_min eq "" || $x < $od_min} {
+                set od_min $x
+            }
+            if {$d > $wait} {
+                incr late
+            }
+        }
+    }
+    if {$od_min eq ""} {
+        error "$who: no decision"
+    }
+    return [list $all $above $od_min $late]
 }
 
 # drift VOS TEMPS VOS0 T0 -> the largest |VOS(i) - VOS0| / |TEMPS(i) - T0| (units of VOS per kelvin).

@@ -1012,6 +1012,69 @@ group decisions_rails {
     raises "VDD not positive" {meas::decisions $t $pre $up 0.9 0 50 0} "*not positive*"
 }
 
+group before_falls {
+    # PRE high 0-1, 3-4 and 6-7 us (1 ns edges); Y = 10 t (t in us), so Y at 0.1 us before each fall
+    set t {}
+    set pre {}
+    set y {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set tk [expr {$k * 1e-8}]
+        lappend t $tk
+        set ph [expr {fmod($tk * 1e6, 3.0)}]
+        lappend pre [expr {$ph < 1.0 ? 1.8 : 0.0}]
+        lappend y [expr {10.0 * $tk * 1e6}]
+    }
+    set v [meas::before_falls $t $pre $y 0.9 0 8e-6 1e-7]
+    ok "three falls" {[llength $v] == 3}
+    near "first" [lindex $v 0] 9.0 0.06
+    near "second" [lindex $v 1] 39.0 0.06
+    near "third" [lindex $v 2] 69.0 0.06
+    set v [meas::before_falls $t $pre $y 0.9 2e-6 5e-6 0]
+    ok "window: one fall" {[llength $v] == 1}
+    near "window: at the edge" [lindex $v 0] 40.0 0.06
+    raises "no fall in the window" {meas::before_falls $t $pre $y 0.9 7.5e-6 8e-6 1e-7} "*no falling edge*"
+    raises "lead before the record" {meas::before_falls $t $pre $y 0.9 0 8e-6 2e-6} "*outside the record*"
+    raises "negative lead" {meas::before_falls $t $pre $y 0.9 0 8e-6 -1e-7} "*negative*"
+    raises "garbled" {meas::before_falls $t $pre {a b} 0.9 0 8e-6 1e-7}
+}
+
+group fit_slope {
+    near "exact line" [meas::fit_slope {32 16 24 20 22 21} {4.0 -4.0 0.0 -2.0 -1.0 -1.5}] 0.5 1e-12
+    near "falling line" [meas::fit_slope {0 1 2} {3 1 -1}] -2.0 1e-12
+    # scatter about a slope of 2 that cancels in the sums
+    near "scatter" [meas::fit_slope {0 1 2 3} {0.1 1.9 4.1 5.9}] 1.96 1e-9
+    raises "one point" {meas::fit_slope {1} {2}} "*at least two*"
+    raises "unequal" {meas::fit_slope {1 2 3} {2 3}} "*need equal*"
+    raises "constant x" {meas::fit_slope {1 1 1} {1 2 3}} "*constant*"
+    raises "garbled" {meas::fit_slope {1 x} {1 2}}
+}
+
+group decision_figures {
+    # LSB 0.8 mV: 0.5 us at 0.04 mV (0.05 LSB), 3 us at 8 uV (0.01 LSB), 10 us at 0.4 mV
+    set a [dict create lsb 0.8e-3 decisions {0.5e-6 3e-6 0.1e-6} overdrives {0.04e-3 -8e-6 -2e-3}]
+    set b [dict create lsb 0.8e-3 decisions {10e-6 0.2e-6} overdrives {0.4e-3 0.01e-3}]
+    foreach order [list [list $a $b] [list $b $a]] {
+        lassign [meas::decision_figures $order 0.05 8e-6] all above odmin late
+        near "slowest ($order)" $all 10e-6 1e-12
+        near "slowest above 0.05 LSB" $above 10e-6 1e-12
+        near "smallest overdrive" $odmin 0.01 1e-9
+        ok "one late" {$late == 1}
+    }
+    lassign [meas::decision_figures [list $a] 0.05 8e-6] all above odmin late
+    near "one search: slowest" $all 3e-6 1e-12
+    near "one search: above, the 0.05 LSB edge counts" $above 0.5e-6 1e-12
+    ok "none late" {$late == 0}
+    lassign [meas::decision_figures [list [dict create lsb 1e-3 decisions {5e-6} overdrives {1e-5}]] 0.05 8e-6] \
+        all above odmin late
+    near "none above: 0" $above 0.0 1e-15
+    raises "unequal" {meas::decision_figures [list [dict create lsb 1e-3 decisions {1 2} overdrives {1}]] 0.05 8} \
+        "*against*"
+    raises "zero LSB" {meas::decision_figures [list [dict create lsb 0 decisions {1} overdrives {1}]] 0.05 8} \
+        "*not positive*"
+    raises "no decision" {meas::decision_figures {} 0.05 8} "*no decision*"
+    raises "garbled" {meas::decision_figures [list [dict create lsb 1e-3 decisions {x} overdrives {1}]] 0.05 8}
+}
+
 group drift {
     # +1 mV at 105 C (78 K), -0.5 mV at -40 C (67 K): slopes 12.8 and 7.46 uV/K; the larger is picked
     near "worst last" [meas::drift {-0.0005 0.001} {-40 105} 0 27] [expr {0.001 / 78.0}] 1e-12
