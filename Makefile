@@ -42,7 +42,7 @@ ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 endif
 
 .PHONY: readme all lib layout typical lint synth rtl-test rtl-mutants logic cosim-order cosim-search cosim-rerun meas-test signoff \
-        test clean FORCE crossings mismatch layout-png wiring extracted plots flow flow-png \
+        test clean FORCE crossings mismatch mismatch-pair layout-png wiring extracted plots flow flow-png \
         model-corners model-yield model-linearity model-lsb-temp model-trim-test
 
 all: $(SO) $(EXTRACTED) typical
@@ -274,6 +274,15 @@ mismatch: $(SO) extracted
 	  echo "== 30 samples at each corner"; \
 	  tclsh scripts/mismatch_record.tcl build/mismatch/corners/spec/values.csv iq_spread follow_trimmed decision; \
 	} 2>&1 | tee build/mismatch/record.txt
+
+# The pair-mode record, outside CI: the trim bench's three searches on 30 samples at each corner, at the corner's
+# own temperature and supply (doc/mismatch.md)
+mismatch-pair: $(SO) $(EXTRACTED)
+	mkdir -p build/mismatch
+	signoff sim benches/mismatch.toml trim --corner typical,slow_cold,fast_hot --samples 30 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/pair 2>&1 | tee build/mismatch/pair.txt
+	tclsh scripts/mismatch_record.tcl build/mismatch/pair/spec/values.csv follow_pair_record offset_pair_low_record \
+	    offset_pair_high_record follow_trimmed decision decision_delta residual_signed 2>&1 | tee build/mismatch/pair_record.txt
 
 # The crossings, outside CI: each block's shortest bench at the corners of benches/crossings.toml, the loop at
 # 10 mV steps across the pairs' hand-over, and the trim search on a slow and a fast die at 27 C and 1.8 V.

@@ -162,7 +162,8 @@ The project was run with these tools:
     make crossings    # outside CI: each block's shortest bench at the crossings of benches/crossings.toml,
                       # the hand-over sweep and the trim search on a slow and a fast die (doc/crossings.md)
     make mismatch     # outside CI: 200 trim searches, 200 DAC sweeps, 30 samples at each corner
-                      # (doc/mismatch.md)
+                      # (doc/mismatch.md); `make mismatch-pair`, the pair-mode searches on 30 samples
+                      # at each corner
     make logic        # the logic bench around the model and the reset test, outside signoff
     make flow         # the trim engine through the stock OpenROAD flow into build/flow/ (doc/flow.md);
                       # `make flow-png` draws doc/rrbuf_trim.png from it
