@@ -224,9 +224,43 @@ meas::run_post {
         "ac dec 20 10 1G" \
         "let zt_ohm = mag(v(out))" \
         "let zt_deg = cph(v(out)) * 180 / pi" \
-        "wrdata model_zt.dat zt_ohm zt_deg" \
-        ".endc" ".end"
-    spice $dir model_zt $deck
+        "wrdata model_zt.dat zt_ohm zt_deg"
+    # Run the DC transimpedance from the top folding nodes (where the N pair and the DACs deliver) and from the
+    # bottom ones (where the P pair delivers) at each level: the two paths differ by a few percent
+    set names {}
+    set k 0
+    foreach level $levels {
+        lappend names zt_top_$k zt_bot_$k
+        lappend deck "alter @vin\[dc\] = $level"
+        foreach {path a b} {top 0.5 0 bot 0 0.5} {
+            lappend deck \
+                "alter @iza\[acmag\] = $a" "alter @izb\[acmag\] = $a" \
+                "alter @izc\[acmag\] = $b" "alter @izd\[acmag\] = $b" \
+                "ac lin 1 1 1" \
+                "let z = mag(v(out))" \
+                "echo zt_${path}_$k = \$&z"
+        }
+        incr k
+    }
+    lappend deck ".endc" ".end"
+    set zt_paths [meas::read_echo [spice $dir model_zt $deck] $names]
+    set path_ratio {}
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        set top [dict get $zt_paths zt_top_$k]
+        if {$top <= 0} {
+            error "the transimpedance from the top folding nodes at [lindex $levels $k] V is $top Ohm"
+        }
+        lappend path_ratio [expr {[dict get $zt_paths zt_bot_$k] / $top}]
+    }
+    # Refer the DACs' currents to the pairs' DC path: the DACs deliver where the N pair does, the P pair through
+    # the bottom path, so at DC a DAC current I moves the offset by I / (gm_N + r gm_P), where the model's one
+    # transimpedance gives I / (gm_N + gm_P). The shares carry the factor; the gm tables stay as measured, which
+    # keeps the loop's dynamics.
+    foreach dac {n p} {
+        set share($dac) [lmap s $share($dac) gn $gm_n gp $gm_p r $path_ratio {
+            expr {$s * ($gn + $gp) / ($gn + $r * $gp)}
+        }]
+    }
     set blk [meas::read_one [file join $dir model_zt.dat]]
     set fmid 1e5
     set zt_f [meas::column $blk frequency]

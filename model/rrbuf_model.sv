@@ -17,7 +17,7 @@ module rrbuf_model #(
     output logic        cmp
 );
 
-  // Defaults: the typical corner's parameters from benches/model.tcl (signoff sim, commit b8075c6)
+  // Defaults: the typical corner's parameters from benches/model.tcl (signoff sim at typical on the cells of commit d25cf82)
   localparam int POINTS_MAX = 64;
   localparam int POINTS_TYPICAL = 33;
   real cm_first = 0.1;                 // V, first point of the common-mode tables
@@ -25,21 +25,21 @@ module rrbuf_model #(
   int  points = POINTS_TYPICAL;
   real gm_n[POINTS_MAX];               // S, the N pair's short-circuit transconductance
   real gm_p[POINTS_MAX];               // S, the P pair's
-  real share_n[POINTS_MAX];            // DAC_N's current that reaches the folding nodes, of i_lsb_n's
+  real share_n[POINTS_MAX];            // DAC_N's current that reaches the folding nodes, of i_lsb_n's, referred to the pairs' DC path
   real share_p[POINTS_MAX];            // DAC_P's
-  real zt_ohm = 8.21688e7;             // Ohm, summing and output stages' DC transimpedance
-  real ceff_f = 4.53399e-12;           // F, the Miller capacitors' effective capacitance
-  real p2_hz = 3.02579e8;              // Hz, output (second) pole
-  real slew_rise = 5.81557e6;          // V/s
-  real slew_fall = 7.05263e6;          // V/s
-  real swing_top_v = 0.03667;          // V below vdd
-  real swing_bottom_v = 0.000896292;   // V above ground
-  real i_lsb_n = 2.22701e-7;           // A, DAC_N's step at full share, signed as the pairs' current
-  real i_lsb_p = 2.22286e-7;           // A, DAC_P's
-  real i_zero_n = 1.11343e-7;          // A, DAC_N's current at code 32, full share
-  real i_zero_p = 1.11133e-7;          // A, DAC_P's
-  real i_test_n = -1.11352e-7;         // A, DAC_N's test-mode unit, full share
-  real i_test_p = -1.11138e-7;         // A, DAC_P's
+  real zt_ohm = 8.2828e+07;            // Ohm, summing and output stages' DC transimpedance
+  real ceff_f = 4.534e-12;             // F, the Miller capacitors' effective capacitance
+  real p2_hz = 3.01792e+08;            // Hz, output (second) pole
+  real slew_rise = 5.81719e+06;        // V/s
+  real slew_fall = 7.05282e+06;        // V/s
+  real swing_top_v = 0.03666;          // V below vdd
+  real swing_bottom_v = 0.000913067;   // V above ground
+  real i_lsb_n = 2.346e-07;            // A, DAC_N's step at full share, signed as the pairs' current
+  real i_lsb_p = 2.3416e-07;           // A, DAC_P's
+  real i_zero_n = 1.17292e-07;         // A, DAC_N's current at code 32, full share
+  real i_zero_p = 1.1707e-07;          // A, DAC_P's
+  real i_test_n = -1.17301e-07;        // A, DAC_N's test-mode unit, full share
+  real i_test_p = -1.17075e-07;        // A, DAC_P's
   real cmp_band_v = 5.0e-3;            // V, OUT's move from its level at PRE's fall that trips CMP
   real step_ns = 2.0;                  // ns, integration step
 
@@ -68,25 +68,27 @@ module rrbuf_model #(
     int table_k[4];
     real value;
     gm_n_typical = '{
-        6.97475e-10, 7.4605e-10, 7.8718e-10, 8.25812e-10, 8.63352e-10, 9.00359e-10, 9.37166e-10, 9.74256e-10,
-        1.01335e-9, 1.06215e-9, 1.15603e-9, 1.45667e-9, 2.68477e-9, 7.925e-9, 3.00113e-8, 1.21202e-7, 4.8645e-7,
-        1.87576e-6, 6.70067e-6, 2.10775e-5, 5.5179e-5, 0.000115616, 0.000192116, 0.000258697, 0.000297931,
-        0.000314786, 0.00032138, 0.000324601, 0.000326867, 0.000328865, 0.000330775, 0.000332642, 0.000334477};
+        6.97531e-10, 7.46101e-10, 7.8723e-10, 8.25861e-10, 8.634e-10, 9.00404e-10, 9.37209e-10, 9.743e-10,
+        1.0134e-09, 1.0622e-09, 1.15613e-09, 1.45695e-09, 2.68603e-09, 7.93067e-09, 3.00351e-08, 1.21299e-07,
+        4.86829e-07, 1.87716e-06, 6.70526e-06, 2.10901e-05, 5.52061e-05, 0.000115654, 0.000192154, 0.000258723,
+        0.000297944, 0.000314792, 0.000321383, 0.000324603, 0.000326869, 0.000328867, 0.000330777, 0.000332644,
+        0.00033448};
     gm_p_typical = '{
-        0.000306254, 0.000306397, 0.000306549, 0.000306702, 0.000306848, 0.000306981, 0.000307096, 0.000307188,
-        0.000307251, 0.000307281, 0.000307276, 0.00030723, 0.00030714, 0.000306999, 0.000306796, 0.000306492,
-        0.000305954, 0.000304689, 0.00030104, 0.000290412, 0.000263928, 0.000213059, 0.000142034, 7.31015e-5,
-        2.8452e-5, 8.86141e-6, 2.41663e-6, 6.16593e-7, 1.5243e-7, 3.71234e-8, 8.97745e-9, 2.16428e-9, 5.2114e-10};
+        0.000306249, 0.000306392, 0.000306543, 0.000306696, 0.000306842, 0.000306976, 0.00030709, 0.000307182,
+        0.000307245, 0.000307276, 0.00030727, 0.000307224, 0.000307134, 0.000306993, 0.00030679, 0.000306486,
+        0.000305948, 0.000304683, 0.000301031, 0.000290397, 0.000263901, 0.000213021, 0.000141994, 7.30723e-05,
+        2.84365e-05, 8.85555e-06, 2.4149e-06, 6.16138e-07, 1.52316e-07, 3.70956e-08, 8.97076e-09, 2.16268e-09,
+        5.20758e-10};
     share_n_typical = '{
-        -1.7033e-9, -1.70231e-9, -1.70033e-9, -1.69143e-9, -1.67857e-9, -1.61329e-9, -1.33336e-9, -6.62724e-11,
-        5.58568e-9, 3.08384e-8, 1.4363e-7, 6.47103e-7, 2.89208e-6, 1.28791e-5, 5.70906e-5, 0.000250816, 0.00108192,
-        0.00449895, 0.0174545, 0.06011, 0.172222, 0.383351, 0.64378, 0.847269, 0.94975, 0.985926, 0.996097, 0.998686,
-        0.99938, 0.999633, 0.999782, 0.999902, 1};
+        -1.76655e-09, -1.76184e-09, -1.75927e-09, -1.75781e-09, -1.74296e-09, -1.68577e-09, -1.44264e-09,
+        -3.81644e-10, 4.2516e-09, 2.45412e-08, 1.13342e-07, 5.01853e-07, 2.19984e-06, 9.60433e-06, 4.17432e-05,
+        0.000179899, 0.000762216, 0.00312313, 0.0120278, 0.0417477, 0.123722, 0.294175, 0.538059, 0.769572, 0.91359,
+        0.973971, 0.992855, 0.997882, 0.999182, 0.999578, 0.999761, 0.999892, 1};
     share_p_typical = '{
-        1, 1, 0.999999, 0.999999, 0.999999, 0.999999, 0.999999, 0.999998, 0.999998, 0.999998, 0.999997, 0.999997,
-        0.999994, 0.999982, 0.999932, 0.999712, 0.998772, 0.994924, 0.980436, 0.933402, 0.8128, 0.593282, 0.332786,
-        0.137795, 0.0436823, 0.0115353, 0.00274128, 0.000615658, 0.00013409, 2.8685e-5, 6.06533e-6, 1.2719e-6,
-        2.64962e-7};
+        1.03202, 1.03097, 1.03002, 1.02917, 1.02839, 1.02767, 1.02701, 1.02639, 1.02581, 1.02527, 1.02477, 1.02429,
+        1.02384, 1.02341, 1.02297, 1.02241, 1.02133, 1.01811, 1.00706, 0.971649, 0.877497, 0.691783, 0.438323,
+        0.210057, 0.0756144, 0.0217675, 0.00546026, 0.00127146, 0.000284597, 6.22967e-05, 1.34479e-05, 2.87526e-06,
+        6.10206e-07};
     foreach (gm_n_typical[k]) begin
       gm_n[k] = gm_n_typical[k];
       gm_p[k] = gm_p_typical[k];

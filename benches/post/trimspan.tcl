@@ -60,5 +60,8 @@ meas::run_post {
         drift_low_ppm [dict get $drift 0] \
         drift_mid_ppm [dict get $drift 1] \
         drift_high_ppm [dict get $drift 2] \
+        step_tc_low_ppm [expr {abs([dict get $drift 0])}] \
+        step_tc_mid_ppm [expr {abs([dict get $drift 1])}] \
+        step_tc_high_ppm [expr {abs([dict get $drift 2])}] \
         gate_um2 [expr {2 * $dac + $ref}]]
 }

@@ -845,7 +845,7 @@ group post_follow {
 # The pair and step tables of a trimspan run: DAC_P from -22 to +22 mV, DAC_N from -21 to +21 mV; the step
 # at -40, 27 and 105 C is 1% low, nominal and 2% high at the low end, nominal at mid-supply except +1% at
 # 105 C, and 3% low at -40 C at the high end.
-proc trimspan_side_files {dir} {
+proc trimspan_side_files {dir {high_at_cold 0.97}} {
     write_file $dir/trimspan_p.dat [wr_block {code vos_mv} {{0 32 63} {-22.0 0.0 22.0}}]
     write_file $dir/trimspan_n.dat [wr_block {code vos_mv} {{0 32 63} {-21.0 0.0 21.0}}]
     set text ""
@@ -855,7 +855,7 @@ proc trimspan_side_files {dir} {
             if {$w == 0 && $t == -40} { set s [expr {0.7 * 0.99}] }
             if {$w == 0 && $t == 105} { set s [expr {0.7 * 1.02}] }
             if {$w == 1 && $t == 105} { set s [expr {0.7 * 1.01}] }
-            if {$w == 2 && $t == -40} { set s [expr {0.7 * 0.97}] }
+            if {$w == 2 && $t == -40} { set s [expr {0.7 * $high_at_cold}] }
             foreach k {0 63} {
                 append text [wr_block {temp place code vos_mv} [list [list $t] [list $w] [list $k] \
                     [list [expr {($k - 32) * $s}]]]]
@@ -892,9 +892,19 @@ group post_trimspan {
         drift_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
         drift_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
         drift_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
+        step_tc_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
+        step_tc_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
+        step_tc_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
         gate_um2 [list $area 0.01]]
     ok "gate area in the budget's range" {$area > 1000 && $area < 10000}
     post_ok "trimspan, a block per code" trimspan $gen/ts_a $expect
+    # the high end's step 3% high at -40 C: a negative drift, printed signed and as its magnitude
+    file mkdir $gen/ts_neg
+    file copy -force $gen/ts_a/trimspan.dat $gen/ts_neg/trimspan.dat
+    trimspan_side_files $gen/ts_neg 1.03
+    set expect_neg $expect
+    dict set expect_neg drift_high_ppm [list [expr {-0.03 / 67 * 1e6}] 0.01]
+    post_ok "trimspan, a falling step at the high end" trimspan $gen/ts_neg $expect_neg
     set codes {}
     for {set c 63} {$c >= 0} {incr c -1} {
         lappend codes $c
