@@ -79,12 +79,20 @@ proc search_record {file prefix vdd} {
     if {[llength $od] != 6} {
         error "$file: expected 6 presets in the search, found [llength $od]"
     }
+    # Every trial code carries the bit under trial, 5 down to 0
+    set lost 0
+    for {set k 0} {$k < 6} {incr k} {
+        if {!([lindex $trials $k] & (1 << (5 - $k)))} {
+            set lost 1
+        }
+    }
     return [dict create \
         code [meas::bits_code $levels $vdd] \
         search [expr {$t_done - $t_rise}] \
         decisions $dec \
         overdrives $od \
         lsb [expr {abs([meas::fit_slope $trials $od])}] \
+        lost $lost \
         rerr [expr {[lindex [meas::column $blk v(rerr)] end] > $half ? 1 : 0}]]
 }
 
@@ -268,31 +276,46 @@ meas::run_post {
     # Copy the project's ngspice start-up file (one thread a run, the kit's compatibility mode)
     file copy -force [file join $ROOT .spiceinit] [file join $dir .spiceinit]
 
-    puts "trim: three searches and the checks at corner $env(SIGNOFF_CORNER) (log in $dir/trim.log)"
+    # Run the deck, and once more if a search's trial codes show a lost output event of the co-simulated engine:
+    # seen in 1 of 180 searches, not repeated when the same deck ran again (doc/notes/cosim-lost-trial-bit.md)
     set t_start [clock milliseconds]
     set log [file join $dir trim.log]
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b trim.sp > trim.log 2>&1"} msg]} {
-        error "ngspice failed ($msg); see $log"
+    set reruns 0
+    while {1} {
+        puts "trim: three searches and the checks at corner $env(SIGNOFF_CORNER) (log in $log)"
+        if {[catch {exec sh -c "cd '$dir' && ngspice -b trim.sp > trim.log 2>&1"} msg]} {
+            error "ngspice failed ($msg); see $log"
+        }
+        set fh [open $log r]
+        set logtext [read $fh]
+        close $fh
+        if {[regexp -line {^.*(Error|error:|ERROR).*$} $logtext bad]} {
+            error "ngspice reported: $bad (see $log)"
+        }
+        set r [meas::read_echo $logtext {code_00 code_p code_n verify_low verify_high vos_pair_low follow_pair
+            vos_pair_high vos_t0 follow_err vos_mid vos_ta vos_tb}]
+
+        # Check each search's record against the deck's reading of the pins
+        set s00 [search_record [file join $dir search_00.dat] dp $vdd]
+        set s01 [search_record [file join $dir search_01.dat] dp $vdd]
+        set s10 [search_record [file join $dir search_10.dat] dn $vdd]
+        foreach {s name} [list $s00 code_00 $s01 code_p $s10 code_n] {
+            if {[dict get $s code] != [dict get $r $name]} {
+                error "$name: code from the pins' record ([dict get $s code]) differs from the deck's ([dict get $r $name])"
+            }
+        }
+        set lost [lsearch -all -inline -exact [list [dict get $s00 lost] [dict get $s01 lost] [dict get $s10 lost]] 1]
+        if {[llength $lost] == 0} {
+            break
+        }
+        if {$reruns > 0} {
+            error "a trial code lacks its bit in the rerun too: the co-simulated engine lost an output event twice"
+        }
+        puts "trim: a trial code lacks its bit (a lost output event of the co-simulated engine); running again"
+        file copy -force $log [file join $dir trim.first.log]
+        incr reruns
     }
     set run_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
-    set fh [open $log r]
-    set logtext [read $fh]
-    close $fh
-    if {[regexp -line {^.*(Error|error:|ERROR).*$} $logtext bad]} {
-        error "ngspice reported: $bad (see $log)"
-    }
-    set r [meas::read_echo $logtext {code_00 code_p code_n verify_low verify_high vos_pair_low follow_pair
-        vos_pair_high vos_t0 follow_err vos_mid vos_ta vos_tb}]
-
-    # Check each search's record against the deck's reading of the pins
-    set s00 [search_record [file join $dir search_00.dat] dp $vdd]
-    set s01 [search_record [file join $dir search_01.dat] dp $vdd]
-    set s10 [search_record [file join $dir search_10.dat] dn $vdd]
-    foreach {s name} [list $s00 code_00 $s01 code_p $s10 code_n] {
-        if {[dict get $s code] != [dict get $r $name]} {
-            error "$name: code from the pins' record ([dict get $s code]) differs from the deck's ([dict get $r $name])"
-        }
-    }
     set wait_s [expr {$wait_clk * $tclk}]
     lassign [meas::decision_figures [list $s00 $s01 $s10] 0.05 $wait_s] decide decide_od od_min late
     set drift [meas::drift [list [dict get $r vos_ta] [dict get $r vos_tb]] [list $ta $tb] \
@@ -326,5 +349,6 @@ meas::run_post {
         wait_us [expr {$wait_s * 1e6}] \
         decide_of_wait [expr {$decide_od / $wait_s}] \
         range_err [expr {max([dict get $s00 rerr], [dict get $s01 rerr], [dict get $s10 rerr])}] \
+        cosim_reruns $reruns \
         run_s $run_s]
 }

@@ -75,11 +75,13 @@ XSTV VDD TESTB NT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * depend on the line's current: the VSW side carries the P pair's share of the tail, the INP side the N pair's.
 * Three fingers against one, not the pair's 2:1: the stage's own hand-over sits about 18 mV above a 2:1
 * replica's (its pair runs near moderate inversion), and 3:1 brings the worst share error at typical from 0.11
-* to 0.04. 3 um fingers keep the common source near 0.55 V at 0.1 V input, above the unit sinks' saturation.
-XQSA SWA VSW LA VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.5 nf=3 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XQIA INA INP LA VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XQSB SWB VSW LB VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=0.5 nf=3 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XQIB INB INP LB VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* to 0.04. L=1.5 and 9 um fingers (54 um2 a line): the two lines' replicas must match, because in the hand-over
+* each line's mid-scale current of 32 units sees its own split, and at 6 um2 a line their mismatch left up to
+* 1.7 mV of follower error there. The common source stays near 0.55 V at 0.1 V input.
+XQSA SWA VSW LA VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=1.5 nf=3 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XQIA INA INP LA VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XQSB SWB VSW LB VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=1.5 nf=3 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XQIB INB INP LB VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * unit reference
 * five segments of the bias cell's VBT diode in series: one fifth of a segment's current, 1/25 of VBT's
@@ -89,55 +91,57 @@ XMR3 R3 VBT R2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 XMR4 R4 VBT R3 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR5 GL VBT R4 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one unit as the diode of the DAC's own gate line GL (about 9 pF), so that no gate line is shared
-XWR_1 GL GL WR_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR_2 WR_1 GL WR_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
-XWR_3 WR_2 GL WR_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
-XWR_4 WR_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
+XWR_1 GL GL WR_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR_2 WR_1 GL WR_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
+XWR_3 WR_2 GL WR_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
+XWR_4 WR_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42
 
 * current weights
-* A unit is four nfet_01v8 W=0.42 L=15 in series (25.2 um2 of gate, about 0.55% current spread, near
-* V_ov = 0.35 V). L=15, not three of L=20: the kit's W=0.42 L=20 stack finds no operating point at ss. A weight of k units is one stack with m=k and mult=k: the kit divides the VT spread by
+* A unit is four nfet_01v8 W=0.42 L=14 in series (23.5 um2 of gate, about 0.57% current spread, near
+* V_ov = 0.35 V), L=14 to leave the steering its area inside the DACs' gate budget. Four short devices, not
+* three of L=20: the kit's W=0.42 L=20 stack finds no operating point at ss. A weight of k units is one stack
+* with m=k and mult=k: the kit divides the VT spread by
 * sqrt(mult), so the weight draws the spread of k units in parallel and keeps the unit's geometry.
 * weight 1 (D0)
-XW0_1 N0 GL W0_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XW0_2 W0_1 GL W0_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
-XW0_3 W0_2 GL W0_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
-XW0_4 W0_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XW0_1 N0 GL W0_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XW0_2 W0_1 GL W0_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XW0_3 W0_2 GL W0_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XW0_4 W0_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
 * weight 2 (D1)
-XW1_1 N1 GL W1_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-XW1_2 W1_1 GL W1_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
-XW1_3 W1_2 GL W1_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
-XW1_4 W1_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
+XW1_1 N1 GL W1_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+XW1_2 W1_1 GL W1_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
+XW1_3 W1_2 GL W1_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
+XW1_4 W1_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=2 mult=2
 * weight 4 (D2)
-XW2_1 N2 GL W2_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-XW2_2 W2_1 GL W2_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
-XW2_3 W2_2 GL W2_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
-XW2_4 W2_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
+XW2_1 N2 GL W2_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+XW2_2 W2_1 GL W2_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
+XW2_3 W2_2 GL W2_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
+XW2_4 W2_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=4 mult=4
 * weight 8 (D3)
-XW3_1 N3 GL W3_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-XW3_2 W3_1 GL W3_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
-XW3_3 W3_2 GL W3_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
-XW3_4 W3_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
+XW3_1 N3 GL W3_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+XW3_2 W3_1 GL W3_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
+XW3_3 W3_2 GL W3_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
+XW3_4 W3_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=8 mult=8
 * segment 1
-XWG1_1 NG1 GL WG1_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XWG1_2 WG1_1 GL WG1_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG1_3 WG1_2 GL WG1_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG1_4 WG1_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG1_1 NG1 GL WG1_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XWG1_2 WG1_1 GL WG1_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG1_3 WG1_2 GL WG1_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG1_4 WG1_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
 * segment 2
-XWG2_1 NG2 GL WG2_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XWG2_2 WG2_1 GL WG2_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG2_3 WG2_2 GL WG2_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG2_4 WG2_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG2_1 NG2 GL WG2_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XWG2_2 WG2_1 GL WG2_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG2_3 WG2_2 GL WG2_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG2_4 WG2_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
 * segment 3
-XWG3_1 NG3 GL WG3_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-XWG3_2 WG3_1 GL WG3_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG3_3 WG3_2 GL WG3_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
-XWG3_4 WG3_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG3_1 NG3 GL WG3_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+XWG3_2 WG3_1 GL WG3_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG3_3 WG3_2 GL WG3_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
+XWG3_4 WG3_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=16 mult=16
 * test unit
-XWT_1 NT GL WT_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
-XWT_2 WT_1 GL WT_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
-XWT_3 WT_2 GL WT_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
-XWT_4 WT_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XWT_1 NT GL WT_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+XWT_2 WT_1 GL WT_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XWT_3 WT_2 GL WT_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
+XWT_4 WT_3 GL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0 as=0.1218 pd=0 ps=1.42 m=1 mult=1
 
 * estimated wire loads
 Cw_n0 N0 VSS 5f
