@@ -32,3 +32,8 @@ of the residual is added. A design that meets the row over the full 20 mV span n
 coefficient is below 250 ppm/C, about 8 times less than the 1900 to 2000 ppm/C measured. One way is a unit
 current taken from a temperature-independent voltage over a resistor of the same type as the bias resistor, so
 that the step becomes proportional to that voltage instead of to n U_T. That change is not made in this design.
+
+**Since then.** The unit current now comes from a reference that blends a PTAT current with a VGS/R current, so
+that the step at mid-supply moves -204 ppm/C instead of +2000 (doc/notes/trim-step-top-end.md for the top end).
+That was the first attempt at this row, and it meets it: over the 30 fixed-seed samples at typical the drift after
+trim in mode 00 was 0.17 to 3.87 uV/C (`make signoff` at commit 23eb35a, core blocks extracted, DACs schematic).
