@@ -74,7 +74,7 @@ $(foreach c,$(LAYOUT_CELLS),$(eval $(call layout_rule,$(c))))
 # The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
 # the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
 # The poles bench reads device values by name, so it runs on the schematic (--schematic).
-TYPICAL_BENCHES ?= op follow loop cmsweep step startup trimspan testmux decide poles trim
+TYPICAL_BENCHES ?= op follow loop cmsweep step step_far startup trimspan trimstep testmux decide poles trim
 typical: $(SO) $(EXTRACTED)
 	@for b in $(TYPICAL_BENCHES); do \
 	    if [ $$b = poles ]; then opt=--schematic; else opt=; fi; \

@@ -1,4 +1,4 @@
-* trimspan -- offset shift against the trim codes, each DAC's own span and the step over temperature
+* trimspan -- offset shift against the trim codes and each DAC's own span
 .include $ROOT/benches/include/rrbuf_env.sp
 .include $ROOT/benches/include/pins.sp
 .param vin={vdd/2}
@@ -8,7 +8,7 @@ Vfb OUT FB 0
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-shell rm -f trimspan.dat trimspan_p.dat trimspan_n.dat trimstep.dat
+shell rm -f trimspan.dat trimspan_p.dat trimspan_n.dat
 
 * sweep both DACs together at mid-supply
 foreach k 0 15 16 31 32 47 48 63
@@ -45,34 +45,5 @@ foreach k 0 32 63
   wrdata trimspan_n.dat code vos_mv
 end
 
-* step at three temperatures: 0 is DAC_P at 0.2 V, 1 both DACs at mid-supply, 2 DAC_N at VDD - 0.2 V
-* Set the temperature after each reset: reset restores the deck's own.
-foreach t -40 27 105
-  foreach w 0 1 2
-    foreach k 0 63
-      alterparam coden = $k
-      alterparam codep = $k
-      if $w = 0
-        alterparam vin = 0.2
-        alterparam coden = 32
-      end
-      if $w = 1
-        alterparam vin = {vdd/2}
-      end
-      if $w = 2
-        alterparam vin = {vdd - 0.2}
-        alterparam codep = 32
-      end
-      reset
-      option temp=$t
-      op
-      let temp = $t
-      let place = $w
-      let code = $k
-      let vos_mv = (v(out) - v(inp)) * 1000
-      wrdata trimstep.dat temp place code vos_mv
-    end
-  end
-end
 .endc
 .end

@@ -886,25 +886,9 @@ group post_trimspan {
         p_high_mv {22.0 1e-6} \
         n_low_mv {-21.0 1e-6} \
         n_high_mv {21.0 1e-6} \
-        step_low_mv {0.7 1e-6} \
-        step_mid_mv {0.7 1e-6} \
-        step_high_mv {0.7 1e-6} \
-        drift_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
-        drift_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
-        drift_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
-        step_tc_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
-        step_tc_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
-        step_tc_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
         gate_um2 [list $area 0.01]]
     ok "gate area in the budget's range" {$area > 1000 && $area < 10000}
     post_ok "trimspan, a block per code" trimspan $gen/ts_a $expect
-    # the high end's step 3% high at -40 C: a negative drift, printed signed and as its magnitude
-    file mkdir $gen/ts_neg
-    file copy -force $gen/ts_a/trimspan.dat $gen/ts_neg/trimspan.dat
-    trimspan_side_files $gen/ts_neg 1.03
-    set expect_neg $expect
-    dict set expect_neg drift_high_ppm [list [expr {-0.03 / 67 * 1e6}] 0.01]
-    post_ok "trimspan, a falling step at the high end" trimspan $gen/ts_neg $expect_neg
     set codes {}
     for {set c 63} {$c >= 0} {incr c -1} {
         lappend codes $c
@@ -923,9 +907,33 @@ group post_trimspan {
     file copy -force $gen/ts_b $gen/ts_e
     file delete $gen/ts_e/trimspan_n.dat
     post_fails "trimspan: no DAC_N table" trimspan $gen/ts_e
-    file copy -force $gen/ts_b $gen/ts_f
-    write_file $gen/ts_f/trimstep.dat [wr_block {temp place code vos_mv} {{-40 105} {1 1} {0 63} {0 1}}]
-    post_fails "trimspan: no 27 C step" trimspan $gen/ts_f
+}
+
+group post_trimstep {
+    # the step tables of trimspan_side_files: low end 1% low at -40 C and 2% high at 105 C, mid-supply +1% at
+    # 105 C, high end 3% low at -40 C
+    file mkdir $gen/st_a
+    trimspan_side_files $gen/st_a
+    set expect [dict create \
+        step_low_mv {0.7 1e-6} \
+        step_mid_mv {0.7 1e-6} \
+        step_high_mv {0.7 1e-6} \
+        drift_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
+        drift_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
+        drift_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01] \
+        step_tc_low_ppm [list [expr {0.02 / 78 * 1e6}] 0.01] \
+        step_tc_mid_ppm [list [expr {0.01 / 78 * 1e6}] 0.01] \
+        step_tc_high_ppm [list [expr {0.03 / 67 * 1e6}] 0.01]]
+    post_ok "trimstep" trimstep $gen/st_a $expect
+    # the high end's step 3% high at -40 C: a negative drift, printed signed and as its magnitude
+    file mkdir $gen/st_neg
+    trimspan_side_files $gen/st_neg 1.03
+    dict set expect drift_high_ppm [list [expr {-0.03 / 67 * 1e6}] 0.01]
+    post_ok "trimstep, a falling step at the high end" trimstep $gen/st_neg $expect
+    file mkdir $gen/st_f
+    write_file $gen/st_f/trimstep.dat [wr_block {temp place code vos_mv} {{-40 105} {1 1} {0 63} {0 1}}]
+    post_fails "trimstep: no 27 C step" trimstep $gen/st_f
+    post_fails "trimstep: no file" trimstep $gen/st_none
 }
 
 # ================================================================ package index
