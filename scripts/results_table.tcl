@@ -43,14 +43,21 @@ if {[catch {
     if {[llength $plain] + [llength $drawn] == 0} {
         error "[file join $run spec loop typical cells.spice]: no rrbuf cell"
     }
-    # Read each row's bench from the limits file, by the row's words.
+    # Read each row's bench and origin by the row's words: the specification's rows from the limits file, the
+    # project's own from signoff/rrbuf.toml.
     set limits [file join $root signoff rrbuf.limits.toml]
     set bench_of [dict create]
-    foreach part [lrange [split [string map [list {[[spec]]} \x01] [slurp $limits]] \x01] 1 end] {
-        if {![regexp -line {^figure = "([a-z_]+)\.} $part -> bench] || ![regexp -line {^about = "(.*)"$} $part -> about]} {
-            error "$limits: a row without figure or about"
+    set origin_of [dict create]
+    foreach {file origin} [list $limits specification [file join $root signoff rrbuf.toml] project] {
+        foreach part [lrange [split [string map [list {[[spec]]} \x01] [slurp $file]] \x01] 1 end] {
+            set part [lindex [split [string map [list {[[} \x01] $part] \x01] 0]
+            if {![regexp -line {^figure = "([a-z_]+)\.} $part -> bench] || ![regexp -line {^about = "(.*)"$} $part -> about]} {
+                error "$file: a row without figure or about"
+            }
+            set key [string map {| \\|} $about]
+            dict set bench_of $key $bench
+            dict set origin_of $key $origin
         }
-        dict set bench_of [string map {| \\|} $about] $bench
     }
 
     # Add the Netlist column: every transistor row simulates the whole buffer, drawn blocks from their extraction;
@@ -59,16 +66,16 @@ if {[catch {
     set rows {}
     foreach line $lines {
         if {[string match "| Row |*" $line]} {
-            lappend rows "$line Netlist |"
+            lappend rows "$line Netlist | Row of |"
             continue
         } elseif {[string match "|---*" $line]} {
-            lappend rows "$line---|"
+            lappend rows "$line---|---|"
             continue
         }
         set about [string trim [lindex [split [string map {\\| \x02} $line] |] 1]]
         set about [string map {\x02 \\|} $about]
         if {![dict exists $bench_of $about]} {
-            error "[file join $run spec table.md]: row not in $limits: $about"
+            error "[file join $run spec table.md]: row in neither $limits nor signoff/rrbuf.toml: $about"
         }
         switch -- [dict get $bench_of $about] {
             model { set where "model in Icarus against the transistors ($netlist)" }
@@ -76,10 +83,11 @@ if {[catch {
             flow { set where "routed by OpenROAD, sky130hd" }
             default { set where $netlist }
         }
+        set origin [dict get $origin_of $about]
         if {[string match "*| not measured |" $line]} {
-            lappend rows "$line |"
+            lappend rows "$line | $origin |"
         } elseif {[regexp {\| (met|missed|measured)[^|]* \|$} $line]} {
-            lappend rows "$line $where |"
+            lappend rows "$line $where | $origin |"
         } else {
             error "[file join $run spec table.md]: row with an unknown status: $line"
         }
@@ -90,7 +98,8 @@ if {[catch {
         "In that run [expr {[llength $drawn] ? [join $drawn {, }] : {no block}}] came from their extracted layouts" \
         "(capacitance only) and [join $plain {, }] from their schematics, as the Netlist column says." \
         "signoff's Status reads \"on the schematic\" whenever a bench holds a block that is not drawn. The" \
-        "model's row is the one figure taken from the model; the logic and flow rows judge the trim engine." \
+        "model's rows are the figures taken from the model; the logic and flow rows judge the trim engine. The last" \
+        "column says whether a row is the specification's (locked) or the project's own." \
         "" \
         {*}$rows]
     set readme [file join $root README.md]

@@ -49,14 +49,16 @@ inverted, so an unblown word reads 32 on each DAC (doc/trim_procedure.md).
 
 ## What is built
 
-The six analog blocks as hand-written SPICE subcircuits (cells/), the trim engine in SystemVerilog (rtl/), the
-benches (benches/), the input, summing and output stages drawn in Magic from the kit's device generators (layout/)
-and simulated from their extractions in the sign-off, the real-number model (model/) with its command bench and
-its records (doc/model.md), the engine's logic bench around the model and its Icarus reset test (tests/logic/),
-the trim engine routed by the kit's stock OpenROAD flow (flow/, doc/flow.md), two planted faults in circuits, one
-in a layout and one in the logic, the datasheet (doc/datasheet.md) and the production trim procedure
-(doc/trim_procedure.md). The bias, the trim DAC and the test switches stay schematics. signoff/pending holds no
-open row; `make test` prints it at its end, with the two missed stretch rows written under it.
+The six analog blocks as hand-written SPICE subcircuits (cells/; the trim DAC cell is placed twice, as DAC_N and
+DAC_P), the trim engine in SystemVerilog (rtl/), the benches (benches/), the input, summing and output stages drawn
+in Magic from the kit's device generators (layout/) and simulated from their extractions in the sign-off, the
+real-number model (model/) with its command bench and its records (doc/model.md), the engine's logic bench around
+the model and its Icarus reset test (tests/logic/), the trim engine routed by the kit's stock OpenROAD flow (flow/,
+doc/flow.md), two planted faults in circuits, one in a layout and one in the logic, the datasheet
+(doc/datasheet.md) and the production trim procedure (doc/trim_procedure.md). The bias, the two trim DACs and the
+test switches with the comparator stay schematics. Besides the specification's rows, signoff/rrbuf.toml holds rows
+of the project's own for the pair trim, the comparator's decisions, the model's trim, the flat trim step, the DACs'
+spans, DNL and gate area. signoff/pending lists what is open; `make test` prints it at its end.
 
 ## Results
 
@@ -101,12 +103,14 @@ model's row is the one figure taken from the model; the logic and flow rows judg
 | Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.2089 | ns | typical | 0.2089 | 0.2089 | met | routed by OpenROAD, sky130hd |
 <!-- results:end -->
 
-Every figure above comes from one run of `make signoff` (`signoff run signoff/rrbuf.toml`). Figures that are not a
-row of the specification (slew, falling-edge settling, the UGB at each end of the input range, the phase margin at
-mid-supply, the trim engine's search time and slowest decision, the DAC's DNL at the carries) are in that run's
-logs, build/signoff/rrbuf/, and the datasheet (doc/datasheet.md) tabulates them with the run that made each. The
-two stretch rows (90 dB of DC gain at typical, 5 uV/C of drift after trim) are missed and printed; they gate
-nothing. Why the drift row is missed: doc/notes/drift-budget.md.
+Every figure above comes from one run of `make signoff` (`signoff run signoff/rrbuf.toml`). Rows marked
+"pair mode" come from the two searches of the pair trim (DAC_P at INP = 0.2 V, then DAC_N at VDD - 0.2 V); the
+specification's offset and span rows come from the single-point search (mode 00, one code for both DACs at
+mid-supply). Figures that are not a row (slew, falling-edge settling, the UGB at each end of the input range, the
+trim engine's search time, the DAC's DNL at each carry) are in that run's logs, build/signoff/rrbuf/, and the
+datasheet (doc/datasheet.md) tabulates them with the run that made each. The stretch row for DC gain (90 dB at
+typical) is missed and printed; it gates nothing. The drift stretch row is met since the trim step was made flat
+(doc/notes/drift-budget.md).
 
 The drawn blocks have their own configurations (signoff/rrbuf_input.toml, rrbuf_sum.toml, rrbuf_output.toml):
 zero DRC errors in KLayout and Magic, an LVS match and one row on the block alone, from its extracted netlist
