@@ -488,27 +488,7 @@ proc meas::max_abs_err {x a b} {
 # in 0..63, a repeated code, a missing code among 0 15 16 31 32 47 48 63, lsb = 0.
 proc meas::trimspan {codes vos} {
     set who "meas::trimspan"
-    set codes [_nums $codes "$who: CODES"]
-    set vos [_nums $vos "$who: VOS"]
-    if {[llength $codes] != [llength $vos]} {
-        error "$who: CODES has [llength $codes] values, VOS has [llength $vos]"
-    }
-    set v [dict create]
-    foreach c $codes x $vos {
-        set k [expr {round($c)}]
-        if {abs($c - $k) > 1e-6 || $k < 0 || $k > 63} {
-            error "$who: code $c is not an integer in 0..63"
-        }
-        if {[dict exists $v $k]} {
-            error "$who: code $k appears twice"
-        }
-        dict set v $k $x
-    }
-    foreach k {0 15 16 31 32 47 48 63} {
-        if {![dict exists $v $k]} {
-            error "$who: code $k is missing"
-        }
-    }
+    set v [_codes_vos $who $codes $vos {0 15 16 31 32 47 48 63}]
     set lsb [expr {([dict get $v 63] - [dict get $v 0]) / 63.0}]
     if {$lsb == 0} {
         error "$who: vos(63) = vos(0): lsb is 0"
