@@ -2,15 +2,18 @@
 
 rrbuf is a trimmed rail-to-rail unity-gain buffer on SKY130 (sky130A, 1.8 V devices) for the reference and DAC
 outputs of a power-management chip. It drives 5 pF in parallel with 10 kOhm to ground from any input between
-0.1 V and VDD - 0.1 V, at VDD 1.7 V to 1.9 V and -40 C to 105 C. A 6-bit trim, found on the tester by the
-buffer's own test mode and its SAR trim engine, holds its offset within 0.5 mV at mid-supply.
+0.1 V and VDD - 0.1 V, at VDD 1.7 V to 1.9 V and -40 C to 105 C. Two 6-bit trims, one for each input pair, are
+found on the tester by the buffer's own test mode and its SAR trim engine. After the pair trim the offset is held
+within 0.5 mV at 0.2 V and at VDD - 0.2 V, and the follower error within 1 mV over the whole input range. A
+single-point trim holds it within 0.5 mV at the one common mode it is made at.
 
 Complementary LVT input pairs (nfet_01v8_lvt and pfet_01v8_lvt) cover the rail-to-rail input range, and current
 switches hand the tail current from one pair to the other so that the input stage's gm, and with it the
 bandwidth, stays within about 12% of its mid-supply value over the whole range. A folded-cascode summing stage
-drives a class-AB output with two MIM Miller capacitors. A binary current DAC into the folding nodes trims the
-offset by about 0.7 mV a step. In test mode (TEST high) transmission gates open the follower loop and turn the
-buffer into a comparator, and the trim engine (rtl/rrbuf_trim.sv) searches the code in 225 clock periods.
+drives a class-AB output with two MIM Miller capacitors. Two current DACs into the folding nodes, DAC_N and DAC_P,
+trim the offset by about 0.8 mV a step, each scaled by its own pair's share of the tail current. In test mode
+(TEST high) transmission gates open the follower loop and turn the buffer into a comparator, auto-zeroed at the
+preset level, and the trim engine (rtl/rrbuf_trim.sv) searches a code in 93 clock periods.
 
 ## Runs
 
@@ -19,7 +22,8 @@ the schematic or the model.
 
 | run | what | netlist |
 |---|---|---|
-| S | `make signoff` at commit 5b855b3: `signoff run signoff/rrbuf.toml`, 30 fixed-seed mismatch samples where a row asks for them | input, summing and output stages from their extracted layouts (capacitance only), bias, trim DAC and test switches from their schematics; the model and logic rows as the table says |
+| S | `make signoff` at commit 5b855b3: `signoff run signoff/rrbuf.toml`, 30 fixed-seed mismatch samples where a row asks for them; the design with one trim DAC | input, summing and output stages from their extracted layouts (capacitance only), bias, trim DAC and test switches from their schematics; the model and logic rows as the table says |
+| T | `make signoff` at commit 2bf75a0: the same with two DACs, the pair trim and the auto-zeroed comparator; the README's results table comes from this run | as S |
 | P | `make plots` at commit 9869c25 (the benches of 5b855b3): the loop, step, follow, op, noise and trimcode benches at the three corners, nominal die | as S |
 | M | `make mismatch` at commit ab9e60d (doc/mismatch.md): 200 trim searches at typical, 30 samples at each corner | as S |
 | R | `make model-yield model-linearity model-lsb-temp` at commit 8132a83 (doc/model.md) | the model, parameters from block runs at each corner |
@@ -38,12 +42,14 @@ holds the bias, the trim DAC and the test switches as schematics, because they a
 | OUT | signal | output | VSS to VDD | output, up to 5 pF in parallel with 10 kOhm to VSS |
 | TEST | digital | input | VSS to VDD | 0 for normal use, 1 for the trim search; a weak pull-down holds a floating pin low |
 | PRE | digital | input | VSS to VDD | from the trim engine; while TEST is 1 it closes the follower loop before each decision |
-| D5..D0 | digital | input | VSS to VDD | trim code, D5 the MSB, 32 mid-scale; a higher code raises OUT - INP |
-| CMP | digital | output | VSS to VDD | comparator output, AND(OUT, TEST); 0 in normal use |
+| DN5..DN0 | digital | input | VSS to VDD | DAC_N's trim code, DN5 the MSB, 32 mid-scale; a higher code raises OUT - INP where the N pair works |
+| DP5..DP0 | digital | input | VSS to VDD | DAC_P's trim code, likewise where the P pair works |
+| CMP | digital | output | VSS to VDD | comparator output: 1 when OUT has risen from its preset level; 0 in normal use and during the preset |
 
-The trim engine rrbuf_trim is synthesised with the chip's logic. Its pins are clk, rst_n, test, cmp,
-trim_in[5:0] (inputs) and code[5:0], pre, fuse[5:0], done, range_err (outputs). In normal mode
-code = trim_in XOR 32, so an unblown fuse word (all zero) gives mid-scale. doc/trim_engine.md describes it.
+The trim engine rrbuf_trim is synthesised with the chip's logic. Its pins are clk, rst_n, test, tsel[1:0], cmp,
+trim_in[11:0] (inputs) and code[11:0], pre, fuse[11:0], done, range_err (outputs); bits 11 to 6 are DAC_N's and
+5 to 0 DAC_P's. In normal mode each half of code is the same half of trim_in XOR 32, so an unblown fuse word (all
+zero) gives mid-scale on both DACs. doc/trim_engine.md describes it.
 
 ## Conditions
 

@@ -1,44 +1,58 @@
 # rrbuf production trim
 
-rrbuf trims its own offset in test mode. With TEST high the buffer becomes a comparator between OUT and INP, the
-trim engine (rtl/rrbuf_trim.sv) searches the 6-bit code that brings OUT to INP, and presents the fuse word on its
-pins. You blow that word into the chip's fuses, and in normal mode the fuses feed the code back through trim_in.
-This guide gives the tester's sequence, its timing and what to do when a part fails.
+rrbuf trims its own offset in test mode. With TEST high the buffer becomes a comparator between OUT and INP, and
+the trim engine (rtl/rrbuf_trim.sv) searches the code that brings OUT to INP. The buffer has two trim DACs, one per
+input pair: DAC_P corrects the P pair, which carries the input stage's current alone near the bottom rail, and
+DAC_N corrects the N pair, which carries it alone near the top rail. Each DAC's current follows its own pair's
+share of the tail current, so a code found where one pair works alone corrects that pair over the whole input
+range. You choose one of two procedures:
+
+| procedure | tsel | INP during the search | use it for |
+|---|---|---|---|
+| pair trim | 01, then 10 | 0.2 V, then VDD - 0.2 V | a buffer whose input sweeps the range (a DAC output) |
+| single-point trim | 00 | the common mode the buffer serves | a reference buffer that sits at one voltage |
+
+Both procedures blow one 12-bit fuse word. The engine presents it on fuse[11:0], and in normal mode the fuse block
+feeds it back through trim_in[11:0]. Bits 11 to 6 are DAC_N's, bits 5 to 0 DAC_P's, and an unblown half (all zero)
+reads as mid-scale code 32.
 
 ## Pins the tester uses
 
 | pin | direction | use in the trim |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V at 27 C, the condition the trim step is specified at |
-| INP | input | held at VDD/2 (0.9 V) from a source of 1 kOhm or less |
+| INP | input | the search level (table above) from a source of 1 kOhm or less |
 | OUT, FB | output, input | FB tied to OUT at the load, as in normal use, with the normal load on OUT |
 | TEST | input | high for the search; a floating TEST pin is held low by the buffer's pull-down |
 | clk | input | tester clock, 100 kHz to 1 MHz |
 | rst_n | input | engine reset, active low, asynchronous assert |
-| done | output | high when the search has ended; fuse[5:0] and range_err are valid while it is high |
-| fuse[5:0] | output | the word to blow (search code XOR 32) |
-| range_err | output | high when the search ended at code 0 or 63 |
-| trim_in[5:0] | input | the fuse block's read-out in normal mode; an unblown word (all zero) is mid-scale code 32 |
+| tsel[1:0] | input | the search's mode, taken when the search starts: 00 both DACs with one code, 01 DAC_P, 10 DAC_N; 11 is refused |
+| done | output | high when the search has ended; fuse[11:0] and range_err are valid while it is high |
+| fuse[11:0] | output | the word to blow: the searched half (both halves in mode 00) from the search, the other half as trim_in gave it |
+| range_err | output | high when the searched code ended at 0 or 63, or tsel was 11 |
+| trim_in[11:0] | input | the fuse block's read-out, or the tester's word through the fuse block's override before blowing |
 
-## Sequence
+## Pair trim
 
-1. **Supply.** Ramp VDD to 1.8 V with TEST low and INP at VDD/2. Wait at least 25 us after VDD is within 1% of
-   its level. The buffer starts within 10 us, and the trim units' gate VBT settles to 0.1% within 14 us at the
-   slowest corner. A search started earlier sees a trim step that is still moving.
-2. **Clock.** Start the tester clock at 1 MHz or slower.
-3. **Reset.** Hold rst_n low for at least two clock periods, then release it. Every engine output is known
-   while rst_n is low and after it rises (the Icarus reset test).
-4. **TEST.** Raise TEST at least two clock periods after rst_n rises. The engine sees TEST through a two-flop
-   synchroniser and starts on its rising edge.
-5. **Wait for DONE.** The search takes 3 + 6 (PRE_CLK + WAIT + 2) = 225 clock periods with the built engine
-   (PRE_CLK = 5, WAIT = 30), 225 us at 1 MHz. Allow 250 periods, and treat a part whose done is still low then
-   as a failure.
-6. **Read.** With TEST still high, read fuse[5:0] and range_err. They hold until TEST falls.
-7. **Judge the range.** If range_err is high, reject the part (see below) and blow nothing.
-8. **Blow.** Lower TEST, then blow each fuse whose bit of fuse[5:0] is 1.
-9. **Verify in normal mode.** With TEST low, rst_n in any state and the fuses read into trim_in, wait 10 us and
-   measure OUT - INP at INP = VDD/2. The trimmed offset must be within ±0.5 mV less your tester's guard band.
-   In normal mode the code is trim_in XOR 32, combinational from the TEST pin, so no clock is needed.
+1. **Supply.** Ramp VDD to 1.8 V with TEST low. Wait at least 25 us after VDD is within 1% of its level, so that
+   the bias and the DACs' gate line have settled.
+2. **Clock and reset.** Start the tester clock at 1 MHz or slower. Hold rst_n low for at least two clock periods,
+   then release it.
+3. **Search DAC_P.** Set INP to 0.2 V, tsel to 01 and trim_in to zero. Raise TEST at least two clock periods after
+   rst_n rises, wait for done, read fuse[5:0] and range_err, and lower TEST.
+4. **Search DAC_N.** Set INP to VDD - 0.2 V, tsel to 10, and trim_in[5:0] to the fuse[5:0] just read. Raise TEST,
+   wait for done, read fuse[11:0] and range_err, and lower TEST. fuse[5:0] repeats DAC_P's half.
+5. **Verify before blowing.** With TEST low, drive trim_in[11:0] with the word from step 4 through the fuse block's
+   override, wait 10 us, and measure OUT - INP at INP = 0.2 V and at INP = VDD - 0.2 V. Both must be within the
+   limit less your tester's guard band (below).
+6. **Blow** each fuse whose bit of the word is 1, then repeat the measurement of step 5 with the fuses read.
+
+## Single-point trim
+
+Set INP to the common mode at which the buffer will work, tsel to 00 and trim_in to zero, and run steps 1 to 3
+with that INP. Both halves of fuse[11:0] carry the same code. Verify at that INP (step 5) and blow (step 6). The
+offset is then held at that common mode only. Away from it the pair that the search did not see shows its own
+offset.
 
 ## Timing at 1 MHz
 
@@ -47,36 +61,46 @@ This guide gives the tester's sequence, its timing and what to do when a part fa
 | VDD settled to TEST high | 25 us or more |
 | rst_n low | 2 clock periods or more |
 | rst_n high to TEST high | 2 clock periods or more |
-| search, TEST rising to done rising | 225 clock periods (224.5 us from TEST to DONE at their mid-swing in the trim bench, `make signoff` at commit 5b855b3) |
-| one decision (preset, wait, sample) | PRE_CLK + WAIT + 2 = 37 clock periods |
+| search, TEST rising to done rising | 3 + 6 (PRE_CLK + WAIT + 2) clock periods: 93 clock periods at the built PRE_CLK = 5 and WAIT = 8 (92.5 us from TEST to done at their mid-swing in the trim bench, run S below) |
+| one decision (preset, wait, sample) | PRE_CLK + WAIT + 2 = 15 clock periods |
 | TEST falling to done low and code = trim_in XOR 32 | code at once, done within 3 clock periods |
 | TEST low to the verify measurement | 10 us |
 
-Each decision gives the comparator WAIT = 30 clock periods (30 us at 1 MHz) after the preset. Over 200 mismatch
-samples at typical the slowest decision took 30.7 us, one sample past the sampling edge, and its trimmed offset was
-still -371 uV (`make mismatch` at commit ab9e60d, core blocks extracted, doc/notes/decision-past-wait.md). A slower
-clock gives every decision more time at the cost of a longer search (2.25 ms at 100 kHz). The engine's timing
-closure is at a 100 ns clock with a 5% derate (doc/flow.md), far above the tester's clock.
+Each decision gives the comparator WAIT = 8 clock periods (8 us at 1 MHz) after the preset. The comparator is
+auto-zeroed at OUT's preset level, so a decision takes the time OUT needs to move past its resolution at the open
+loop's rate, which grows with the overdrive. Over the three searches of 30 mismatch samples at typical the slowest
+decision at an overdrive of 0.05 LSB or more took 2.50 us, and the slowest of all 540 decisions 4.82 us, none past
+WAIT (run S). A decision at an overdrive below 0.05 LSB may read either way, and either answer lands within half a
+step plus that overdrive. A slower clock gives every decision more time at the cost of a longer search (0.93 ms at
+100 kHz).
+
+## Tester accuracy
+
+The search leaves a residual of at most (1/2 + DNL + 0.05) LSB, with an LSB of 0.75 mV to 0.82 mV at the ends of
+the input range and at mid-supply (27 C, 1.8 V). Over 30 mismatch samples at typical the largest residual was
+0.353 mV after a single-point search at mid-supply, and 0.329 mV at 0.2 V and 0.354 mV at VDD - 0.2 V after the
+pair searches (run S). Your verify step accepts a part when |OUT - INP| is at most 0.5 mV less your tester's
+measurement error, so a tester accurate to 0.1 mV (accepting at most 0.4 mV) passes every one of those samples,
+and one accurate to 0.15 mV is at the limit. Because the verify comes before the fuses are blown, a part that
+fails it can be searched again at no cost.
+
+The trim bench (benches/trim.tcl) runs these steps against the transistors with the co-simulated engine: the
+verify through the engine in normal mode, with the found word on trim_in and TEST low, agreed with the offset
+measured on static code pins within 1.1 uV on every sample (run S).
+
+| run | what |
+|---|---|
+| S | `make signoff` at commit 2bf75a0: 30 fixed-seed mismatch samples at typical, 27 C and 1.8 V; input, summing and output stages extracted, bias, DACs and test switches schematic |
 
 ## What a range error means
 
-The search ends at code 0 or 63 when the offset before trim lies at or beyond the trim span (about ±22 mV at
-27 C, -22.7 / +21.9 mV on the slow process in `make signoff` at commit b1105cd), or when CMP never changes (OUT
-stuck at a rail, an open loop or a dead comparator path). In both cases the fused part would keep an offset above
-the limit, so it is rejected. Over 200 mismatch samples at typical the offset before trim had a mean magnitude of
-1.66 mV and reached 6.17 mV at most (doc/mismatch.md), so a range error points to a defect rather than to the
-process spread.
+A search ends at code 0 or 63 when the offset it corrects lies at or beyond its DAC's span (about ±22 mV at 27 C),
+or when CMP never changes (OUT stuck at a rail, an open loop or a dead comparator path). In both cases the part
+would keep an offset above the limit, so reject it and blow nothing. A range error with tsel = 11 means the tester
+set a mode the engine does not have.
 
 ## Retest
 
-A part that fails the verify step can be measured once more, because a single reading near the limit can be
-tester noise. If it fails again, the part is rejected, because a blown fuse can't be cleared. To learn why it
-failed, raise TEST and run the search a second time (steps 3 to 6) and compare the new fuse word with the blown
-one.
-
-| second search | what it tells you |
-|---|---|
-| same word | the search and the fuses agree; the offset moved after the trim, or the tester's INP source or load differs between search and verify |
-| one code apart | the offset lies near a rounding boundary of the search; a good part meets the limit with either code, so suspect the step size |
-| more than one code apart | the fuse read-out or the comparator path is faulty |
-| range_err high | the part changed state or CMP is stuck |
+Because nothing is blown before the verify step, a part that fails it can be searched again from step 2. If it
+fails a second time, reject it. After the fuses are blown, a part that fails the measurement of step 6 is rejected,
+because a blown fuse can't be cleared.
