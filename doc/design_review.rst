@@ -3,8 +3,9 @@ Design review
 
 Each case that the plan's reviews could show, with its severity, what was done, and the run that covers it.
 R1-R11 come from the review of the first plan, R12-R15 from the review of the first cut and its layout plan,
-R16-R18 from the first cut run with mismatch, P1 from the second review of the plan, and C1-C8 from the review of
-the changed plan (this design's repairs for mismatch and margin). Severity is high where a locked row or the
+R16-R18 from the first cut run with mismatch, P1 from the second review of the plan, C1-C8 from the review of
+the changed plan (this design's repairs for mismatch and margin), and R19-R33 from the review of the built
+specification and of the plan beyond it (two DACs, the flat step, the comparator, the build). Severity is high where a locked row or the
 trim would fail, medium where a margin or a target is lost, and low for a near miss or a document. Figures are
 typical / slow_cold / fast_hot unless the entry says otherwise.
 
@@ -45,6 +46,22 @@ CI2
    (57 CPU-minutes; not run on a 2-core machine), rrbuf SIGNOFF PASS (26 of 26 rows, 3 of 3 faults),
    rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. An earlier run at 0515b62, before the test harness and
    deck inliner were shared, passed the same way in 10 min 5 s.
+S3
+   ``make signoff`` at commit 23eb35a, the first run with both DACs, the pair trim, the auto-zeroed comparator
+   and the engine's modes: rrbuf SIGNOFF FAIL with 43 of 46 rows met. Missed: follow_pair (1.66 mV on sample 28,
+   6 of 30 samples over 1 mV), model_trim (5.34% at fast_hot) and step_tc_high (520 to 568 ppm/C); 3 of 3 faults
+   caught. The drawn blocks' configurations did not run (make stops at the first failing configuration).
+T
+   ``make signoff`` at commit 2bf75a0, after the repairs of S3's misses: rrbuf SIGNOFF OPEN with 45 of 46 rows met;
+   the one open row, step_tc_high (521 / 589 ppm/C at the slow / fast process), stands in signoff/pending; 3 of 3
+   faults caught; rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. The README's results table comes from
+   this run.
+MP
+   ``make mismatch-pair`` at commit {MPCOMMIT}: the trim bench's three searches on 30 samples at each corner, at the
+   corner's own temperature and supply (doc/mismatch.md).
+CI3
+   ``.ci/run`` in a fresh clone of commit {CICOMMIT} with an empty HOME on 8 cores, with ``make`` before ``make test``:
+   {CIRESULT}
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
@@ -238,3 +255,102 @@ Cases
      - M: follower error after trim, input 0.1 V to VDD - 0.1 V, over 30 samples 0.17-4.63 / 0.14-4.62 /
        0.39-4.66 mV; over 200 at typical up to 6.58 mV, 4 samples over 5 mV. The datasheet is to state the
        offset after trim at mid-supply only.
+   * - R19
+     - The trim held at one common mode: one code served both pairs, and away from mid-supply the follower error
+       after trim reached 4.63 mV over 30 samples (6.58 mV over 200).
+     - high
+     - Two DACs, DAC_N and DAC_P, each scaled by its own pair's share of the tail current; the engine's modes 01
+       and 10 search each DAC where its pair works alone (0.2 V and VDD - 0.2 V). Documents corrected.
+     - T: offset after the pair searches at most 0.329 mV at 0.2 V and 0.354 mV at VDD - 0.2 V over 30 samples
+       (limit 0.5); follower error after the pair searches 0.126 to 0.697 mV (limit 1). MP: {MPFOLLOW}.
+   * - R20
+     - The trim step moved about +2000 ppm/C, so each millivolt corrected drifted 2 to 3.5 uV/C; drift after
+       trim 13.7 uV/C.
+     - medium
+     - The unit current blends a PTAT current with a VGS/R current (reference in rrbuf_bias).
+     - T: step 197 / 198 / 589 ppm/C at the low end, mid-supply and top end (worst of slow and fast
+       process); the top end misses its 250 ppm/C (signoff/pending, doc/notes/trim-step-top-end.md). Drift after
+       trim 0.17 to 3.79 uV/C over 30 samples: the stretch row is met.
+   * - R21
+     - The DAC was larger than the core: 11,650 um2 of gate, about 97 pF on VBT.
+     - medium
+     - Units of four W = 0.42 um, L = 14 um devices (23.5 um2); a thermometer code on the two top bits; each DAC
+       drives its own gate line from a 1/25 mirror of VBT.
+     - T: 3467 um2 of gate for both DACs and their reference (row dac_gate_area, limit 3500); each gate line
+       8.9 pF (AC run of the 65 unit stacks, schematic, before the units went to L = 14).
+   * - R22
+     - The class-AB current is set by replicas in the bias cell, away from the devices they copy.
+     - medium
+     - Not yet: the replicas move into rrbuf_output when the rest of the macro is drawn.
+     - Not yet.
+   * - R23
+     - The input stage's extraction carries the dummies' junctions.
+     - low
+     - Not yet: the merging of extracted devices is reworked when the rest of the macro is drawn.
+     - Not yet.
+   * - R24
+     - A fresh clone's ``make`` failed after 12 s: no extracted netlist.
+     - medium
+     - Every target depends on what it reads (benches on the extraction, the extraction on the layout); a wrong
+       PDK_ROOT or a WAIT that is not a positive integer stops make with one line before any recipe runs.
+     - CI3: ``make`` in the fresh clone, then ``make test``.
+   * - R25
+     - The comparator tripped near 0.8 V: from a preset at 0.2 V a "1" needed 0.6 V of travel, so misreads
+       piled up on one side at the ends of the input range.
+     - high
+     - A comparator AC-coupled to OUT and auto-zeroed while PRE is high, so its trip point sits at the preset
+       level at every common mode; CMP gated by TEST and the preset.
+     - T: offset rows at 0.2 V and VDD - 0.2 V met (R19); slowest decision at 0.05 LSB of overdrive or more
+       2.50 us over 30 samples against WAIT = 8 us.
+   * - R26
+     - WAIT had no margin, a decision that never settled read as 0 us, and WAIT reached only the co-simulated
+       engine.
+     - medium
+     - The decision reader gives the time to CMP's final rail band and fails on a decision that never settles;
+       each decision's overdrive is read from its preset level; WAIT = 8 from the comparator's decisions at
+       0.05 LSB with a margin of two; PRE_CLK and WAIT reach the library, the logic bench, the reset test and
+       the flow from build/params.stamp.
+     - T: row decide_trim 0.31 of WAIT at most over 30 samples (limit 0.5), decide_process 0.053 / 0.025 on
+       the slow and fast process; meas tests of the reader (a decision that never settles fails).
+   * - R27
+     - Fuses were blown before the trimmed offset was verified.
+     - medium
+     - The procedure verifies with the found word on trim_in and TEST low before blowing, and states the tester
+       accuracy the residual budget needs (doc/trim_procedure.md).
+     - T: the trim bench's verify through the engine in normal mode agrees with the static-pin offset within
+       1.1 uV on every sample.
+   * - R28
+     - The model's trim did not follow the circuit over common mode.
+     - medium
+     - The model's trim is each DAC's current at its pair's share beside gm_N(cm) V_N and gm_P(cm) V_P, the
+       tables from block runs; the DAC currents are referred to the pairs' DC path, because the P pair delivers
+       through the bottom folding nodes.
+     - T: row model_trim 1.58 / 2.04 / 2.64 (fast_hot / typical / slow_cold) % (limit 5); S3 gave 5.34% at fast_hot before the path correction.
+   * - R29
+     - The datasheet states less than was measured.
+     - medium
+     - Not yet: completed when the whole macro is drawn. Its trim section now gives pair and single-point figures
+       with their conditions.
+     - Not yet.
+   * - R30
+     - In pair mode the blend follows current while the offset follows gm; a 1:1 replica of a 2:1 stage errs.
+     - medium
+     - A replica weighted 3:1 matches the stage's measured shares (worst error 0.04 at typical); the replicas of
+       the two lines of each DAC drawn at 54 um2 a line, because their mismatch against the lines' mid-scale
+       current left up to 1.66 mV in the hand-over (S3; doc/design.md).
+     - T: follower error after the pair searches, as R19.
+   * - R31
+     - Share-switched gate lines could not follow INP, so a trimmed part missed the 1 us settling row.
+     - high
+     - Static gate lines; the share is steered on each DAC's output lines.
+     - T: row settle_far 0.52 us at worst over the corners with the codes 6 and 58 (limit 1).
+   * - R32
+     - A V_0/R unit current did not flatten the step.
+     - medium
+     - V_0 rising about +1300 ppm/C from a PTAT and a VGS/R part.
+     - As R20.
+   * - R33
+     - The gate budget could not hold the matching at the 31/32 carry.
+     - medium
+     - Thermometer-coded top bits, so a carry swaps 31 units; units of 23.5 um2.
+     - T: row dnl_31_32_sigma 0.030 LSB over 30 samples (limit 0.033).

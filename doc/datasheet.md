@@ -86,24 +86,36 @@ The noise figures are small-signal .noise results of the follower at its operati
 
 ### Trim
 
+The pair trim searches DAC_P at INP = 0.2 V and DAC_N at VDD - 0.2 V (tsel 01, then 10); the single-point trim
+searches one code for both DACs at one common mode (tsel 00), here mid-supply. Every trim figure is at 27 C and
+1.8 V unless its row says otherwise.
+
 | parameter | conditions | min | typ | max | unit | limit | netlist, run |
 |---|---|---|---|---|---|---|---|
-| offset before trim | code 32, 30 mismatch samples at typical, 27 C | 0.021 | | 5.31 | mV | printed | extracted, S |
-| offset after trim | the engine's search, then the fused code, mid-supply, 30 samples at typical, 27 C | 0.002 | | 0.381 | mV | at most 0.5 | extracted, S |
-| offset after trim, 200 samples | as above | | sigma 0.205 | 0.381 | mV | | extracted, M |
-| follower error after trim | DC input 0.1 V to VDD - 0.1 V, the found code, 30 samples at typical | 0.17 | | 4.63 | mV | | extracted, S |
-| offset drift after trim | 27 C to -40 C and 105 C, the found code held, 30 samples | 0.68 | | 13.7 | uV/C | at most 5 (stretch) | extracted, S |
-| trim shift at code 0 | against code 32, 27 C, 1.8 V, process of each corner | -23.81 | -23.16 | -22.65 | mV | at most -20 | extracted, S |
-| trim shift at code 63 | as above | 21.92 | 22.45 | 23.08 | mV | at least 20 | extracted, S |
-| trim step | (shift at 63 - shift at 0) / 63, 27 C, 1.8 V, process of each corner | 0.708 | 0.724 | 0.744 | mV | | extracted, S |
-| DAC DNL at the 31/32 carry | nominal die, 27 C, 1.8 V | -0.014 | -0.013 | -0.013 | LSB | | extracted, S |
-| trim step against temperature | typical process, 1.8 V, -40 C to 105 C | 0.622 | 0.699 | 0.809 | mV | | model, R |
-| trim search | TEST rising to done rising, 1 MHz clock, 30 samples | | 224.5 | | us | | extracted with the Verilated engine, S |
-| slowest comparator decision | PRE falling to the last crossing of CMP, 30 samples at typical; 200 samples | | 18.4 | 30.7 | us | | extracted, S; max M |
+| offset before trim | both codes 32, mid-supply, 30 mismatch samples at typical | 0.023 | | 5.02 | mV | printed | extracted, T |
+| offset after the pair trim, INP = 0.2 V | pair searches, then the found codes on static pins, 30 samples | 0.005 | | 0.329 | mV | at most 0.5 | extracted, T |
+| offset after the pair trim, INP = VDD - 0.2 V | as above | 0.019 | | 0.354 | mV | at most 0.5 | extracted, T |
+| follower error after the pair trim | DC input 0.1 V to VDD - 0.1 V, 30 samples | 0.126 | | 0.697 | mV | at most 1 | extracted, T |
+| offset after the single-point trim | mode 00 at mid-supply, 30 samples | 0.023 | | 0.353 | mV | at most 0.5 | extracted, T |
+| follower error after the single-point trim | DC input 0.1 V to VDD - 0.1 V, the mode-00 code, 30 samples | 0.29 | | 5.98 | mV | | extracted, T |
+| offset drift after the single-point trim | 27 C to -40 C and 105 C, the code held, 30 samples | 0.17 | | 3.79 | uV/C | at most 5 (stretch) | extracted, T |
+| trim shift at code 0, both DACs | mid-supply, process of each corner | -26.19 | -25.41 | -24.72 | mV | at most -20 | extracted, T |
+| trim shift at code 63, both DACs | as above | 23.92 | 24.63 | 25.39 | mV | at least 20 | extracted, T |
+| DAC_P's shift at codes 0 and 63 | INP = 0.2 V, process of each corner | -26.36 / 24.14 | -25.59 / 24.79 | -24.92 / 25.53 | mV | -20 / +20 | extracted, T |
+| DAC_N's shift at codes 0 and 63 | INP = VDD - 0.2 V, process of each corner | -23.30 / 22.36 | -23.19 / 22.42 | -23.13 / 22.53 | mV | -20 / +20 | extracted, T |
+| spans on the slow process | 30 samples: DAC_P at 0.2 V, DAC_N at VDD - 0.2 V, both at mid-supply | | | -23.63 / 22.89 worst | mV | -20 / +20 | extracted, T |
+| trim step | mid-supply / DAC_P at 0.2 V / DAC_N at VDD - 0.2 V, typical | | 0.794 / 0.800 / 0.724 | | mV | | extracted, T |
+| step drift, -40 C to 105 C | DAC_P at 0.2 V, mid-supply, DAC_N at VDD - 0.2 V; slow and fast process | | | 197 / 198 / 589 | ppm/C | 250 | extracted, T |
+| DNL at the 31/32 carry | sigma over 30 samples at typical | | 0.030 | | LSB | at most 0.033 | extracted, T |
+| gate area of both DACs and their reference | from the netlists | | 3467 | | um2 | at most 3500 | schematic, T |
+| trim search | TEST rising to done rising, 1 MHz clock, WAIT = 8 | | 92.5 | | us | | extracted with the Verilated engine, T |
+| slowest comparator decision | three searches of 30 samples; at 0.05 LSB of overdrive or more / any | | | 2.50 / 4.82 | us | half of WAIT = 4 | extracted, T |
+| model against the transistors' trim | DAC_N and DAC_P at codes 0 and 63, INP = 0.1 V, VDD/2, VDD - 0.1 V | 1.58 | 2.04 | 2.64 | % | at most 5 | model against extracted, T |
 
-The trim step grows with absolute temperature (the DAC's unit current rises faster than the pairs' gm), which
-sets the drift after trim. At -40 C on the typical process, 31 steps reach +19.3 mV in the model (run R), so
-you must trim at 27 C, where the span rows hold.
+The trim step at the top end (DAC_N) still rises with temperature, because the N pair runs nearer moderate
+inversion than the P pair and one reference serves both DACs (doc/notes/trim-step-top-end.md). After a
+single-point trim the pair that the search did not see keeps its own offset, so the follower error away from the
+trim's common mode reaches a few millivolts; use the pair trim when the input sweeps the range.
 
 ### Model and logic
 
@@ -164,34 +176,30 @@ with common-centroid input pairs. The trim engine is placed and routed by the ki
 
 ## Trim
 
-You trim each part once, on the tester, at 1.8 V and 27 C with INP at VDD/2. doc/trim_procedure.md gives the
-sequence pin by pin. In short: power up with TEST low and wait 25 us, run the clock at 1 MHz or slower, reset the
-engine, raise TEST, wait 225 clock periods for done, read fuse[5:0] and range_err, reject the part if range_err is
-high, lower TEST, blow the fuse word, and verify OUT - INP in normal mode.
+You trim each part once, on the tester, at 1.8 V and 27 C. For a buffer whose input sweeps the range (a DAC
+output) use the pair trim: search DAC_P with tsel = 01 at INP = 0.2 V, then DAC_N with tsel = 10 at VDD - 0.2 V,
+with the P half of the first fuse word fed back on trim_in. For a reference buffer that sits at one voltage use the
+single-point trim with tsel = 00 at that voltage. In both cases verify OUT - INP with the found word on trim_in and
+TEST low before you blow any fuse. doc/trim_procedure.md gives the sequence pin by pin and the tester accuracy.
 
 | trim figure | value | netlist, run |
 |---|---|---|
-| search time at 1 MHz | 225 clock periods, 224.5 us | extracted with the Verilated engine, S |
-| offset after trim, 30 samples | at most 0.381 mV | extracted, S |
-| offset after trim, 200 samples | at most 0.381 mV, sigma 205 uV | extracted, M |
-| 10,000 offsets across the span and beyond | every code within half a step, every offset beyond the span flagged by range_err | model, R |
+| search time at 1 MHz | 93 clock periods, 92.5 us a search | extracted with the Verilated engine, T |
+| offset after the pair trim, 30 samples | at most 0.329 mV at 0.2 V, 0.354 mV at VDD - 0.2 V | extracted, T |
+| offset after the single-point trim, 30 samples | at most 0.353 mV at mid-supply | extracted, T |
+| offset after the single-point trim, 200 samples, one-DAC design | at most 0.381 mV, sigma 205 uV | extracted, M |
 
-The tester clock may be 100 kHz to 1 MHz. The engine waits WAIT = 30 clock periods for each comparator decision,
-30 us at 1 MHz. The flow closes the engine's timing at a 100 ns clock with a 5% derate, ten times faster than the
-fastest tester clock, so that the engine meets the input and output budgets of a 10 MHz part and has no timing
-risk at the clock the tester uses.
+The tester clock may be 100 kHz to 1 MHz. The engine waits WAIT = 8 clock periods for each comparator decision,
+8 us at 1 MHz, twice the slowest decision at 0.05 LSB of overdrive measured on the comparator and the whole buffer.
+The flow closes the engine's timing at a 100 ns clock with a 5% derate, ten times faster than the fastest tester
+clock.
 
 ## Not met
 
-Two stretch rows of the specification are missed. They gate nothing, and both are printed by every sign-off run.
+One stretch row of the specification is missed. It gates nothing and is printed by every sign-off run. One row
+of the project's own is open in signoff/pending.
 
 | row | target | best figure | reason |
 |---|---|---|---|
-| DC loop gain at typical | 90 dB | 87.9 dB (extracted, S) | The design aimed at 85 dB at typical. Its gain changes served the 74 dB row at fast_hot (doc/notes/cascode-length.md), and no change aimed at 90 dB at typical is recorded. |
-| offset drift after trim | 5 uV/C | 13.7 uV/C worst of 30 samples, 10 samples over 5 uV/C (extracted, S) | The trim step grows about 2000 ppm/C while the offset it corrects hardly moves, so a correction of V_c drifts about 2 uV/C to 3.5 uV/C per millivolt. No design change was made for it (doc/notes/drift-budget.md). |
-
-One further figure is worse than the design's own target of 2 mV, though no row of the specification holds it.
-The follower error after trim away from mid-supply reaches 4.63 mV over 30 samples (run S) and 6.58 mV over 200
-(run M, 4 samples above 5 mV). The search trims the offset at mid-supply, where both pairs work. Near either rail
-one pair carries the current alone, and its own offset is not the one the trim corrected. If your use needs the
-trimmed offset near a rail, expect only the untrimmed offset of the pair that is active there.
+| DC loop gain at typical | 90 dB | 88.0 dB (extracted, T) | The design aimed at 85 dB at typical. Its gain changes served the 74 dB row at fast_hot (doc/notes/cascode-length.md), and no change aimed at 90 dB at typical is recorded. |
+| trim step drift at the top end | 250 ppm/C | 589 ppm/C at the fast process (schematic DACs, T) | One reference serves both DACs, and the N pair's gm moves about 700 ppm/C less with temperature than the P pair's (doc/notes/trim-step-top-end.md). |

@@ -123,16 +123,22 @@ one end of the input range holds across it. Code 32 is mid-scale, and a higher c
 The steering pair is weighted 3:1, not 2:1 like the stage's two pair devices against MSW. In weak inversion a 2:1
 pair splits as 1 / (1 + 0.5 exp((INP - VSW) / (n U_T))), which is the stage's share in theory. The stage's own
 hand-over sits about 18 mV higher (its pair runs near moderate inversion), and 3:1 moves the replica's centre to
-it. The worst share error over 0.1 V to VDD - 0.1 V is then 0.04 at typical, against 0.11 with 2:1
-(build/scratch/share.sp, schematic). The stage's hand-over is also a little softer than the replica's, which no
-weight ratio corrects.
+it. The worst share error over 0.1 V to VDD - 0.1 V is then 0.04 at typical, against 0.11 with 2:1 (a
+working deck of the drain currents of MP1, MP2 and MSW against the DAC's lines, schematic; the deck is not kept).
+The stage's hand-over is also a little softer than the replica's, which no weight ratio corrects.
+
+The steering devices are L = 1.5 um with 9 um fingers, 54 um2 of gate a line. Each line carries about 32 units at
+mid-scale, and in the hand-over each line's current splits by its own replica: a mismatch between the replicas of
+LA and LB turns that common current into a differential one. At 6 um2 a line it left up to 1.66 mV of follower
+error at 1.2 V after the pair trim (run S3 in doc/design_review.rst), at 54 um2 at most 0.70 mV (run T).
 
 The two top bits drive three equal 16-unit segments as a thermometer code (S1 = D5 OR D4, S2 = D5,
 S3 = D5 AND D4), and D3..D0 drive binary weights 8, 4, 2 and 1. Every carry of the top bits (15/16, 31/32,
 47/48) therefore swaps one segment against the 15 binary units, 31 units in all, instead of 32 against 31 as
-in a binary DAC. A unit is four nfet_01v8 of W = 0.42 um, L = 15 um in series (25.2 um2 of gate) at about 110 nA,
-near V_ov = 0.35 V (117 nA at typical). At that area the kit gives about 0.55% current spread a unit (a 200-device Monte Carlo at
-typical), so the DNL at a carry is about sqrt(31) x 0.55% = 0.031 LSB (one sigma). A weight of k units is one
+in a binary DAC. A unit is four nfet_01v8 of W = 0.42 um, L = 14 um in series (23.5 um2 of gate) at about
+117 nA at typical, near V_ov = 0.35 V. At L = 15 um the kit gave about 0.55% current spread a unit (a 200-device
+Monte Carlo at typical), so the DNL at a carry is about sqrt(31) x 0.57% = 0.032 LSB (one sigma) at L = 14 um;
+run T measured 0.030 LSB over 30 samples. A weight of k units is one
 stack of kit devices with m = k and mult = k: the kit divides its threshold spread by the square root of mult,
 so such a stack draws the spread of k independent units.
 
@@ -149,30 +155,32 @@ Each code step moves one unit from LA to LB, a change of 2 I_u in the differenti
 referred to the input is 2 I_u / gm of the pair that carries the tail. The unit current is V_0 / R with V_0
 rising about +1300 ppm/C: the PTAT part (U_T / R, from VBN) and the VGS/R part (falling with temperature) are
 blended so that the step stays flat at mid-supply and at the low end. The N pair's gm falls more slowly with
-temperature than the P pair's, so DAC_N's step at the top end still rises about +550 ppm/C. The trimspan bench
-prints the step at -40, 27 and 105 C and its worst deviation at each place:
+temperature than the P pair's, so DAC_N's step at the top end still rises about +550 ppm/C
+(doc/notes/trim-step-top-end.md). The trimspan bench prints the spans, and the trimstep bench the step at -40, 27
+and 105 C and its worst deviation at each place:
 
-| figure (trimspan, schematic, 27 C, 1.8 V) | typical | slow_cold | fast_hot |
+| figure (trimspan and trimstep, 27 C, 1.8 V) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | low_mv / high_mv (both DACs, mid-supply) | -25.4 / +24.6 | -24.7 / +23.9 | -26.2 / +25.4 |
-| p_low_mv / p_high_mv (DAC_P, INP = 0.2 V) | -25.6 / +24.8 | -24.9 / +24.1 | -26.3 / +25.5 |
-| n_low_mv / n_high_mv (DAC_N, INP = VDD - 0.2 V) | -23.2 / +22.4 | -23.1 / +22.3 | -23.3 / +22.5 |
-| drift_low_ppm / drift_mid_ppm / drift_high_ppm | -154 / -204 / +554 | -187 / +174 / +520 | -74 / -199 / +594 |
-| gate_um2 (both DACs and the bias cell's XMT* devices) | 3493 | 3493 | 3493 |
+| p_low_mv / p_high_mv (DAC_P, INP = 0.2 V) | -25.6 / +24.8 | -24.9 / +24.1 | -26.4 / +25.5 |
+| n_low_mv / n_high_mv (DAC_N, INP = VDD - 0.2 V) | -23.2 / +22.4 | -23.1 / +22.4 | -23.3 / +22.5 |
+| step_tc_low_ppm / step_tc_mid_ppm / step_tc_high_ppm | | 197 / 170 / 521 | 74 / 198 / 589 |
+| gate_um2 (both DACs and the bias cell's XMT* devices) | 3467 | | |
 
-These come from `signoff sim signoff/rrbuf.toml trimspan --corner CORNER --samples 0` at commit cf52a50
-(2:1 steering, which does not move these figures by more than its share error at the ends). The slow_cold and
-fast_hot columns use the corner's process and resistor corner; signoff moves the bench to 27 C and 1.8 V for the
-span rows.
+These come from run T (`make signoff` at commit 2bf75a0, doc/design_review.rst); the DACs are schematics, the
+input, summing and output stages extracted. The slow_cold and fast_hot columns use the corner's process and
+resistor corner at 27 C and 1.8 V, where the span and step rows run.
 
 Mismatch figures of the DACs, schematic:
 
 | figure | value | run |
 |---|---|---|
-| DNL at 31/32, both DACs at one code, mid-supply, typical | mean -0.018, sigma 0.027 LSB (200 seeds) | an ngspice loop over `.option seed=1..200` with the kit's mismatch switched on, cells of commit acf5825 (not a signoff run) |
-| low_mv / high_mv, slow process at 27 C and 1.8 V | -23.4 mV / +22.8 mV at worst of 30 samples | `signoff sim signoff/rrbuf.toml trimspan --corner slow_cold --samples 30 -j 1`, commit 9a5b9ea |
-| n_low_mv / n_high_mv on the same samples | -21.9 mV / +21.2 mV at worst | the same run |
-| drift_mid_ppm on the same samples | -321 to +435 ppm/C (sigma 203) | the same run |
+| DNL at 31/32, both DACs at one code, mid-supply, typical | mean -0.018, sigma 0.027 LSB (200 seeds) | an ngspice loop over `.option seed=1..200` with the kit's mismatch switched on, cells of commit acf5825 with units at L = 15 um (not a signoff run) |
+| DNL at 31/32, sigma over 30 samples at typical | 0.030 LSB | run T (units at L = 14 um) |
+| low_mv / high_mv, slow process at 27 C and 1.8 V | -23.4 mV / +22.9 mV at worst of 30 samples | run T |
+| p_low_mv / p_high_mv on the same samples | -23.6 mV / +23.1 mV at worst | run T |
+| n_low_mv / n_high_mv on the same samples | -21.9 mV / +21.2 mV at worst | run T |
+| drift_mid_ppm, 30 samples on the slow process | -321 to +435 ppm/C (sigma 203) | `signoff sim signoff/rrbuf.toml trimspan --corner slow_cold --samples 30 -j 1`, commit 9a5b9ea (before trimstep was split off) |
 
 The step's drift moves from sample to sample because the PTAT and VGS/R parts of VBT carry independent mismatch,
 so their blend does too.
@@ -291,7 +299,7 @@ The spread over fixed-seed samples comes from the devices that set currents, not
 |---|---|---|
 | output stage current | the replica fingers, the floating pair and the output devices in each translinear loop | eight replica fingers at 36 uA |
 | unity-gain bandwidth | the reference current and the P tail's mirror | ratio-8 multiplier, L = 2 mirrors, 32 um2 masters |
-| DNL at the 31/32 carry | one 16-unit segment against the 15 binary units | 25.2 um2 units |
+| DNL at the 31/32 carry | one 16-unit segment against the 15 binary units | 23.5 um2 units |
 | trim step | VBT's PTAT and VGS/R parts, and each DAC's PMOS segments against VBT's diode | five W = 4, L = 2 segments on each side |
 
 ## Layout
