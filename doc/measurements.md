@@ -10,13 +10,13 @@ scripts/meas.tcl. This guide says what each bench does and how each figure is me
 |---|---|
 | benches/include/rrbuf_env.sp | the supply (an ideal source behind 0.5 Ohm), the buffer XDUT, the signal source impedance (1 kOhm and 0.2 pF from node VINS to INP) and the full load (5 pF parallel `rload`, 10 kOhm by default) |
 | benches/include/pins.sp | the logic pins TEST and PRE at 0 or VDD through 1 kOhm, and the code pins |
-| benches/include/code_pins.sp | D5..D0 at 0 or VDD through `rcode` (1 kOhm) for the parameter `code` (32 is mid-scale) |
+| benches/include/code_pins.sp | DN5..DN0 and DP5..DP0 at 0 or VDD through `rcode` (1 kOhm) for the parameters `coden` and `codep` (32 is mid-scale) |
 | benches/include/trim_engine.sp | the Verilated trim engine as a subcircuit with analog pins (see doc/trim_engine.md) |
 | benches/include/wire_budget.sp | the layout plan's wiring budgets as capacitors, zero unless `wire_budget=1` |
 
 A deck sets its input source on VINS and ties FB to OUT at the load, or breaks the loop there. Parameters that a
 deck may set after the includes (a later `.param` wins): `vin`, `rload`, `vdd_t0` and `t_ramp` (the supply ramp),
-`code`, `test`, `pre`.
+`coden`, `codep`, `test`, `pre`.
 
 ## Benches of the buffer
 
@@ -27,9 +27,11 @@ deck may set after the includes (a later `.param` wins): `vin`, `rload`, `vdd_t0
 | cmsweep | cmsweep.sp, post/cmsweep.tcl | the same sweep | `ugb_dev_pct` the largest abs(UGB / UGB(mid) - 1) x 100 and `ugb_dev_cm_v` where; `ugb_mid_mhz`, `ugb_lo_mhz`, `ugb_hi_mhz` at mid-supply and at the two ends |
 | loop1 | loop1.sp | the loop gain at one input level `vin` (the crossings sweep it 10 mV at a time) | `ugb_mhz`, `pm_deg`, `dc_gain_db` |
 | step | step.sp, post/step.tcl | a 0.2 V to 1.6 V step with 1 ns edges at 1 us and back at 6 us, through the source impedance | `settle_us` from the rising edge until OUT stays within 0.1% of the step (1.4 mV) of its value where the input leaves its top; `settle_fall_us` the same for the falling edge against the end of the record; `slew_rise_v_per_us`, `slew_fall_v_per_us` from 10% to 90% |
+| step_far | step_far.sp, post/step.tcl | the step of the step bench twice, with DAC_N at 6 and DAC_P at 58, then the reverse | `settle_us` the slower of the two (each record's own as `step_np_settle_us`, `step_pn_settle_us`), slews the lower |
+| trimstep | trimstep.sp, post/trimstep.tcl | operating points at codes 0 and 63 at -40, 27 and 105 C: DAC_P at 0.2 V, both DACs at mid-supply, DAC_N at VDD - 0.2 V | `step_*_mv` at 27 C, `drift_*_ppm` the signed worst deviation from the 27 C step per kelvin, `step_tc_*_ppm` its magnitude |
 | startup | startup.sp, post/startup.tcl | VDD ramps from 0 in 10 us, the input ramps with it to VDD/2 | `t_on_us` the time from VDD reaching 90% until OUT stays within 1% of the input (0 if it already is) |
 | follow | follow.sp, post/follow.tcl | DC input from 0.1 V to VDD - 0.1 V in 10 mV steps, code 32 | `err_mv` the largest abs(VOUT - VIN), `err_vin_v` where |
-| trimspan | trimspan.sp, post/trimspan.tcl | the follower at mid-supply input with codes 0, 15, 16, 31, 32, 47, 48 and 63 as static pins | `low_mv` = vos(0) - vos(32), `high_mv` = vos(63) - vos(32), `lsb_mv` = (vos(63) - vos(0)) / 63, `dnl_15_16`, `dnl_31_32`, `dnl_47_48` = step / lsb - 1 at the carries |
+| trimspan | trimspan.sp, post/trimspan.tcl | the follower at mid-supply input with both DACs at codes 0, 15, 16, 31, 32, 47, 48 and 63 as static pins; DAC_P at codes 0, 32, 63 at 0.2 V and DAC_N at VDD - 0.2 V | `low_mv` = vos(0) - vos(32), `high_mv` = vos(63) - vos(32), `lsb_mv` = (vos(63) - vos(0)) / 63, `dnl_15_16`, `dnl_31_32`, `dnl_47_48` = step / lsb - 1 at the carries; `p_low_mv`, `p_high_mv`, `n_low_mv`, `n_high_mv` each DAC's own span; `gate_um2` the gate area of both DACs and the bias cell's trim reference, read from the netlists |
 | testmux | testmux.sp | rrbuf_testmux alone, INN loaded with 0.5 pF (the pairs' gates), TEST and PRE through 1 kOhm or TEST floating | `ron_fb_max_ohm` TG_fb's largest on-resistance over FB, `tgfb_pole_mhz` its pole with 0.5 pF, `test_float_v` a floating TEST pin, `cmp_normal_v`, `idd_normal_na` in normal mode, `ron_cmp_max_ohm` TG_cmp's on-resistance, `fb_leak_na` the open TG_fb's leakage in compare mode, `cmp_test_hi_v`, `cmp_test_lo_v`, `ron_fb_pre_ohm` |
 | poles | poles.sp | pole estimates at mid-supply, node by node from the operating point (a node's conductance over its capacitance, from the values ngspice reports for its devices, plus the wire load); run with `--schematic`, since it reads devices by name. ngspice's pole-zero analysis gave no usable list for the whole netlist (doc/notes/pole-list.md) | `ugb_mhz`; `p_out_mhz`, `p_ndb_mhz`, `p_pdb_mhz`, `p_mirror_mhz`, `p_inn_mhz`; `r_out` ... `r_inn`, each pole over the UGB |
 | noise | noise.sp | .noise of the follower at mid-supply on the default solver, the source resistor made noiseless, 10 Hz to 1 MHz | `en_1k_nv`, `en_10k_nv`, `en_1m_nv` input-referred density in nV/sqrt(Hz), `en_total_uv` integrated from 10 Hz to 1 MHz; the spectrum goes to noise.dat for the datasheet |

@@ -41,7 +41,7 @@ shows code 0 for two to three clocks before the search sets bit 5.
 | clocks per bit | PRE_CLK + WAIT + 2 |
 | clocks per search, first clock edge after test rises to the edge that raises done | 3 + 6 (PRE_CLK + WAIT + 2) |
 | the same for tsel = 11 | 3 |
-| defaults PRE_CLK = 5, WAIT = 30 | 225 clocks: 225 us at 1 MHz, 2.25 ms at 100 kHz |
+| defaults PRE_CLK = 5, WAIT = 8 | 93 clocks: 93 us at 1 MHz, 0.93 ms at 100 kHz |
 | raw cmp captured | WAIT clocks after pre falls (WAIT >= 1, PRE_CLK >= 1 enforced at elaboration) |
 | after rst_n rises with test high | 2 more clocks (reset synchroniser) |
 
@@ -194,15 +194,25 @@ the decided code. Applied to a copy at commit a416fee, the logic bench caught it
 
 The trim bench is a command bench of signoff/rrbuf.toml: one ngspice run for each corner and mismatch sample, on
 the six blocks of the netlist that signoff hands it, wired by cells/rrbuf.spice in the shared bench environment
-(supply, 1 kOhm source, 5 pF parallel 10 kOhm, FB tied to OUT). Each run does three things.
+(supply, 1 kOhm source, 5 pF parallel 10 kOhm, FB tied to OUT). The tester's pins (clock, reset, TEST, tsel and
+the fuse word on trim_in) are sources behind 1 kOhm with 1 ns edges; TEST rises at 20 us in each transient.
+Each run does these steps in one ngspice run, with `alterparam` and `reset` between them.
 
-1. Test mode. The Verilated engine searches against the transistors: a 1 MHz tester clock and RSTN through
-   1 kOhm with 1 ns edges, TEST rising at 20 us, the input at VDD/2. The engine drives D5..D0 and PRE and reads CMP.
-2. Normal mode. The found code goes to D5..D0 as a static pin (alterparam, reset; the engine is cut off by
-   1 GOhm) with TEST low. An operating point gives the trimmed offset at the corner's temperature T0 (27 C at
-   typical, where the offset rows run), a DC sweep of the input from 0.1 V to VDD - 0.1 V gives the follower error
-   after trim, and two more operating points at the other two of -40, 27 and 105 C, code held, give the drift.
-3. Code 32, reset, an operating point: the untrimmed offset.
+1. Mode 00 at VDD/2: the Verilated engine searches one code for both DACs against the transistors.
+2. Mode 01 at INP = 0.2 V: it searches DAC_P, DAC_N taking 32 from its unblown fuse bits.
+3. Mode 10 at INP = VDD - 0.2 V: it searches DAC_N, with DAC_P's fuse bits from step 2 on trim_in.
+4. Verify: TEST low, the whole fuse word on trim_in, the engine in normal mode drives the code pins; OUT - INP
+   after 20 us at 0.2 V and at VDD - 0.2 V.
+5. The pair codes as static pins (the engine cut off by 1 GOhm): operating points at 0.2 V and VDD - 0.2 V and a
+   DC sweep from 0.1 V to VDD - 0.1 V.
+6. The mode-00 code as static pins on both DACs at VDD/2: the trimmed offset at the corner's temperature T0 (27 C
+   at typical, where the offset rows run), the follower error over the range, then code 32 for the untrimmed
+   offset, and the mode-00 code at the other two of -40, 27 and 105 C for the drift.
+
+Each search's record gives its decisions: the time from PRE's fall to CMP's final rail band, and the decision's
+overdrive, OUT - INP at the end of its preset (the follower then holds OUT at INP plus the offset at the trial
+code). A fit of those overdrives against the trial codes gives the search's LSB. The bench checks that every trial
+code carries the bit under trial, and runs the deck once more if one does not (doc/notes/cosim-lost-trial-bit.md).
 
 The offset is V(OUT) - V(INP) at the pins, in normal mode, input at VDD/2, full load. The bench prints:
 
@@ -213,6 +223,15 @@ The offset is V(OUT) - V(INP) at the pins, in normal mode, input at VDD/2, full 
 | vos_signed_uv | signed offset after trim (the residuals must centre on zero) |
 | err_trimmed_mv | largest follower error, input 0.1 V to VDD - 0.1 V, with the found code |
 | drift_uv_per_c | the larger of abs(vos(T) - vos(T0)) / abs(T - T0) over the two other temperatures |
+| code, code_p, code_n | the codes of the mode-00, DAC_P and DAC_N searches |
+| vos_pair_low_mv, vos_pair_high_mv | offset magnitude with the pair codes at 0.2 V and VDD - 0.2 V |
+| verify_low_uv, verify_high_uv | the signed offsets of the verify step through the engine |
+| err_pair_mv | largest follower error, input 0.1 V to VDD - 0.1 V, with the pair codes |
+| decide_us, decide_delta_us | the slowest decision of the three searches, and the slowest at an overdrive of 0.05 LSB or more |
+| decide_of_wait | decide_delta_us over WAIT |
+| overdrive_min_lsb, late_decisions | the smallest overdrive in LSB, and the number of decisions slower than WAIT |
+| lsb_00_mv, lsb_01_mv, lsb_10_mv | each search's LSB from its overdrives |
+| cosim_reruns | 1 when the deck ran a second time after a lost trial bit |
 | code | the code the engine found, read from the D pins at the end of the search |
 | search_us | from TEST's rising edge to DONE's rising edge |
 | decide_us | the slowest comparator decision: from PRE's fall to CMP's last crossing of VDD/2 before the next PRE rise or DONE |
