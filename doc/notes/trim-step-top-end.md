@@ -11,7 +11,19 @@ moderate inversion, where gm falls more slowly with temperature. Both DACs take 
 reference (VBT, a blend of a PTAT current and a VGS/R current), so one temperature coefficient serves two pairs
 whose gm differ by about 700 ppm/C. Any single blend leaves at least one end about 350 ppm/C out.
 
-**Attempts.** One: the blend that centres the P pair's end and mid-supply (above). Moving the blend towards the
-N pair's end by its VGS/R share moves the low end out by as much. A second reference for DAC_N (its own blend,
-one more gate line from the bias cell) is the fix this note points to; it is not made here, and the row stays in
+**Attempts.** Each is the bias cell's blend (the VGS/R resistor XRT and the PTAT mirror XMTP, sized to keep the
+step at 27 C), with the step's worst deviation from -40 C to 105 C in ppm/C at the low end, mid-supply and top end
+on the slow / fast process.
+
+| attempt | XRT l, XMTP W | low end | mid-supply | top end | run |
+|---|---|---|---|---|---|
+| 1 (in the design) | 290 um, 16.8 um | 197 / 74 | 170 / 198 | 521 / 589 | `make signoff` at 2bf75a0 |
+| 2 | 220 um, 11.9 um | 1025 / 888 | 867 / 1019 | 456 / 453 | `signoff sim signoff/rrbuf.toml trimstep --corner slow_cold,fast_hot` on the cells of 3caccd3 with this change |
+| 3 | 275 um, 15.7 um | 361 / 230 | 209 / 356 | 382 / 458 | the same with this change |
+
+The three points lie on one line: moving the blend shifts both ends together, and the top end stays about 520 to
+710 ppm/C above the low end, wider than the 500 ppm/C that +-250 ppm/C allows. Attempt 3, the blend that centres
+the two ends, misses at both (about +-400 ppm/C). Attempt 1 stays in the design because it holds the low end and
+mid-supply, where the single-point trim and the drift stretch row are judged. A second reference for DAC_N (its
+own blend, one more gate line from the bias cell) is the fix; it is not made here, and the row stays in
 signoff/pending.
