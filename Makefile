@@ -73,13 +73,25 @@ $(foreach c,$(LAYOUT_CELLS),$(eval $(call layout_rule,$(c))))
 
 # The main benches, one at a time, at the typical corner; each prints its figures ("name = value" lines) and
 # the rows it meets or misses. The trim bench runs once, without mismatch (the sign-off runs 30 samples).
-# The poles bench reads device values by name, so it runs on the schematic (--schematic).
+# The poles bench reads device values by name, so it runs on the schematic (--schematic). signoff sim exits 1
+# when a row is missed: a bench fails here unless every line it printed about a miss names a row that
+# signoff/pending holds open (rrbuf:spec:ROW), and it printed its figures.
 TYPICAL_BENCHES ?= op follow loop cmsweep step step_far startup trimspan trimstep testmux decide poles trim
 typical: $(SO) $(EXTRACTED)
+	@mkdir -p build/typical
 	@for b in $(TYPICAL_BENCHES); do \
 	    if [ $$b = poles ]; then opt=--schematic; else opt=; fi; \
-	    signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 $$opt 2>&1 | grep -v '^Not a sign-off' \
-	        || { echo "FAIL: bench $$b"; exit 1; }; \
+	    rc=0; signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 $$opt > build/typical/$$b.log 2>&1 || rc=$$?; \
+	    grep -v '^Not a sign-off' build/typical/$$b.log || true; \
+	    if [ $$rc -ne 0 ]; then \
+	        grep -q "^$$b typical" build/typical/$$b.log || { echo "FAIL: bench $$b printed no figures"; exit 1; }; \
+	        bad=$$(grep -vE '^row [a-z0-9_]+, (met|missed|measured)|^Not a sign-off|^  |^[a-z0-9_]+ typical' build/typical/$$b.log || true); \
+	        [ -z "$$bad" ] || { echo "FAIL: bench $$b"; exit 1; }; \
+	        for r in $$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typical/$$b.log); do \
+	            grep -q "^rrbuf:spec:$$r " signoff/pending || { echo "FAIL: bench $$b misses row $$r"; exit 1; }; \
+	            echo "open: row $$r is missed and stands in signoff/pending"; \
+	        done; \
+	    fi; \
 	done
 
 build:
