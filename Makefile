@@ -84,8 +84,8 @@ typical: $(SO) $(EXTRACTED)
 	    rc=0; signoff sim signoff/rrbuf.toml $$b --corner typical --samples 0 $$opt > build/typical/$$b.log 2>&1 || rc=$$?; \
 	    grep -v '^Not a sign-off' build/typical/$$b.log || true; \
 	    if [ $$rc -ne 0 ]; then \
-	        grep -q "^$$b typical" build/typical/$$b.log || { echo "FAIL: bench $$b printed no figures"; exit 1; }; \
-	        bad=$$(grep -vE '^row [a-z0-9_]+, (met|missed|measured)|^Not a sign-off|^  |^[a-z0-9_]+ typical' build/typical/$$b.log || true); \
+	        grep -qE "^$$b typical[^:]*: [a-z0-9_]+=" build/typical/$$b.log || { echo "FAIL: bench $$b printed no figures"; exit 1; }; \
+	        bad=$$(grep -vE "^row [a-z0-9_]+, (met|missed|measured)|^Not a sign-off|^  |^$$b typical[^:]*: [a-z0-9_]+=" build/typical/$$b.log || true); \
 	        [ -z "$$bad" ] || { echo "FAIL: bench $$b"; exit 1; }; \
 	        for r in $$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typical/$$b.log); do \
 	            grep -q "^rrbuf:spec:$$r " signoff/pending || { echo "FAIL: bench $$b misses row $$r"; exit 1; }; \

@@ -15,13 +15,13 @@ let gmo = @m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xout.xmon
 let co = 5p + 20f + @m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let p_out = gmo / (pi2 * co) / 1e6
 
-* NDB: PMOS cascode source, top source drain, N pair drain, the DAC's NDB-side switch drains, 15 fF of route
+* NDB: PMOS cascode source, top source drain, N pair drain, the two DACs' NDB-side steering drains, 15 fF of route
 let gc = @m.xdut.xsum.xmcb.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xsum.xmcb.msky130_fd_pr__pfet_01v8[gmbs]
 let cn = 15f + @m.xdut.xsum.xmcb.msky130_fd_pr__pfet_01v8[css] + @m.xdut.xsum.xmcb.msky130_fd_pr__pfet_01v8[capbs]
 let cn = cn + @m.xdut.xsum.xmtb.msky130_fd_pr__pfet_01v8[cdd] + @m.xdut.xsum.xmtb.msky130_fd_pr__pfet_01v8[capbd]
 let cn = cn + @m.xdut.xin.xmn2.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xin.xmn2.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let cn = cn + @m.xdut.xdac.xs0b.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xdac.xs1b.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xdac.xs2b.msky130_fd_pr__nfet_01v8[capbd]
-let cn = cn + @m.xdut.xdac.xs3b.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xdac.xs4b.msky130_fd_pr__nfet_01v8[capbd] + @m.xdut.xdac.xs5b.msky130_fd_pr__nfet_01v8[capbd]
+let cn = cn + @m.xdut.xdacp.xqsb.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xdacp.xqsb.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cn = cn + @m.xdut.xdacn.xqib.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdut.xdacn.xqib.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let p_ndb = gc / (pi2 * cn) / 1e6
 
 * PDB: NMOS cascode source, bottom sink drain, P pair drain, 15 fF of route
