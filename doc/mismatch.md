@@ -13,10 +13,11 @@ build/mismatch/record.txt (scripts/mismatch_record.tcl). The input, summing and 
 their extracted layouts; the bias, the trim DAC and the test switches from their schematics. signoff's own lines
 say "on the schematic" for every row here, because a bench still holds blocks that are not drawn.
 
-Every figure in this guide comes from `make mismatch` at commit ab9e60d (28 min 55 s on 8 cores, 222 CPU-minutes
-with the layouts and extraction). The statistics were printed again from the same values.csv files with the
-per-corner lines of the next commit's scripts/mismatch_record.tcl. Seeds are fixed, so samples 1 to 30 here are
-the samples of CI's mismatch rows.
+The figures of the sections up to "Trim step" come from `make mismatch` at commit ab9e60d (28 min 55 s on 8
+cores, 222 CPU-minutes with the layouts and extraction), the design with one trim DAC. The statistics were printed
+again from the same values.csv files with the per-corner lines of the next commit's scripts/mismatch_record.tcl.
+The section on the follower error after trim comes from `make mismatch-pair` on the design with two DACs (below).
+Seeds are fixed, so samples 1 to 30 here are the samples of CI's mismatch rows.
 
 ## Trim search, 200 samples at typical
 
@@ -108,15 +109,33 @@ inputs from 0.1 V to VDD - 0.1 V with the code that the search found.
 The quiescent current row (at most 550 uA) is held at typical only; every sample meets it there. At fast_hot the
 offset after trim reaches 0.433 mV because the step there is 0.855 mV (below); the locked row is held at 27 C.
 
-### The follower error after trim (design review F1)
+### The follower error after trim
 
-The search trims the offset at mid-supply common mode, where both pairs work. Towards the rails one pair carries
-the current alone, and its own offset is not the one the trim corrected. On the nominal die the follower error over
-0.1 V to VDD - 0.1 V is 0.43 mV at typical (`function` row); after trim on the mismatch samples it is 0.17 to
-4.63 mV at typical over 30 samples, and 0.08 to 6.58 mV over 200, with 4 of 200 samples over 5 mV (samples 33,
-49, 70 and 164). No locked row holds this figure: the offset row is at mid-supply and the function row is on the
-nominal die. One trim word serves both pairs in this design; you should expect the offset after trim only at
-mid-supply common mode.
+With two DACs the pair trim searches DAC_P at INP = 0.2 V and DAC_N at VDD - 0.2 V, so each pair's offset is
+corrected where that pair carries the tail current alone, and each DAC's current follows its pair's share across
+the hand-over. The figures below come from
+
+    make mismatch-pair
+
+started at commit a460dc2 (the cells and benches of run T in doc/design_review.rst), 30 samples at each corner, at
+the corner's own temperature and supply (27 C and 1.8 V at typical, -40 C and 1.7 V at slow_cold, 105 C and 1.9 V
+at fast_hot). Input, summing and output stages extracted; bias, DACs and test switches schematic.
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| follower error after the pair trim, 0.1 V to VDD - 0.1 V | 0.13 to 0.70 mV, mean 0.36 | 0.10 to 0.65 mV, mean 0.36 | 0.13 to 0.67 mV, mean 0.35 |
+| offset after the pair trim at 0.2 V | at most 0.329 mV | at most 0.369 mV | at most 0.397 mV |
+| offset after the pair trim at VDD - 0.2 V | at most 0.354 mV | at most 0.351 mV | at most 0.336 mV |
+| follower error after the single-point trim at mid-supply | 0.29 to 5.98 mV, mean 1.92 | 0.29 to 5.74 mV, mean 1.79 | 0.29 to 6.27 mV, mean 1.93 |
+| signed offset after the single-point trim | -353 to +305 uV | -332 to +336 uV | -371 to +401 uV |
+| slowest decision at 0.05 LSB of overdrive or more | 2.50 us | 1.99 us | 2.01 us |
+| slowest decision of all | 4.82 us | 3.98 us | 2.01 us |
+
+No decision of the 270 searches was slower than WAIT = 8 us, and no search lost a trial bit
+(cosim_reruns = 0 on every run). The largest follower error after the pair trim lies in the pairs' hand-over, near
+1.2 V at typical, where each DAC's two output lines split their mid-scale current by their own steering replicas
+(doc/design.md). The single-point trim leaves the pair it did not see with its own offset, as before: use it only
+at the common mode it is made at.
 
 ## Trim step at 27 C and at each corner's own temperature
 
