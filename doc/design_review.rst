@@ -57,7 +57,7 @@ T
    faults caught; rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. The README's results table comes from
    this run.
 MP
-   ``make mismatch-pair`` at commit {MPCOMMIT}: the trim bench's three searches on 30 samples at each corner, at the
+   ``make mismatch-pair`` at commit a460dc2: the trim bench's three searches on 30 samples at each corner, at the
    corner's own temperature and supply (doc/mismatch.md).
 CI3
    ``.ci/run`` in a fresh clone of commit {CICOMMIT} with an empty HOME on 8 cores, with ``make`` before ``make test``:
@@ -262,7 +262,7 @@ Cases
      - Two DACs, DAC_N and DAC_P, each scaled by its own pair's share of the tail current; the engine's modes 01
        and 10 search each DAC where its pair works alone (0.2 V and VDD - 0.2 V). Documents corrected.
      - T: offset after the pair searches at most 0.329 mV at 0.2 V and 0.354 mV at VDD - 0.2 V over 30 samples
-       (limit 0.5); follower error after the pair searches 0.126 to 0.697 mV (limit 1). MP: {MPFOLLOW}.
+       (limit 0.5); follower error after the pair searches 0.126 to 0.697 mV (limit 1). MP: at most 0.70 / 0.65 / 0.67 mV at typical / slow_cold / fast_hot, each at its own temperature and supply.
    * - R20
      - The trim step moved about +2000 ppm/C, so each millivolt corrected drifted 2 to 3.5 uV/C; drift after
        trim 13.7 uV/C.
