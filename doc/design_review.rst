@@ -60,8 +60,12 @@ MP
    ``make mismatch-pair`` at commit a460dc2: the trim bench's three searches on 30 samples at each corner, at the
    corner's own temperature and supply (doc/mismatch.md).
 CI3
-   ``.ci/run`` in a fresh clone of commit {CICOMMIT} with an empty HOME on 8 cores, with ``make`` before ``make test``:
-   {CIRESULT}
+   ``.ci/run`` in a fresh clone of commit f0afbeb with an empty HOME on 8 cores, with ``make`` before ``make test``:
+   every step passed in 30 min 16 s (159 CPU-minutes, so about 80 minutes on 2 cores if the cores are kept busy;
+   not run on a 2-core machine). ``make`` built the layouts and their extraction and printed every bench at
+   typical, the open row step_tc_high named as open. rrbuf SIGNOFF OPEN (45 of 46 rows, the one open row on
+   signoff/pending; 3 of 3 faults caught), rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. The lock
+   check had no ../shared beside that clone and printed not applicable.
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
@@ -293,7 +297,7 @@ Cases
      - medium
      - Every target depends on what it reads (benches on the extraction, the extraction on the layout); a wrong
        PDK_ROOT or a WAIT that is not a positive integer stops make with one line before any recipe runs.
-     - CI3: ``make`` in the fresh clone, then ``make test``.
+     - CI3: ``make`` in the fresh clone passed, then ``make test``.
    * - R25
      - The comparator tripped near 0.8 V: from a preset at 0.2 V a "1" needed 0.6 V of travel, so misreads
        piled up on one side at the ends of the input range.
