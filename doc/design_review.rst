@@ -66,6 +66,9 @@ CI3
    typical, the open row step_tc_high named as open. rrbuf SIGNOFF OPEN (45 of 46 rows, the one open row on
    signoff/pending; 3 of 3 faults caught), rrbuf_input, rrbuf_sum and rrbuf_output SIGNOFF PASS. The lock
    check had no ../shared beside that clone and printed not applicable.
+PU
+   ``signoff sim`` of the start-up deck at commit f20100e, both codes at 63, transient run to 400 us, at typical
+   and slow_cold: the time from VDD at 90% until OUT - INP stays within 0.1% of its final value.
 RTL
    ``make rtl-test rtl-mutants`` at commit b1105cd: the engine's own Icarus bench at (PRE_CLK, WAIT) = (5, 30),
    (1, 1) and (3, 7), 1955 checks each and 0 failures, and 12 of 12 planted slips caught.
@@ -234,11 +237,11 @@ Cases
      - Step written as 2 I_u / (gm_N + gm_P) in doc/design.md.
      - S: trim step 0.724 / 0.708 / 0.744 mV, the span rows met at every process.
    * - C6
-     - VBT carries 64 unit gates and settles slowly after power-up; a trim started early reads a wrong step.
+     - Each DAC's gate line settles slowly after power-up; a trim started early reads a wrong step.
      - medium
-     - The trim starts at least 25 us after the supply reaches its level (doc/trim_engine.md).
-     - VBT within 0.1% 12 us (typical) to 14 us (slowest corner) after the supply ramp (transient of the bias
-       cell, schematic; the deck was a working file and is not kept).
+     - The trim starts at least 200 us after VDD is within 1% of its level (doc/trim_procedure.md).
+     - PU: trim step within 0.1% 142 us (typical) and 161 us (slow_cold) after VDD reaches 90%, both codes 63,
+       extracted.
    * - C7
      - The CPU time of the sign-off on a 2-core machine.
      - medium

@@ -27,6 +27,7 @@ the schematic or the model.
 | P | `make plots` at commit 9869c25 (the benches of 5b855b3): the loop, step, follow, op, noise and trimcode benches at the three corners, nominal die | as S |
 | M | `make mismatch` at commit ab9e60d (doc/mismatch.md): 200 trim searches at typical, 30 samples at each corner | as S |
 | R | `make model-yield model-linearity model-lsb-temp` at commit 8132a83 (doc/model.md) | the model, parameters from block runs at each corner |
+| PU | the start-up deck (benches/startup.sp) at commit f20100e with both codes at 63 and its transient run to 400 us, `signoff sim` at typical and slow_cold, nominal die; the time from VDD at 90% until OUT - INP stays within 0.1% of its value at 400 us | as S |
 
 In the tables below, "extracted" means the whole buffer with its drawn stages extracted, as in S. A bench always
 holds the bias, the trim DAC and the test switches as schematics, because they are not drawn.
@@ -46,10 +47,10 @@ holds the bias, the trim DAC and the test switches as schematics, because they a
 | DP5..DP0 | digital | input | VSS to VDD | DAC_P's trim code, likewise where the P pair works |
 | CMP | digital | output | VSS to VDD | comparator output: 1 when OUT has risen from its preset level; 0 in normal use and during the preset |
 
-The trim engine rrbuf_trim is synthesised with the chip's logic. Its pins are clk, rst_n, test, tsel[1:0], cmp,
-trim_in[11:0] (inputs) and code[11:0], pre, fuse[11:0], done, range_err (outputs); bits 11 to 6 are DAC_N's and
-5 to 0 DAC_P's. In normal mode each half of code is the same half of trim_in XOR 32, so an unblown fuse word (all
-zero) gives mid-scale on both DACs. doc/trim_engine.md describes it.
+The trim engine rrbuf_trim is synthesised with the chip's logic, with WAIT = 8 (its RTL default is 30). Its pins
+are clk, rst_n, test, tsel[1:0], cmp, trim_in[11:0] (inputs) and code[11:0], pre, fuse[11:0], done, range_err
+(outputs); bits 11 to 6 are DAC_N's and 5 to 0 DAC_P's. In normal mode each half of code is the same half of
+trim_in XOR 32, so an unblown fuse word (all zero) gives mid-scale on both DACs. doc/trim_engine.md describes it.
 
 ## Conditions
 
@@ -80,6 +81,10 @@ the typical corner, unless the row names mismatch samples.
 | start-up | VDD ramps from 0 in 10 us; from VDD at 90% until OUT is within 1% of INP | 0 | 0 | 0 | us | at most 10 | extracted, S |
 | input noise density | .noise of the follower at 1 kHz, 10 kHz, 1 MHz | | 398, 153, 36 | | nV/sqrt(Hz) | | extracted, P (typical) |
 | input noise, integrated | .noise, 10 Hz to 1 MHz | 54.9 | 57.4 | 58.5 | uV rms | | extracted, P |
+
+After power-up the trim takes effect as the gate lines settle, so a trimmed part reaches its trimmed offset within
+142 us after VDD reaches 90% at typical, and 161 us at slow_cold (both codes at 63, the largest trim step, within
+0.1%; extracted, PU). The start-up row is at code 32.
 
 The phase margin is lowest where the input nears the top rail (1.6 V to 1.8 V), and the UGB is lowest there too.
 The noise figures are small-signal .noise results of the follower at its operating point.

@@ -41,18 +41,23 @@ shows code 0 for two to three clocks before the search sets bit 5.
 | clocks per bit | PRE_CLK + WAIT + 2 |
 | clocks per search, first clock edge after test rises to the edge that raises done | 3 + 6 (PRE_CLK + WAIT + 2) |
 | the same for tsel = 11 | 3 |
-| defaults PRE_CLK = 5, WAIT = 8 | 93 clocks: 93 us at 1 MHz, 0.93 ms at 100 kHz |
+| PRE_CLK = 5, WAIT = 8, as the build sets them | 93 clocks: 93 us at 1 MHz, 0.93 ms at 100 kHz |
 | raw cmp captured | WAIT clocks after pre falls (WAIT >= 1, PRE_CLK >= 1 enforced at elaboration) |
 | after rst_n rises with test high | 2 more clocks (reset synchroniser) |
+
+The RTL's own defaults are PRE_CLK = 5 and WAIT = 30 (225 clocks). Instantiate the engine with WAIT = 8 for the
+timing given here.
 
 PRE_CLK and WAIT have one source, the Makefile's `PRE_CLK ?=` and `WAIT ?=` (`make WAIT=n`). make writes them into
 build/params.stamp, and the co-simulated engine, the logic bench, the reset test and the flow all read that file.
 benches/logic.tcl and flow/flow.tcl stop with one line naming the file when it is missing or unparsed. WAIT is to
 be set from the slowest decision measured on the transistors.
 
-Raise test at least 25 us after the supply reaches its level. The trim units' gate VBT carries the gates of all 64
-units and settles to 0.1% within 12 us at typical and 14 us at the slowest corner; a search started earlier sees
-a trim step that is still moving.
+Raise test at least 200 us after the supply is within 1% of its level (doc/trim_procedure.md). Each DAC's gate line
+GL carries the gates of its own unit stacks (8.9 pF) and is charged by a 1/25 mirror of VBT, so the trim step it
+sets is within 0.1% of its final value only 142 us (typical) and 161 us (slow_cold) after the supply reaches 90%
+(run PU of doc/trim_procedure.md: the start-up deck at commit f20100e with both codes at 63, extracted stages). A
+search started earlier sees a trim step that is still moving.
 
 ## d_cosim model
 `make` builds build/rrbuf_trim_cosim.so (Verilator via `ngspice -- vlnggen`, see doc/notes/vlnggen-build.md).

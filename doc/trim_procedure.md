@@ -34,8 +34,8 @@ reads as mid-scale code 32.
 
 ## Pair trim
 
-1. **Supply.** Ramp VDD to 1.8 V with TEST low. Wait at least 25 us after VDD is within 1% of its level, so that
-   the bias and the DACs' gate line have settled.
+1. **Supply.** Ramp VDD to 1.8 V with TEST low. Wait at least 200 us after VDD is within 1% of its level, so that
+   each DAC's gate line has settled.
 2. **Clock and reset.** Start the tester clock at 1 MHz or slower. Hold rst_n low for at least two clock periods,
    then release it.
 3. **Search DAC_P.** Set INP to 0.2 V, tsel to 01 and trim_in to zero. Raise TEST at least two clock periods after
@@ -58,7 +58,7 @@ offset.
 
 | interval | value |
 |---|---|
-| VDD settled to TEST high | 25 us or more |
+| VDD settled to TEST high | 200 us or more: the trim step is within 0.1% of its final value 142 us (typical) and 161 us (slow_cold) after VDD reaches 90% (run PU) |
 | rst_n low | 2 clock periods or more |
 | rst_n high to TEST high | 2 clock periods or more |
 | search, TEST rising to done rising | 3 + 6 (PRE_CLK + WAIT + 2) clock periods: 93 clock periods at the built PRE_CLK = 5 and WAIT = 8 (92.5 us from TEST to done at their mid-swing in the trim bench, run S below) |
@@ -91,6 +91,7 @@ measured on static code pins within 1.1 uV on every sample (run S).
 | run | what |
 |---|---|
 | S | `make signoff` at commit 2bf75a0: 30 fixed-seed mismatch samples at typical, 27 C and 1.8 V; input, summing and output stages extracted, bias, DACs and test switches schematic |
+| PU | the start-up deck (benches/startup.sp) at commit f20100e with both codes at 63 and its transient run to 400 us, `signoff sim` at typical and slow_cold, nominal die; input, summing and output stages extracted, bias, DACs and test switches schematic; the time from VDD at 90% until OUT - INP stays within 0.1% of its value at 400 us (meas::settle) |
 
 ## What a range error means
 
