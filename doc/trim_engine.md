@@ -56,8 +56,8 @@ be set from the slowest decision measured on the transistors.
 Raise test at least 200 us after the supply is within 1% of its level (doc/trim_procedure.md). Each DAC's gate line
 GL carries the gates of its own unit stacks (8.9 pF) and is charged by a 1/25 mirror of VBT, so the trim step it
 sets is within 0.1% of its final value only 142 us (typical) and 161 us (slow_cold) after the supply reaches 90%
-(run PU of doc/trim_procedure.md: the start-up deck at commit f20100e with both codes at 63, extracted stages). A
-search started earlier sees a trim step that is still moving.
+(extracted stages, run PU of doc/trim_procedure.md). A search started earlier sees a trim step that is still
+moving.
 
 ## d_cosim model
 `make` builds build/rrbuf_trim_cosim.so (Verilator via `ngspice -- vlnggen`, see doc/notes/vlnggen-build.md).
